@@ -1,0 +1,58 @@
+.subckt bootswitch vdd vss in out phi phib
+
+* MAIN SWITCH
+* 8u/0.13u gives about 150 ohm at slow_cold with the gate boosted to Vin + 0.85 VDD.
+XMswitch in boost out vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=10.7u pd=10.7u
+
+* BOOST CAPACITOR
+* 300 fF against about 45 fF on the boosted node keeps the boost ratio near 0.87.
+XCboost top bottom cap_cmim w=14.2u l=14.2u
+
+* CHARGING
+* Small, because each hold only replaces the charge given to the boosted node.
+XMcharge top boost vdd well sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* WELL SWITCH
+* The well of the charging PMOS follows the higher of VDD and the top plate, so neither junction
+* forward-biases while the supply ramps with an empty capacitor.
+XMwellvdd well top vdd well sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMwelltop well vdd top well sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* BOTTOM PLATE
+* Grounded directly by phib, so the plate falls one gate delay before the gate pull-down acts.
+XMbottom bottom phib vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMfollow bottom boost in vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* TOP PLATE TO GATE
+XMtop boost control top top sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* GATE OF THE TOP SWITCH
+* The hold device is long and weak, so the kick wins the short fight at turn-on. The follower then
+* keeps the control node at the bottom plate, which holds the top switch at VDD of gate drive.
+XMhold control boost top top sg13_lv_pmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMkick control delayed bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtrack control boost bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* GATE PULL-DOWN
+* Cascoded by a VDD-gated device. It is enabled only after the delayed phase has fallen, so it
+* never sees the boosted gate on its drain.
+XMcascode boost vdd pull vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpulldown pull enable vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* DELAY AND ENABLE
+* Two inverters delay phi. The NOR releases the pull-down at once when phi rises and enables it
+* only after the delayed copy has fallen.
+XMdelay1n early phi vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMdelay1p early phi vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+XMdelay2n delayed early vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMdelay2p delayed early vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMnora enable phi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnorb enable delayed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnorc norstack phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMnord enable delayed norstack vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* WIRE LOADS
+XCwboost boost vss cparasitic c=5f
+XCwtop top vss cparasitic c=3f
+XCwbottom bottom vss cparasitic c=3f
+.ends

@@ -1,0 +1,13 @@
+.subckt passgate vdd vss a b on onb
+
+* SWITCH
+* At slow_cold a mid-scale level leaves both devices near threshold. The PMOS well is tied to the
+* signal while the gate is on, which removes its body effect and keeps the switch below 8 kohm.
+XMn a on b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMp a onb b well sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* WELL
+* On: the well follows b. Off: the well returns to VDD, so a moving a never forward-biases it.
+XMwellsignal well onb b well sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMwellvdd well on vdd well sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+.ends
