@@ -1,10 +1,10 @@
 .subckt cmfb vdd vss outp outn cmfb vcm vbcm phi1 phi1b phi2 phi2b
 
 * REFERENCE
-* 2 uA from the filtered bias into a 2u/1u PMOS diode. Its gate is the level at which the 10u/1u
+* 2 uA from the filtered bias into a 2u/2u PMOS diode. Its gate is the level at which the 10u/2u
 * second-stage sources carry 10 uA, so refresh charge (VCM - reference) centres the outputs.
 XMreference reference vbcm vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMdiode reference reference vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMdiode reference reference vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SENSE
 * 100 fF a side, 8.1 um square.
@@ -12,10 +12,10 @@ XCsensep outp cmfb cap_cmim w=8.1u l=8.1u
 XCsensen outn cmfb cap_cmim w=8.1u l=8.1u
 
 * REFRESH
-* 50 fF a side, 5.72 um square, charged to VCM - reference in track and laid across the sense
+* 100 fF a side, 7.95 um square, charged to VCM - reference in track and laid across the sense
 * capacitors in hold. The switches move femtocoulombs, so minimum transmission gates serve.
-XCrefreshp leftp rightp cap_cmim w=5.72u l=5.72u
-XCrefreshn leftn rightn cap_cmim w=5.72u l=5.72u
+XCrefreshp leftp rightp cap_cmim w=7.95u l=7.95u
+XCrefreshn leftn rightn cap_cmim w=7.95u l=7.95u
 
 XMvcmpn leftp phi1 vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMvcmpp leftp phi1b vcm vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
