@@ -12,9 +12,9 @@ Vcmp cmp 0 PULSE(0 1.2 0.75u 1n 1n 1.5u 3.7u)
 Aadc [cmp start rst_n clk] [d_cmp d_start d_rst_n d_clk] to_digital
 .model to_digital adc_bridge in_low=0.4 in_high=0.8
 
-* The vvp file is built from rtl/trim_search_cosim.sv and rtl/trim_search.sv.
+* Run from the project root after make rtl, which builds the vvp file.
 Asearch [d_cmp d_start d_rst_n d_clk] [d_done d_busy d_cmp_en d_swap d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] search
-.model search d_cosim simulation="ivlng" sim_args=["/work/main/build/rtl/trim_search_cosim.vvp"]
+.model search d_cosim simulation="ivlng" sim_args=["build/rtl/trim_search_cosim.vvp"]
 
 Adac [d_done d_busy d_cmp_en d_swap d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] [done busy cmp_en swap t5 t4 t3 t2 t1 t0] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1.2 t_rise=1n t_fall=1n

@@ -1,0 +1,153 @@
+comparator decision at one corner
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm cm 0 {vdd/2}
+
+* INPUTS, 0.1 mV DIFFERENTIAL
+Vplus plussource cm PWL(0 -50u 50n -50u 51n 50u 100n 50u 101n -50u 150n -50u 151n -50u 200n -50u 201n 50u 250n 50u 251n 50u 300n 50u 301n -50u 350n -50u 351n -50u 400n -50u 401n 50u)
+Vminus minussource cm PWL(0 50u 50n 50u 51n -50u 100n -50u 101n 50u 150n 50u 151n 50u 200n 50u 201n -50u 250n -50u 251n -50u 300n -50u 301n 50u 350n 50u 351n 50u 400n 50u 401n -50u)
+Rinp plussource inp 200
+Rinn minussource inn 200
+XCinp inp 0 cparasitic c=1p
+XCinn inn 0 cparasitic c=1p
+
+* CONTROLS
+Vswap swap 0 PWL(0 0 50n 0 51n 0 100n 0 101n 0 150n 0 151n {vdd} 200n {vdd} 201n {vdd} 250n {vdd} 251n 0 300n 0 301n 0 350n 0 351n {vdd} 400n {vdd} 401n {vdd})
+Ven en 0 {vdd}
+Vstrobe strobesource 0 PULSE(0 {vdd} 20n 1n 1n 10n 50n)
+Rstrobe strobesource strobe 50
+
+Xcomparator vdd vss inp inn swap strobe en out comparator
+XCout out 0 cparasitic c=10f
+
+.control
+set num_threads=1
+save vdd strobe out vdd#branch
+tran 10p 470n
+let half = v(vdd)[0]/2
+let decide_ns = 0
+let errors = 0
+
+* STROBE 0, EXPECT 0
+meas tran strobe0 when v(strobe)=$&half rise=1
+meas tran out0 find v(out) at=45n
+let decided = out0 gt half
+if decided ne 0
+  let errors = errors + 1
+end
+
+* STROBE 1, EXPECT 1
+meas tran strobe1 when v(strobe)=$&half rise=2
+meas tran out1 find v(out) at=95n
+let decided = out1 gt half
+if decided ne 1
+  let errors = errors + 1
+end
+meas tran cross1 when v(out)=$&half cross=1 td=$&strobe1
+let delay = (cross1 - strobe1)*1e9
+if delay gt decide_ns
+  let decide_ns = delay
+end
+
+* STROBE 2, EXPECT 0
+meas tran strobe2 when v(strobe)=$&half rise=3
+meas tran out2 find v(out) at=145n
+let decided = out2 gt half
+if decided ne 0
+  let errors = errors + 1
+end
+meas tran cross2 when v(out)=$&half cross=1 td=$&strobe2
+let delay = (cross2 - strobe2)*1e9
+if delay gt decide_ns
+  let decide_ns = delay
+end
+
+* STROBE 3, EXPECT 1
+meas tran strobe3 when v(strobe)=$&half rise=4
+meas tran out3 find v(out) at=195n
+let decided = out3 gt half
+if decided ne 1
+  let errors = errors + 1
+end
+meas tran cross3 when v(out)=$&half cross=1 td=$&strobe3
+let delay = (cross3 - strobe3)*1e9
+if delay gt decide_ns
+  let decide_ns = delay
+end
+
+* STROBE 4, EXPECT 0
+meas tran strobe4 when v(strobe)=$&half rise=5
+meas tran out4 find v(out) at=245n
+let decided = out4 gt half
+if decided ne 0
+  let errors = errors + 1
+end
+meas tran cross4 when v(out)=$&half cross=1 td=$&strobe4
+let delay = (cross4 - strobe4)*1e9
+if delay gt decide_ns
+  let decide_ns = delay
+end
+
+* STROBE 5, EXPECT 1
+meas tran strobe5 when v(strobe)=$&half rise=6
+meas tran out5 find v(out) at=295n
+let decided = out5 gt half
+if decided ne 1
+  let errors = errors + 1
+end
+meas tran cross5 when v(out)=$&half cross=1 td=$&strobe5
+let delay = (cross5 - strobe5)*1e9
+if delay gt decide_ns
+  let decide_ns = delay
+end
+
+* STROBE 6, EXPECT 0
+meas tran strobe6 when v(strobe)=$&half rise=7
+meas tran out6 find v(out) at=345n
+let decided = out6 gt half
+if decided ne 0
+  let errors = errors + 1
+end
+meas tran cross6 when v(out)=$&half cross=1 td=$&strobe6
+let delay = (cross6 - strobe6)*1e9
+if delay gt decide_ns
+  let decide_ns = delay
+end
+
+* STROBE 7, EXPECT 1
+meas tran strobe7 when v(strobe)=$&half rise=8
+meas tran out7 find v(out) at=395n
+let decided = out7 gt half
+if decided ne 1
+  let errors = errors + 1
+end
+meas tran cross7 when v(out)=$&half cross=1 td=$&strobe7
+let delay = (cross7 - strobe7)*1e9
+if delay gt decide_ns
+  let decide_ns = delay
+end
+
+* STROBE 8, EXPECT 0
+meas tran strobe8 when v(strobe)=$&half rise=9
+meas tran out8 find v(out) at=445n
+let decided = out8 gt half
+if decided ne 0
+  let errors = errors + 1
+end
+meas tran cross8 when v(out)=$&half cross=1 td=$&strobe8
+let delay = (cross8 - strobe8)*1e9
+if delay gt decide_ns
+  let decide_ns = delay
+end
+
+* IDLE SUPPLY CURRENT, RESET PHASE
+meas tran idle_current avg vdd#branch from=405n to=415n
+let idle_na = abs(idle_current)*1e9
+
+echo "decide_ns = $&decide_ns"
+echo "idle_na = $&idle_na"
+echo "errors = $&errors"
+.endc
+.end

@@ -1,0 +1,64 @@
+offset: held output with the inputs shorted, before and after the trim search
+.include cells/core.spice
+.include cells/sampler.spice
+.param cm={vdd/2}
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 2u
+
+* CLOCK
+Vclk clk_source 0 PULSE(0 {vdd} 500n 1n 1n 499n 1000n)
+Rclk clk_source clk 50
+
+* INPUTS SHORTED AT THE COMMON MODE
+Vin in_source 0 {cm}
+Rinp in_source inp 200
+Rinn in_source inn 200
+
+* TESTER
+* Reset for the first microsecond. Start is taken at the 7.5 us edge; the search holds 14
+* conversions and presents its code from the 21.5 us edge.
+Vreset rst_n 0 PWL(0 0 1u 0 1.001u {vdd})
+Vstart start 0 PWL(0 0 6.6u 0 6.601u {vdd} 7.4u {vdd} 7.401u 0)
+
+* SEARCH LOGIC IN ICARUS
+Aadc [cmp start rst_n clk] [d_cmp d_start d_rst_n d_clk] to_digital
+.model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+Asearch [d_cmp d_start d_rst_n d_clk] [d_done d_busy d_cmp_en d_swap d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] search
+.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_search_cosim.vvp"]
+Adac [d_done d_busy d_cmp_en d_swap d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] [done busy cmp_en swap trim5 trim4 trim3 trim2 trim1 trim0] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+XCdone done 0 cparasitic c=5f
+XCbusy busy 0 cparasitic c=5f
+
+* SAMPLER AND LOAD
+Xsampler vdd 0 inp inn outp outn clk ibias trim5 trim4 trim3 trim2 trim1 trim0 swap cmp_en cmp sampler
+XCloadp outp 0 cap_cmim w=25.8u l=25.8u
+XCloadn outn 0 cap_cmim w=25.8u l=25.8u
+XCcmp cmp 0 cparasitic c=20f
+
+.control
+set num_threads=1
+save vdd outp outn done trim5 trim4 trim3 trim2 trim1 trim0
+tran 1n 22.1u 0 1n
+let held = v(outp) - v(outn)
+let code = (16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)) / v(vdd) * (1 - 2*v(trim5)/v(vdd))
+
+* BEFORE AND AFTER
+meas tran before find held at=6.98u
+meas tran after find held at=21.98u
+meas tran finished find v(done) at=21.9u
+meas tran supply find v(vdd) at=21.9u
+meas tran final_code find code at=21.9u
+let untrimmed_mv = abs(before) * 1000
+echo "untrimmed_mv = $&untrimmed_mv"
+echo "code = $&final_code"
+if finished > 0.5*supply
+  let trimmed_mv = abs(after) * 1000
+  echo "trimmed_mv = $&trimmed_mv"
+else
+  echo "Error: the trim search has not finished by 21.9 us"
+end
+.endc
+.end

@@ -1,0 +1,48 @@
+power: supply power over ten conversions of a full-scale sine, search idle
+.include cells/core.spice
+.include cells/sampler.spice
+.param cm={vdd/2}
+
+* SUPPLY AND BIAS
+* The bias current is drawn from the same supply, so the average includes it.
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 2u
+
+* CLOCK
+Vclk clk_source 0 PULSE(0 {vdd} 500n 1n 1n 499n 1000n)
+Rclk clk_source clk 50
+
+* INPUT
+Vinp inp_source 0 SIN({cm} 0.275 484.375k)
+Vinn inn_source 0 SIN({cm} -0.275 484.375k)
+Rinp inp_source inp 200
+Rinn inn_source inn 200
+
+* SEARCH IDLE
+Vtrim5 trim5 0 0
+Vtrim4 trim4 0 0
+Vtrim3 trim3 0 0
+Vtrim2 trim2 0 0
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
+Vswap swap 0 0
+Vcmpen cmp_en 0 0
+
+* SAMPLER AND LOAD
+Xsampler vdd 0 inp inn outp outn clk ibias trim5 trim4 trim3 trim2 trim1 trim0 swap cmp_en cmp sampler
+XCloadp outp 0 cap_cmim w=25.8u l=25.8u
+XCloadn outn 0 cap_cmim w=25.8u l=25.8u
+XCcmp cmp 0 cparasitic c=20f
+
+.control
+set num_threads=1
+save vdd i(vdd)
+tran 1n 12.5u 0 1n
+
+* TEN CONVERSIONS AFTER TWO
+meas tran current avg i(vdd) from=2.5u to=12.5u
+meas tran supply find v(vdd) at=12u
+let supply_uw = -current * supply * 1e6
+echo "supply_uw = $&supply_uw"
+.endc
+.end

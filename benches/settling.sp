@@ -1,0 +1,62 @@
+settling: full-scale step held 450 ns, against the end of a 2 us hold
+.include cells/core.spice
+.include cells/sampler.spice
+.param cm={vdd/2}
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 2u
+
+* CLOCK
+* Six conversions at -0.05 V, then two long holds: +0.55 V from 6.5 us and -0.55 V from 9.0 us.
+* The outputs are shorted in track, so each long hold starts from zero and moves the full 0.55 V.
+Vclk clk_source 0 PWL(0 0 0.5u 0 0.501u {vdd} 1u {vdd} 1.001u 0 1.5u 0 1.501u {vdd} 2u {vdd} 2.001u 0
++ 2.5u 0 2.501u {vdd} 3u {vdd} 3.001u 0 3.5u 0 3.501u {vdd} 4u {vdd} 4.001u 0 4.5u 0 4.501u {vdd}
++ 5u {vdd} 5.001u 0 5.5u 0 5.501u {vdd} 6u {vdd} 6.001u 0 6.5u 0 6.501u {vdd} 8.5u {vdd} 8.501u 0
++ 9u 0 9.001u {vdd} 11u {vdd} 11.001u 0)
+Rclk clk_source clk 50
+
+* INPUT
+Vinp inp_source 0 PWL(0 {cm-0.025} 5.6u {cm-0.025} 5.601u {cm+0.275} 6.6u {cm+0.275} 6.601u {cm-0.275})
+Vinn inn_source 0 PWL(0 {cm+0.025} 5.6u {cm+0.025} 5.601u {cm-0.275} 6.6u {cm-0.275} 6.601u {cm+0.275})
+Rinp inp_source inp 200
+Rinn inn_source inn 200
+
+* TRIM AND SEARCH PINS
+Vtrim5 trim5 0 0
+Vtrim4 trim4 0 0
+Vtrim3 trim3 0 0
+Vtrim2 trim2 0 0
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
+Vswap swap 0 0
+Vcmpen cmp_en 0 0
+
+* SAMPLER AND LOAD
+Xsampler vdd 0 inp inn outp outn clk ibias trim5 trim4 trim3 trim2 trim1 trim0 swap cmp_en cmp sampler
+XCloadp outp 0 cap_cmim w=25.8u l=25.8u
+XCloadn outn 0 cap_cmim w=25.8u l=25.8u
+XCcmp cmp 0 cparasitic c=20f
+
+.control
+set num_threads=1
+save outp outn
+tran 1n 11u 0 1n
+let held = v(outp) - v(outn)
+
+* RISING AND FALLING STEPS
+meas tran early_rise find held at=6.95u
+meas tran final_rise find held at=8.49u
+meas tran early_fall find held at=9.45u
+meas tran final_fall find held at=10.99u
+let rise_mv = abs(early_rise - final_rise) * 1000
+let fall_mv = abs(early_fall - final_fall) * 1000
+let both = vector(2)
+let both[0] = rise_mv
+let both[1] = fall_mv
+let worst = vecmax(both)
+echo "rise_mv = $&rise_mv"
+echo "fall_mv = $&fall_mv"
+echo "error_mv = $&worst"
+.endc
+.end

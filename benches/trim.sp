@@ -1,0 +1,61 @@
+trim: held output at codes 0, +1, -1, +31 and -31 with the inputs shorted
+.include cells/core.spice
+.include cells/sampler.spice
+.param cm={vdd/2}
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 2u
+
+* CLOCK
+Vclk clk_source 0 PULSE(0 {vdd} 500n 1n 1n 499n 1000n)
+Rclk clk_source clk 50
+
+* INPUTS SHORTED AT THE COMMON MODE
+Vin in_source 0 {cm}
+Rinp in_source inp 200
+Rinn in_source inn 200
+
+* CODES
+* Code 0 for six warm-up conversions and the seventh, then +1, -1, +31 and -31, one conversion
+* each. A code changes 100 ns into the track before its hold.
+Vtrim5 trim5 0 PWL(0 0 8.1u 0 8.101u {vdd} 9.1u {vdd} 9.101u 0 10.1u 0 10.101u {vdd})
+Vtrim4 trim4 0 PWL(0 0 9.1u 0 9.101u {vdd})
+Vtrim3 trim3 0 PWL(0 0 9.1u 0 9.101u {vdd})
+Vtrim2 trim2 0 PWL(0 0 9.1u 0 9.101u {vdd})
+Vtrim1 trim1 0 PWL(0 0 9.1u 0 9.101u {vdd})
+Vtrim0 trim0 0 PWL(0 0 7.1u 0 7.101u {vdd})
+Vswap swap 0 0
+Vcmpen cmp_en 0 0
+
+* SAMPLER AND LOAD
+Xsampler vdd 0 inp inn outp outn clk ibias trim5 trim4 trim3 trim2 trim1 trim0 swap cmp_en cmp sampler
+XCloadp outp 0 cap_cmim w=25.8u l=25.8u
+XCloadn outn 0 cap_cmim w=25.8u l=25.8u
+XCcmp cmp 0 cparasitic c=20f
+
+.control
+set num_threads=1
+save outp outn
+tran 1n 11u 0 1n
+let held = v(outp) - v(outn)
+
+* HELD OUTPUT AT EACH CODE
+meas tran zero find held at=6.98u
+meas tran plus1 find held at=7.98u
+meas tran minus1 find held at=8.98u
+meas tran plus31 find held at=9.98u
+meas tran minus31 find held at=10.98u
+let step1_mv = (plus1 - minus1) / 2 * 1000
+let step_mv = (plus31 - minus31) / 62 * 1000
+let up = plus31 - zero
+let down = zero - minus31
+let range_mv = up * 1000
+if down < up
+  let range_mv = down * 1000
+end
+echo "step1_mv = $&step1_mv"
+echo "step_mv = $&step_mv"
+echo "range_mv = $&range_mv"
+.endc
+.end
