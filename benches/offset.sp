@@ -20,11 +20,13 @@ Rinn in_source inn 200
 * Reset for the first microsecond. Start is taken at the 7.5 us edge; the search holds 14
 * conversions and presents its code from the 21.5 us edge.
 Vreset rst_n 0 PWL(0 0 1u 0 1.001u {vdd})
-Vstart start 0 PWL(0 0 6.6u 0 6.601u {vdd} 7.4u {vdd} 7.401u 0)
+Vstart start 0 PWL(0 0 6.6u 0 6.601u {vdd} 7.7u {vdd} 7.701u 0)
 
 * SEARCH LOGIC IN ICARUS
+* One threshold at VDD/2. Between two thresholds the bridge gives X, and Icarus counts 0 to X and
+* X to 1 as two rising edges, which ran the search two steps a conversion.
 Aadc [cmp start rst_n clk] [d_cmp d_start d_rst_n d_clk] to_digital
-.model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+.model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 Asearch [d_cmp d_start d_rst_n d_clk] [d_done d_busy d_cmp_en d_swap d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] search
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_search_cosim.vvp"]
 Adac [d_done d_busy d_cmp_en d_swap d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] [done busy cmp_en swap trim5 trim4 trim3 trim2 trim1 trim0] to_analog

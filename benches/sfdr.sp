@@ -44,12 +44,12 @@ linearize held
 
 * RECORD
 * One sample a conversion at 6.98 us + k us, on the 2 ns grid.
-shell rm -f $SIGNOFF_DIR/held.txt
+shell rm -f held.txt
 let k = 0
 while k < 64
   let index = 3490 + k*500
   let value = held[index]
-  echo $&value >> $SIGNOFF_DIR/held.txt
+  echo $&value >> held.txt
   let k = k + 1
 end
 echo "samples = $&k"

@@ -47,8 +47,8 @@ linearize held common
 * SETTLED HOLD
 * Each hold is read 480 ns in. The start-up time is the end of the last hold that is still
 * outside 1 mV (differential) or 10 mV (common mode) of the final hold.
-let final_held = held[29480]
-let final_common = common[29480]
+let final_held = held[29980]
+let final_common = common[29980]
 let settled = 0.98
 let k = 0
 while k < 29

@@ -28,9 +28,10 @@ XMsourcep outp cmfb vdd vdd sg13_lv_pmos w=10u l=2u ng=5 as=1.7p ad=1.7p ps=16.8
 XMsourcen outn cmfb vdd vdd sg13_lv_pmos w=10u l=2u ng=5 as=1.7p ad=1.7p ps=16.8u pd=16.8u
 
 * COMPENSATION
-* 1.2 pF sets 8 MHz with the pair's 60 uS. The 6.5 kohm null is near 1/gm of the second stage.
+* 1.2 pF sets 8 MHz with the pair's 60 uS. A 13 kohm null, about twice 1/gm of the second
+* stage, moves the zero into the left half-plane: 75 degrees of margin against 54 with 1/gm.
 XCcp firstp zerop cap_cmim w=28u l=28u
 XCcn firstn zeron cap_cmim w=28u l=28u
-XRzp zerop outp vss rhigh w=0.5u l=2u
-XRzn zeron outn vss rhigh w=0.5u l=2u
+XRzp zerop outp vss rhigh w=0.5u l=4u
+XRzn zeron outn vss rhigh w=0.5u l=4u
 .ends

@@ -10,7 +10,7 @@ Vcmp cmp 0 PULSE(0 1.2 0.75u 1n 1n 1.5u 3.7u)
 
 * BRIDGES
 Aadc [cmp start rst_n clk] [d_cmp d_start d_rst_n d_clk] to_digital
-.model to_digital adc_bridge in_low=0.4 in_high=0.8
+.model to_digital adc_bridge in_low=0.6 in_high=0.6
 
 * Run from the project root after make rtl, which builds the vvp file.
 Asearch [d_cmp d_start d_rst_n d_clk] [d_done d_busy d_cmp_en d_swap d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] search

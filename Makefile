@@ -1,0 +1,55 @@
+# Sampler build, tests and sign-off. Run from the project root.
+
+PYTHON ?= python3
+IVERILOG ?= iverilog
+VVP ?= vvp
+
+RTL_BUILD = build/rtl
+COSIM = $(RTL_BUILD)/trim_search_cosim.vvp
+
+.PHONY: all rtl cells search-bench search-reset test typical signoff clean
+
+all: rtl cells
+
+# LOGIC
+rtl: $(COSIM)
+
+$(COSIM): rtl/trim_search_cosim.sv rtl/trim_search.sv
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -o $@ rtl/trim_search_cosim.sv rtl/trim_search.sv
+
+$(RTL_BUILD)/tb_trim_search.vvp: rtl/trim_search.sv rtl/tb_trim_search.sv
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -o $@ rtl/trim_search.sv rtl/tb_trim_search.sv
+
+$(RTL_BUILD)/tb_trim_reset.vvp: rtl/trim_search.sv rtl/tb_trim_reset.sv
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -o $@ rtl/trim_search.sv rtl/tb_trim_reset.sv
+
+search-bench: $(RTL_BUILD)/tb_trim_search.vvp
+	$(VVP) -n $<
+
+search-reset: $(RTL_BUILD)/tb_trim_reset.vvp
+	$(VVP) -n $<
+
+# GENERATED NETLIST
+# The trim array is typed out by its script; the check fails when the committed copy is stale.
+cells:
+	tclsh scripts/trimdac.tcl
+	git diff --exit-code -- cells/trimdac.spice
+
+# TESTS AND SIGN-OFF
+test:
+	$(PYTHON) -m pytest -q tests
+
+typical: rtl
+	signoff sim signoff/sampler.toml function --corner typical
+
+signoff: rtl
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build
