@@ -7,7 +7,7 @@ VVP ?= vvp
 RTL_BUILD = build/rtl
 COSIM = $(RTL_BUILD)/trim_search_cosim.vvp
 
-.PHONY: all rtl cells search-bench search-reset test typical signoff clean
+.PHONY: all rtl cells search-bench search-reset test check typical signoff clean
 
 all: rtl cells
 
@@ -41,6 +41,8 @@ cells:
 # TESTS AND SIGN-OFF
 test:
 	$(PYTHON) -m pytest -q tests
+
+check: test cells signoff
 
 typical: rtl
 	signoff sim signoff/sampler.toml function --corner typical

@@ -8,6 +8,8 @@ XMp a onb b well sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 
 * WELL
 * On: the well follows b. Off: the well returns to VDD, so a moving a never forward-biases it.
+* The VDD switch sits in its own well at VDD. In the switched well its source would be a p+
+* diffusion at VDD over a well at signal level.
 XMwellsignal well onb b well sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMwellvdd well on vdd well sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMwellvdd well on vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 .ends

@@ -17,9 +17,34 @@ XCphi1e phi1e 0 cparasitic c=30f
 XCphi1eb phi1eb 0 cparasitic c=30f
 XCstrobe strobe 0 cparasitic c=20f
 
+* SUPPLY RAMP COPY
+* A second copy powers up from 0 V over 1 us with the clock running and scaled to its supply.
+Vramp vddramp 0 PWL(0 0 1u {vdd})
+Bclkramp clkrampsource 0 V = v(clksource)*v(vddramp)/{vdd}
+Rclkramp clkrampsource clkramp 50
+Xramp vddramp vss clkramp rampphi1 rampphi1b rampphi1e rampphi1eb rampphi2 rampphi2b rampstrobe nocg
+XCrampphi1 rampphi1 0 cparasitic c=60f
+XCrampphi1b rampphi1b 0 cparasitic c=60f
+XCrampphi2 rampphi2 0 cparasitic c=60f
+XCrampphi2b rampphi2b 0 cparasitic c=60f
+XCrampphi1e rampphi1e 0 cparasitic c=30f
+XCrampphi1eb rampphi1eb 0 cparasitic c=30f
+XCrampstrobe rampstrobe 0 cparasitic c=20f
+
 .control
 set num_threads=1
-save vdd clk phi1 phi1b phi1e phi1eb phi2 phi2b strobe
+save vdd clk phi1 phi1b phi1e phi1eb phi2 phi2b strobe vddramp
+
+* NODES OF THE CELL
+set cellnodes = ( clkb clkdelayed clkhold clkholdstack clkstage1 clkstage2 clkstage3 early latch1 latch1stack latch2 latch2stack late lateb latestack off1 off1delayed off1stage1 off2 off2delayed off2stage1 on1 on1delayed on1stage1 on2 on2b strobeb strobebstack )
+set ports = ( phi1 phi1b phi1e phi1eb phi2 phi2b strobe )
+foreach node $cellnodes
+  save xnocg.$node xramp.$node
+end
+foreach port $ports
+  save ramp$port
+end
+
 tran 20p 2.2u
 let half = v(vdd)[0]/2
 
@@ -99,6 +124,58 @@ let edges[12] = strobe_rise_time
 let edges[13] = strobe_fall_time
 let edge_ns = vecmax(edges)*1e9
 
+* NODE EXCURSION BEYOND THE RAILS
+let node_max = -1
+let node_min = -1
+let ramp_node_max = -1
+let ramp_node_min = -1
+set highest = none
+set lowest = none
+foreach node $cellnodes
+  let top = vecmax(v(xnocg.$node) - v(vdd))
+  let bottom = -vecmin(v(xnocg.$node))
+  if top > node_max
+    let node_max = top
+    set highest = $node
+  end
+  if bottom > node_min
+    let node_min = bottom
+    set lowest = $node
+  end
+  let top = vecmax(v(xramp.$node) - v(vddramp))
+  let bottom = -vecmin(v(xramp.$node))
+  if top > ramp_node_max
+    let ramp_node_max = top
+  end
+  if bottom > ramp_node_min
+    let ramp_node_min = bottom
+  end
+end
+foreach port $ports
+  let top = vecmax(v($port) - v(vdd))
+  let bottom = -vecmin(v($port))
+  if top > node_max
+    let node_max = top
+    set highest = $port
+  end
+  if bottom > node_min
+    let node_min = bottom
+    set lowest = $port
+  end
+  let top = vecmax(v(ramp$port) - v(vddramp))
+  let bottom = -vecmin(v(ramp$port))
+  if top > ramp_node_max
+    let ramp_node_max = top
+  end
+  if bottom > ramp_node_min
+    let ramp_node_min = bottom
+  end
+end
+let node_max_mv = node_max*1e3
+let node_min_mv = node_min*1e3
+let ramp_node_max_mv = ramp_node_max*1e3
+let ramp_node_min_mv = ramp_node_min*1e3
+
 echo "gap_phi1e_phi1_ns = $&gap_phi1e_phi1_ns"
 echo "gap_phi1_phi2_ns = $&gap_phi1_phi2_ns"
 echo "strobe_to_phi2_ns = $&strobe_to_phi2_ns"
@@ -108,5 +185,10 @@ echo "clk_to_phi2_ns = $&clk_to_phi2_ns"
 echo "strobe_width_ns = $&strobe_width_ns"
 echo "skew_ns = $&skew_ns"
 echo "edge_ns = $&edge_ns"
+echo "node_max_mv = $&node_max_mv"
+echo "node_min_mv = $&node_min_mv"
+echo "ramp_node_max_mv = $&ramp_node_max_mv"
+echo "ramp_node_min_mv = $&ramp_node_min_mv"
+echo "highest node $highest, lowest node $lowest"
 .endc
 .end

@@ -1,0 +1,80 @@
+rocksteady_sampler datasheet
+============================
+
+The sampler is a fully differential, bootstrapped, bottom-plate flip-around sample-and-hold on
+IHP SG13G2 sg13_lv devices and cap_cmim capacitors. It samples a 1.1 Vpp differential input at
+1 MS/s onto 1 pF per side and holds it on its outputs for a SAR digitiser. An on-chip trim array,
+set by a comparator and a search engine on the tester, removes the amplifier offset. The figures
+are those of the specification. Measured values are in the README's results table, each with the
+run that made it.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - vdd, vss
+     - supply
+     - 1.08 V to 1.32 V, 0 C to 100 C
+   * - inp, inn
+     - analog in
+     - differential input, 1.1 Vpp full scale, common mode VCM +- 50 mV, source up to 200 ohm
+   * - outp, outn
+     - analog out
+     - held differential output, up to 1 pF per side
+   * - clk
+     - digital in
+     - 1 MHz, 50 % duty. High is hold, low is track. The sample is taken at the rising edge
+   * - ibias
+     - current in
+     - 2 uA into the pin from a source at or above 0.5 V
+   * - trim[5:0]
+     - digital in
+     - trim code in sign and magnitude. trim[5] set is negative, trim[4:0] is the magnitude
+   * - swap
+     - digital in
+     - exchanges the comparator inputs
+   * - cmp_en
+     - digital in
+     - enables the comparator clock. Tie low in normal operation
+   * - cmp
+     - digital out
+     - comparator decision, high when outp > outn (swap low), valid from 20 ns after clk falls
+       until the next clk falling edge
+
+Interface requirements
+----------------------
+
+- VCM is VDD/2, made on chip from the supply. The input common mode must stay within
+  VCM +- 50 mV. Outside that range the amplifier input common mode in hold
+  (VTOP + VCM - Vin,cm, with VTOP = VDD/4) leaves the range of the PMOS input pair.
+- Each trim code moves the held differential output by about 1.07 mV at 1.08 V and 1.31 mV at
+  1.32 V. Code +31 and code -31 reach at least 31 mV at 1.08 V.
+- ``trim``, ``swap`` and ``cmp_en`` may change only while ``clk`` is low, or within 2 ns of its
+  rising edge, because the trim array steps at the start of each hold.
+
+Operation
+---------
+
+In track (clk low) each bootstrapped switch connects the left plate of its sampling capacitor to
+its input, the right plate is held at VTOP, and the outputs are shorted together. The rising edge
+of clk opens the bottom-plate switches first, which fixes the sample, and then the input switches.
+The left plates are then connected to the outputs and the amplifier drives the held value onto
+them with unity gain. At the falling edge of clk the comparator clock rises first, and the hold
+ends at least 5 ns later.
+
+Trim procedure
+--------------
+
+1. Short inp and inn together and drive them at VCM, or at a voltage within VCM +- 50 mV, through
+   at most 200 ohm. Grounded or floating inputs leave the amplifier off, and the search then
+   presents a meaningless code.
+2. Run clk at 1 MHz and reset the search logic (``rst_n`` low, then high).
+3. Raise ``start`` across a rising edge of clk. The search runs 14 conversions, first with the
+   comparator in its normal polarity and then with ``swap`` set, and raises ``done`` with the mean
+   of the two codes on ``trim``.
+4. Store the code and apply it on ``trim[5:0]`` in operation.

@@ -1,0 +1,65 @@
+Design failures
+===============
+
+Each failure met while bringing up the first transistor cut, with its cause and fix. Figures are
+from ``signoff sim`` runs at the typical corner unless a corner is named.
+
+Amplifier outputs stuck at the rails
+------------------------------------
+The first OTA netlist drove ``outp`` from the input on ``inp`` through an inverting path, so the
+flip-around loop had positive feedback and the outputs sat at 0 V and 1.19 V. The input pair
+drains were swapped so that ``outp - outn = +A (inp - inn)``.
+
+Gain error of 0.6 % at full scale
+---------------------------------
+With 1 um second-stage devices and the cross-coupled loads at 0.8 of the diodes, the OTA gain was
+about 300 (first stage 12, second stage 27), and a 0.4 V hold came out 2.4 mV low. The second
+stage went to L = 2 um and the cross-coupled share to 0.95 of the diodes. The gain is now about
+700 and the function error 1.3 mV, still mostly gain error. More gain is open work.
+
+Slow common-mode settling from the operating point
+--------------------------------------------------
+The operating point leaves the CMFB node floating, and the solver put it near 0.79 V, so every run
+started with both outputs near 0 V. With 50 fF refresh capacitors the output common mode recovered
+by about a third each conversion, and the first held values were 0.1 V from VCM. The refresh
+capacitors are now 100 fF, and every transient bench runs six warm-up conversions. From a supply
+ramp the common mode is within 10 mV after 6 us.
+
+Output common mode 15 mV below VCM
+----------------------------------
+The refresh charge centres the outputs only when the reference PMOS diode carries the same
+current density as the second-stage sources at balance. With a 2 um diode the outputs settled
+15 mV low. A 1.7 um diode brings them within 2.4 mV of VCM.
+
+Phase margin of 54 degrees
+--------------------------
+A nulling resistor equal to 1/gm of the second stage (6.5 kohm) cancelled the right half-plane
+zero but left the output pole near crossover (54 degrees at 9.6 MHz). 13 kohm moves the zero into
+the left half-plane, where it cancels most of the output pole (75 degrees at 10.7 MHz).
+
+DC closure of the small-signal benches
+--------------------------------------
+The 1 Tohm closures of the review were no closure at all. The solver's gmin (1e-12 S) is as large,
+and about 80 pA of gate leakage flows at the CMFB node, so the operating point put the outputs at
+12 mV and the virtual grounds at 0.76 V. The virtual grounds now close through 1 Gohm, which acts
+only below 160 Hz against 1 pF, and the CMFB node through 10 Mohm from a copy of the refresh
+charge that follows only the common mode.
+
+Trim search ran two steps a conversion
+--------------------------------------
+The analog-to-digital bridge had two thresholds, 0.3 and 0.7 of VDD. Between them it passes X, and
+Icarus takes both 0 to X and X to 1 as rising edges, so each clock edge advanced the search twice.
+A single threshold at VDD/2 removed the X state.
+
+Bench faults
+------------
+- The offset bench released ``start`` 100 ns before the clock edge meant to take it, so the search
+  never began. The start pulse now spans the edge.
+- The start-up bench read its final value 480 ns into a track, not a hold, and reported a held
+  output of 12 mV. It reads 480 ns into the last hold.
+
+Comparator decisions repeating the last one
+-------------------------------------------
+With the StrongARM nodes driving the set-reset latch directly, the NAND input capacitance changed
+with the stored state and acted as an offset, so every 0.1 mV decision repeated the previous one.
+Two inverters per side now buffer the latch nodes.
