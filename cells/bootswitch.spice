@@ -20,7 +20,10 @@ XMwelltop well vdd top well sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 
 * BOTTOM PLATE
 * Grounded directly by phib, so the plate falls one gate delay before the gate pull-down acts.
+* A second device holds it at vss until the kick has shared the top plate's charge with the gate,
+* which otherwise pulls the floating plate 0.34 V below ground at slow_cold.
 XMbottom bottom phib vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbottomhold bottom release vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMfollow bottom boost in vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * TOP PLATE TO GATE
@@ -50,6 +53,13 @@ XMnora enable phi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 XMnorb enable delayed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMnorc norstack phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMnord enable delayed norstack vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* RELEASE
+* Falls about a nanosecond after the kick starts, when the gate has taken its charge. The 46 fF
+* sets the delay and keeps the inverter's own coupling from lifting the node past VDD.
+XMreleasen release delayed vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMreleasep release delayed vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+XCrelease release vss cap_cmim w=5.5u l=5.5u
 
 * WIRE LOADS
 XCwboost boost vss cparasitic c=5f
