@@ -2,9 +2,10 @@
 
 * SWITCH
 * At slow_cold a mid-scale level leaves both devices near threshold. The PMOS well is tied to the
-* signal while the gate is on, which removes its body effect and keeps the switch below 8 kohm.
-XMn a on b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMp a onb b well sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* signal while the gate is on, which removes its body effect. 4u and 8u keep the switch below
+* 8 kohm at mid-scale.
+XMn a on b vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XMp a onb b well sg13_lv_pmos w=8u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.7u pd=10.7u
 
 * WELL
 * On: the well follows b. Off: the well returns to VDD, so a moving a never forward-biases it.

@@ -63,3 +63,22 @@ Comparator decisions repeating the last one
 With the StrongARM nodes driving the set-reset latch directly, the NAND input capacitance changed
 with the stored state and acted as an offset, so every 0.1 mV decision repeated the previous one.
 Two inverters per side now buffer the latch nodes.
+
+Feedback switch at 18 kohm
+--------------------------
+The first pass gate (1 um NMOS, 2 um PMOS) measured 18 kohm at 0.54 V at slow_cold, over the
+8 kohm that the loop's phase margin allows. Both devices are four times wider now, 4.3 kohm at
+worst.
+
+Pass-gate well switch forward-biased
+------------------------------------
+The PMOS that returns the switched well to VDD had its body on that well. While the gate was on,
+the well sat at signal level under a p+ source at VDD, 0.79 V forward. The device now sits in its
+own well at VDD.
+
+Boost capacitor bottom plate below ground
+-----------------------------------------
+At turn-on the top plate shares its charge with the switch gate before the follower connects the
+bottom plate to the input, and the floating bottom plate fell 0.34 V below ground at slow_cold.
+A second NMOS now holds it at vss until about a nanosecond after the kick, which leaves a 60 mV to
+95 mV dip.
