@@ -6,11 +6,13 @@ function: held error over eight DC levels across full scale
 .param step={1.1/7}
 
 * SUPPLY AND BIAS
-Vdd vdd 0 {vdd}
+* The run starts from empty capacitors and a 100 ns supply ramp (uic): the operating point in
+* track fails to converge at slow_cold, with the CMFB node and the latches undetermined.
+Vdd vdd 0 PWL(0 0 100n {vdd})
 Ibias vdd ibias 2u
 
 * CLOCK
-* High is hold. Six warm-up conversions let the CMFB refresh settle from the operating point.
+* High is hold. Six warm-up conversions let the CMFB refresh settle from the start.
 Vclk clk_source 0 PULSE(0 {vdd} 500n 1n 1n 499n 1000n)
 Rclk clk_source clk 50
 
@@ -47,7 +49,7 @@ XCcmp cmp 0 cparasitic c=20f
 .control
 set num_threads=1
 save outp outn inp_source inn_source
-tran 1n 14u 0 1n
+tran 1n 14u 0 1n uic
 let held = v(outp) - v(outn)
 let input = v(inp_source) - v(inn_source)
 

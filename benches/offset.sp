@@ -4,7 +4,9 @@ offset: held output with the inputs shorted, before and after the trim search
 .param cm={vdd/2}
 
 * SUPPLY AND BIAS
-Vdd vdd 0 {vdd}
+* The run starts from empty capacitors and a 100 ns supply ramp (uic): the operating point in
+* track fails to converge at slow_cold, with the CMFB node and the latches undetermined.
+Vdd vdd 0 PWL(0 0 100n {vdd})
 Ibias vdd ibias 2u
 
 * CLOCK
@@ -43,7 +45,7 @@ XCcmp cmp 0 cparasitic c=20f
 .control
 set num_threads=1
 save vdd outp outn done trim5 trim4 trim3 trim2 trim1 trim0
-tran 1n 22.1u 0 1n
+tran 1n 22.1u 0 1n uic
 let held = v(outp) - v(outn)
 let code = (16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)) / v(vdd) * (1 - 2*v(trim5)/v(vdd))
 

@@ -4,8 +4,10 @@ power: supply power over ten conversions of a full-scale sine, search idle
 .param cm={vdd/2}
 
 * SUPPLY AND BIAS
+* The run starts from empty capacitors and a 100 ns supply ramp (uic): the operating point in
+* track fails to converge at slow_cold, with the CMFB node and the latches undetermined.
 * The bias current is drawn from the same supply, so the average includes it.
-Vdd vdd 0 {vdd}
+Vdd vdd 0 PWL(0 0 100n {vdd})
 Ibias vdd ibias 2u
 
 * CLOCK
@@ -37,11 +39,11 @@ XCcmp cmp 0 cparasitic c=20f
 .control
 set num_threads=1
 save vdd i(vdd)
-tran 1n 12.5u 0 1n
+tran 1n 14.5u 0 1n uic
 
-* TEN CONVERSIONS AFTER TWO
-meas tran current avg i(vdd) from=2.5u to=12.5u
-meas tran supply find v(vdd) at=12u
+* TEN CONVERSIONS AFTER FOUR
+meas tran current avg i(vdd) from=4.5u to=14.5u
+meas tran supply find v(vdd) at=14u
 let supply_uw = -current * supply * 1e6
 echo "supply_uw = $&supply_uw"
 .endc

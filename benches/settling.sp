@@ -4,7 +4,9 @@ settling: full-scale step held 450 ns, against the end of a 2 us hold
 .param cm={vdd/2}
 
 * SUPPLY AND BIAS
-Vdd vdd 0 {vdd}
+* The run starts from empty capacitors and a 100 ns supply ramp (uic): the operating point in
+* track fails to converge at slow_cold, with the CMFB node and the latches undetermined.
+Vdd vdd 0 PWL(0 0 100n {vdd})
 Ibias vdd ibias 2u
 
 * CLOCK
@@ -41,7 +43,7 @@ XCcmp cmp 0 cparasitic c=20f
 .control
 set num_threads=1
 save outp outn
-tran 1n 11u 0 1n
+tran 1n 11u 0 1n uic
 let held = v(outp) - v(outn)
 
 * RISING AND FALLING STEPS

@@ -4,7 +4,9 @@ sfdr: 64 coherent held samples of a full-scale 484.375 kHz input
 .param cm={vdd/2}
 
 * SUPPLY AND BIAS
-Vdd vdd 0 {vdd}
+* The run starts from empty capacitors and a 100 ns supply ramp (uic): the operating point in
+* track fails to converge at slow_cold, with the CMFB node and the latches undetermined.
+Vdd vdd 0 PWL(0 0 100n {vdd})
 Ibias vdd ibias 2u
 
 * CLOCK
@@ -38,7 +40,7 @@ XCcmp cmp 0 cparasitic c=20f
 .control
 set num_threads=1
 save outp outn
-tran 2n 70u 0 2n
+tran 2n 70u 0 2n uic
 let held = v(outp) - v(outn)
 linearize held
 

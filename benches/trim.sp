@@ -4,7 +4,9 @@ trim: held output at codes 0, +1, -1, +31 and -31 with the inputs shorted
 .param cm={vdd/2}
 
 * SUPPLY AND BIAS
-Vdd vdd 0 {vdd}
+* The run starts from empty capacitors and a 100 ns supply ramp (uic): the operating point in
+* track fails to converge at slow_cold, with the CMFB node and the latches undetermined.
+Vdd vdd 0 PWL(0 0 100n {vdd})
 Ibias vdd ibias 2u
 
 * CLOCK
@@ -37,7 +39,7 @@ XCcmp cmp 0 cparasitic c=20f
 .control
 set num_threads=1
 save outp outn
-tran 1n 11u 0 1n
+tran 1n 11u 0 1n uic
 let held = v(outp) - v(outn)
 
 * HELD OUTPUT AT EACH CODE

@@ -13,6 +13,13 @@ XMcrossedplusp inn swapb plus vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.3
 XMcrossedminusn inp swap minus vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMcrossedminusp inp swapb minus vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* INPUT RESERVOIRS
+* The pair draws its gate charge from these 100 fF at the strobe, not through the switches.
+* Through the switches, their mismatched resistance gave an offset that the swap does not
+* reverse, 4 mV sigma, which the two-polarity search cannot remove.
+XCplus plus vss cap_cmim w=8.1u l=8.1u
+XCminus minus vss cap_cmim w=8.1u l=8.1u
+
 * CLOCK GATE
 * The clock driver carries the tail and four reset gates, about 10 fF.
 XMclockbna clockb strobe clockbstack vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

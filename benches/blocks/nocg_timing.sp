@@ -131,6 +131,8 @@ let ramp_node_max = -1
 let ramp_node_min = -1
 set highest = none
 set lowest = none
+set ramphighest = none
+set ramplowest = none
 foreach node $cellnodes
   let top = vecmax(v(xnocg.$node) - v(vdd))
   let bottom = -vecmin(v(xnocg.$node))
@@ -146,9 +148,11 @@ foreach node $cellnodes
   let bottom = -vecmin(v(xramp.$node))
   if top > ramp_node_max
     let ramp_node_max = top
+    set ramphighest = $node
   end
   if bottom > ramp_node_min
     let ramp_node_min = bottom
+    set ramplowest = $node
   end
 end
 foreach port $ports
@@ -166,9 +170,11 @@ foreach port $ports
   let bottom = -vecmin(v(ramp$port))
   if top > ramp_node_max
     let ramp_node_max = top
+    set ramphighest = $port
   end
   if bottom > ramp_node_min
     let ramp_node_min = bottom
+    set ramplowest = $port
   end
 end
 let node_max_mv = node_max*1e3
@@ -189,6 +195,6 @@ echo "node_max_mv = $&node_max_mv"
 echo "node_min_mv = $&node_min_mv"
 echo "ramp_node_max_mv = $&ramp_node_max_mv"
 echo "ramp_node_min_mv = $&ramp_node_min_mv"
-echo "highest node $highest, lowest node $lowest"
+echo "highest node $highest, lowest node $lowest, with supply ramp $ramphighest and $ramplowest"
 .endc
 .end
