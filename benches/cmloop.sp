@@ -40,7 +40,9 @@ Rcharge charge control 10meg noisy=0
 .control
 set num_threads=1
 op
-let common_error = abs((v(outp) + v(outn))/2 - v(vcm))
+let common_mv = ((v(outp) + v(outn))/2 - v(vcm)) * 1000
+let common_error = abs(common_mv) / 1000
+echo "common_mv = $&common_mv"
 if common_error > 5m
   echo "Error: the outputs sit more than 5 mV from VCM"
   quit

@@ -48,7 +48,9 @@ Rtemp celsius 0 1meg noisy=0
 .control
 set num_threads=1
 op
-let common_error = abs((v(outp) + v(outn))/2 - v(vcm))
+let common_mv = ((v(outp) + v(outn))/2 - v(vcm)) * 1000
+let common_error = abs(common_mv) / 1000
+echo "common_mv = $&common_mv"
 let differential = abs(v(outp) - v(outn))
 let kelvin = v(celsius) + 273.15
 set kelvin = "$&kelvin"
