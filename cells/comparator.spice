@@ -24,6 +24,8 @@ XCminus minus vss cap_cmim w=8.1u l=8.1u
 * The clock driver carries the tail and four reset gates, about 10 fF.
 XMclockbna clockb strobe clockbstack vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMclockbnb clockbstack en vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* Stack nodes get 14 fF so a falling gate cannot pull them below ground while they float.
+XCclockbstack clockbstack vss cap_cmim w=3u l=3u
 XMclockbpa clockb strobe vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMclockbpb clockb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMclockn clock clockb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -65,10 +67,12 @@ XMresetp resetlow resethigh vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p a
 * Both inputs are high in reset, so out holds the last decision.
 XMoutna out setlow outstack vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMoutnb outstack outb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCoutstack outstack vss cap_cmim w=3u l=3u
 XMoutpa out setlow vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMoutpb out outb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMoutbna outb resetlow outbstack vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMoutbnb outbstack out vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCoutbstack outbstack vss cap_cmim w=3u l=3u
 XMoutbpa outb resetlow vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMoutbpb outb out vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends
