@@ -19,6 +19,8 @@ XCstrobe strobe 0 cparasitic c=20f
 
 * SUPPLY RAMP COPY
 * A second copy powers up from 0 V over 1 us with the clock running and scaled to its supply.
+* The transient starts from zero (uic) because the operating point of a copy at 0 V supply fails at slow_cold,
+* so the first 50 ns of the nominal copy, its own power-up step, are left out of node_max_mv and node_min_mv.
 Vramp vddramp 0 PWL(0 0 1u {vdd})
 Bclkramp clkrampsource 0 V = v(clksource)*v(vddramp)/{vdd}
 Rclkramp clkrampsource clkramp 50
@@ -45,7 +47,7 @@ foreach port $ports
   save ramp$port
 end
 
-tran 20p 2.2u
+tran 20p 2.2u uic
 let half = v(vdd)[0]/2
 
 * RISING CLOCK, SECOND CYCLE
@@ -133,9 +135,10 @@ set highest = none
 set lowest = none
 set ramphighest = none
 set ramplowest = none
+let settled = time gt 50e-9
 foreach node $cellnodes
-  let top = vecmax(v(xnocg.$node) - v(vdd))
-  let bottom = -vecmin(v(xnocg.$node))
+  let top = vecmax((v(xnocg.$node) - v(vdd))*settled - 10*(1 - settled))
+  let bottom = -vecmin(v(xnocg.$node)*settled + 10*(1 - settled))
   if top > node_max
     let node_max = top
     set highest = $node
@@ -156,8 +159,8 @@ foreach node $cellnodes
   end
 end
 foreach port $ports
-  let top = vecmax(v($port) - v(vdd))
-  let bottom = -vecmin(v($port))
+  let top = vecmax((v($port) - v(vdd))*settled - 10*(1 - settled))
+  let bottom = -vecmin(v($port)*settled + 10*(1 - settled))
   if top > node_max
     let node_max = top
     set highest = $port
