@@ -61,6 +61,10 @@ XMreleasen release delayed vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.
 XMreleasep release delayed vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
 XCrelease release vss cap_cmim w=5.5u l=5.5u
 
+* DELAYED PHASE LOAD
+* Steadies the kick gate against the dip of the bottom plate at turn-on.
+XCdelayed delayed vss cap_cmim w=3u l=3u
+
 * WIRE LOADS
 XCwboost boost vss cparasitic c=5f
 XCwtop top vss cparasitic c=3f

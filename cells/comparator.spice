@@ -44,6 +44,12 @@ XMcrossnp latchplus latchminus drainplus vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0
 XMcrosspm latchminus latchplus vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMcrosspp latchplus latchminus vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* LATCH NODE LOADS
+* The rising clock lifts the precharged nodes through the reset devices; 14 fF holds the lift near
+* 30 mV. It costs decision time, which is spent from the 7 ns that the strobe leads the hold end.
+XClatchplus latchplus vss cap_cmim w=3u l=3u
+XClatchminus latchminus vss cap_cmim w=3u l=3u
+
 * RESET
 * The pair drains are precharged too, so no memory of the last decision is left.
 XMresetlatchminus latchminus clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
