@@ -43,16 +43,15 @@ XMcascode boost vdd pull vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 XMpulldown pull enable vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * DELAY AND ENABLE
-* Two inverters delay phi. The NOR releases the pull-down at once when phi rises and enables it
-* only after the delayed copy has fallen.
+* Two inverters delay phi. The pull-down follows the inverse of the delayed phase, so it lets go
+* of the gate only as the kick starts, and holds it while the control node falls, and it is
+* enabled at turn-off only after the delayed phase has fallen.
 XMdelay1n early phi vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMdelay1p early phi vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
 XMdelay2n delayed early vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMdelay2p delayed early vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMnora enable phi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMnorb enable delayed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMnorc norstack phi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMnord enable delayed norstack vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMenablen enable delayed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMenablep enable delayed vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * RELEASE
 * Falls about a nanosecond after the kick starts, when the gate has taken its charge. The 46 fF

@@ -27,6 +27,8 @@ meas tran vout_track find v(out) at=1.45u
 meas tran boost find v(xswitch.boost) at=1.45u
 meas tran bottom_min min v(xswitch.bottom) from=0.9u to=1.1u
 meas tran boost_max max v(xswitch.boost) from=0.9u to=2u
+meas tran boost_min min v(xswitch.boost) from=0.9u to=1.1u
+meas tran top_max max v(xswitch.top) from=0.9u to=2u
 let ron_ohm = (vin_track - vout_track) / 10u
 let ratio = (boost - vin_track) / v(vdd)[0]
 let bottom_dip_mv = -bottom_min * 1000
