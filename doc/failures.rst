@@ -82,3 +82,42 @@ At turn-on the top plate shares its charge with the switch gate before the follo
 bottom plate to the input, and the floating bottom plate fell 0.34 V below ground at slow_cold.
 A second NMOS now holds it at vss until about a nanosecond after the kick, which leaves a 60 mV to
 95 mV dip.
+
+Operating point fails at slow_cold
+----------------------------------
+At slow_cold the operating point in track did not converge (gmin and source stepping both
+failed), with the CMFB node floating and the clock generator and comparator latches undetermined.
+The transient benches now start from empty capacitors and a 100 ns supply ramp, and the six
+warm-up conversions cover the start-up.
+
+Comparator offset that the swap does not reverse
+------------------------------------------------
+The two-polarity search cancels an offset that changes sign with ``swap``. With mismatch, the
+trimmed output was still 1.4 mV to 9.9 mV off, because part of the comparator offset stayed
+fixed to the outputs whatever the swap state (4.4 mV sigma). The latch input gates drew their
+charge at the strobe through the swap switches, so the switches' mismatched resistance became an
+offset of each path. 100 fF at each latch input supplies that charge locally, and the fixed part
+fell below the 0.5 mV resolution of the comparator offset bench.
+
+Output common mode outside 5 mV at slow_hot
+-------------------------------------------
+The D9 check refused the small-signal benches at slow_hot, where the outputs sat 6.9 mV above VCM.
+The reference diode was resized (1.74 um) to centre the spread, now -3.3 mV to +4.0 mV over the
+corners.
+
+Clock coupling past the rails
+-----------------------------
+The first stress run found 0.61 V of overstress, all from capacitive coupling into small floating
+nodes:
+
+- The clock generator's long-channel, minimum-width delay inverters have a gate-drain
+  capacitance in triode comparable to the node they drive, so a fast input edge kicked their
+  outputs 0.3 V past the rails. Each delay node now carries a 38 fF capacitor with shorter
+  inverters, and the stack nodes of two-input gates 14 fF.
+- The stack nodes of the trim decode and comparator gates, floating while the upper device is
+  off, were pulled 0.19 V below ground by a falling gate. They carry 14 fF.
+- The rising comparator clock lifted the precharged latch nodes 0.12 V above VDD through the reset
+  devices. 14 fF on each holds the lift down, and the 0.1 mV decision still takes 4.1 ns at
+  slow_cold.
+- The switch gate dipped 65 mV below ground at turn-on as the control node fell. The pull-down
+  now lets go of the gate only when the kick starts, which halves the dip.
