@@ -52,6 +52,8 @@ signoff: rtl
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

@@ -35,7 +35,7 @@ Rfeedbackn outn vgn 1G noisy=0
 Rtopp vgp vtop 1G noisy=0
 Rtopn vgn vtop 1G noisy=0
 Bcharge charge 0 V = v(xcmfb.reference) + (v(outp) + v(outn))/2 - v(vcm)
-Rcharge charge control 10meg noisy=0
+Rcharge charge control 1meg noisy=0
 
 .control
 set num_threads=1

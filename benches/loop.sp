@@ -37,14 +37,14 @@ XCloadp outp 0 cap_cmim w=25.8u l=25.8u
 XCloadn outn 0 cap_cmim w=25.8u l=25.8u
 
 * DC CLOSURE
-* As in the noise bench: 1 Gohm at the virtual grounds, a 10 Mohm common-mode copy of the
+* As in the noise bench: 1 Gohm at the virtual grounds, a 1 Mohm common-mode copy of the
 * refresh charge into the CMFB node.
 Rfeedbackp outp vgp 1G noisy=0
 Rfeedbackn outn vgn 1G noisy=0
 Rtopp vgp vtop 1G noisy=0
 Rtopn vgn vtop 1G noisy=0
 Bcharge charge 0 V = v(xcore.xcmfb.reference) + (v(outp) + v(outn))/2 - v(vcm)
-Rcharge charge cmfb 10meg noisy=0
+Rcharge charge cmfb 1meg noisy=0
 
 .control
 set num_threads=1

@@ -33,13 +33,14 @@ XCloadn outn 0 cap_cmim w=25.8u l=25.8u
 * Noiseless 1 Gohm paths give the floating virtual grounds and the CMFB node the operating
 * point that the switched capacitors would hold. 1 Tohm loses to the solver's gmin and the gate
 * leakage, so 1 Gohm is used. Against 1 pF it acts only below 160 Hz. The CMFB node carries
-* about 80 pA of gate leakage and gets 10 Mohm; its copy follows the common mode only.
+* about 80 pA of gate leakage and gets 1 Mohm, which also keeps the operating point unique at
+* slow_cold (10 Mohm let the outputs settle 34 mV low). Its copy follows the common mode only.
 Rfeedbackp outp vgp 1G noisy=0
 Rfeedbackn outn vgn 1G noisy=0
 Rtopp vgp vtop 1G noisy=0
 Rtopn vgn vtop 1G noisy=0
 Bcharge charge 0 V = v(xcore.xcmfb.reference) + (v(outp) + v(outn))/2 - v(vcm)
-Rcharge charge cmfb 10meg noisy=0
+Rcharge charge cmfb 1meg noisy=0
 
 * TEMPERATURE
 Btemp celsius 0 V = temper

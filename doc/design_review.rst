@@ -77,7 +77,7 @@ Where that bench does not yet hold the case, the row says so and the item is on
        linearise a saturated circuit.
      - high
      - Noiseless DC closures and a check that both outputs sit within 5 mV of VCM before .ac or
-       .noise. The closures are 1 Gohm and 10 Mohm, not 1 Tohm (see ``doc/failures.rst``).
+       .noise. The closures are 1 Gohm and 1 Mohm, not 1 Tohm (see ``doc/failures.rst``).
      - loop, cmloop and noise benches.
    * - D10
      - The benches as planned need about 50 minutes of CPU on 8 cores.

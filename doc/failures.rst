@@ -42,7 +42,7 @@ DC closure of the small-signal benches
 The 1 Tohm closures of the review were no closure at all. The solver's gmin (1e-12 S) is as large,
 and about 80 pA of gate leakage flows at the CMFB node, so the operating point put the outputs at
 12 mV and the virtual grounds at 0.76 V. The virtual grounds now close through 1 Gohm, which acts
-only below 160 Hz against 1 pF, and the CMFB node through 10 Mohm from a copy of the refresh
+only below 160 Hz against 1 pF, and the CMFB node through 1 Mohm from a copy of the refresh
 charge that follows only the common mode.
 
 Trim search ran two steps a conversion
