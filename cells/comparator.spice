@@ -79,6 +79,8 @@ XMoutpb out outb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps
 XMoutbna outb resetlow outbstack vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMoutbnb outbstack out vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XCoutbstack outbstack vss cap_cmim w=3u l=3u
+* The inner latch output has only gate load; 14 fF keeps the set pulse from pulling it below ground.
+XCoutb outb vss cap_cmim w=3u l=3u
 XMoutbpa outb resetlow vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMoutbpb outb out vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends
