@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete
-cases through it at the worst corners. A second reading of the plan added cases R1 and R2. The
+Before design work, reviewers who had no part in the plan worked concrete cases through it at
+the worst corners. A second reading of the plan added cases R1 and R2. The
 table gives each fault found, its severity, the fix taken and the bench or run that holds it.
 Where that bench does not yet hold the case, the row says so and the item is on
 ``signoff/pending``.
@@ -15,7 +15,7 @@ Where that bench does not yet hold the case, the row says so and the item is on
      - failing case
      - severity
      - fix
-     - covered by
+     - held by
    * - D1
      - A weak-inversion input pair slews a 0.6 V step for 220 ns at slow_hot and misses 0.3 mV at
        450 ns.
@@ -51,7 +51,8 @@ Where that bench does not yet hold the case, the row says so and the item is on
      - medium
      - Main switch 8 um / 0.13 um for Ron below 180 ohm at slow_cold. The stress bench runs the
        484.375 kHz full-scale sine.
-     - stress bench. The Ron block run at slow_cold is not built yet (pending).
+     - stress bench; ``input_switch_resistance`` (174 ohm at slow_cold, top of the range) and
+       ``input_switch_boost`` from the switch bench.
    * - D6
      - During a 1 us supply ramp the charging PMOS well sits 0.4 V below the empty boost plate.
      - medium
@@ -63,8 +64,8 @@ Where that bench does not yet hold the case, the row says so and the item is on
      - medium
      - ``cells/passgate.spice`` ties the PMOS well to the signal while the gate is on and returns
        it to VDD while it is off.
-     - loop bench at slow_cold. The block run of the switch resistance at the crossings is not
-       built yet (pending).
+     - loop bench at slow_cold; ``feedback_switch_resistance`` across the output range at
+       slow_cold (4.2 kohm at worst).
    * - D8
      - The planned loop formula reads 51.6 degrees for a loop with 63.5 degrees of true margin.
      - high
