@@ -51,7 +51,7 @@ Where that bench does not yet hold the case, the row says so and the item is on
      - medium
      - Main switch 8 um / 0.13 um for Ron below 180 ohm at slow_cold. The stress bench runs the
        484.375 kHz full-scale sine.
-     - stress bench; ``input_switch_resistance`` (174 ohm at slow_cold, top of the range) and
+     - stress bench; ``input_switch_resistance`` and
        ``input_switch_boost`` from the switch bench.
    * - D6
      - During a 1 us supply ramp the charging PMOS well sits 0.4 V below the empty boost plate.
@@ -65,7 +65,7 @@ Where that bench does not yet hold the case, the row says so and the item is on
      - ``cells/passgate.spice`` ties the PMOS well to the signal while the gate is on and returns
        it to VDD while it is off.
      - loop bench at slow_cold; ``feedback_switch_resistance`` across the output range at
-       slow_cold (4.2 kohm at worst).
+       slow_cold.
    * - D8
      - The planned loop formula reads 51.6 degrees for a loop with 63.5 degrees of true margin.
      - high
