@@ -7,8 +7,11 @@ Xcomparator vdd vss outp outn swap strobe cmp_en cmp comparator
 
 * WIRE LOADS
 XCwphi1 phi1 vss cparasitic c=10f
+XCwphi1b phi1b vss cparasitic c=10f
 XCwphi2 phi2 vss cparasitic c=10f
+XCwphi2b phi2b vss cparasitic c=10f
 XCwphi1e phi1e vss cparasitic c=5f
+XCwphi1eb phi1eb vss cparasitic c=5f
 XCwstrobe strobe vss cparasitic c=5f
 XCwvtrh vtrh vss cparasitic c=10f
 .ends
