@@ -22,6 +22,7 @@ XCstackp0a stackp0a vss cap_cmim w=3u l=3u
 XCstackp0b stackp0b vss cap_cmim w=3u l=3u
 XMinvp0n upp0 downp0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMinvp0p upp0 downp0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XCupp0 upp0 vss cap_cmim w=3u l=3u
 XMstepp0 platep0 upp0 vtrh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMrestp0 platep0 downp0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * bit 1
@@ -37,6 +38,7 @@ XCstackp1a stackp1a vss cap_cmim w=3u l=3u
 XCstackp1b stackp1b vss cap_cmim w=3u l=3u
 XMinvp1n upp1 downp1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMinvp1p upp1 downp1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XCupp1 upp1 vss cap_cmim w=3u l=3u
 XMstepp1 platep1 upp1 vtrh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMrestp1 platep1 downp1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * bit 2
@@ -54,6 +56,7 @@ XCstackp2a stackp2a vss cap_cmim w=3u l=3u
 XCstackp2b stackp2b vss cap_cmim w=3u l=3u
 XMinvp2n upp2 downp2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMinvp2p upp2 downp2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XCupp2 upp2 vss cap_cmim w=3u l=3u
 XMstepp2 platep2 upp2 vtrh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMrestp2 platep2 downp2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * bit 3
@@ -75,6 +78,7 @@ XCstackp3a stackp3a vss cap_cmim w=3u l=3u
 XCstackp3b stackp3b vss cap_cmim w=3u l=3u
 XMinvp3n upp3 downp3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMinvp3p upp3 downp3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XCupp3 upp3 vss cap_cmim w=3u l=3u
 XMstepp3 platep3 upp3 vtrh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMrestp3 platep3 downp3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * bit 4
@@ -104,6 +108,7 @@ XCstackp4a stackp4a vss cap_cmim w=3u l=3u
 XCstackp4b stackp4b vss cap_cmim w=3u l=3u
 XMinvp4n upp4 downp4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMinvp4p upp4 downp4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XCupp4 upp4 vss cap_cmim w=3u l=3u
 XMstepp4 platep4 upp4 vtrh vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrestp4 platep4 downp4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -120,6 +125,7 @@ XCstackn0a stackn0a vss cap_cmim w=3u l=3u
 XCstackn0b stackn0b vss cap_cmim w=3u l=3u
 XMinvn0n upn0 downn0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMinvn0p upn0 downn0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XCupn0 upn0 vss cap_cmim w=3u l=3u
 XMstepn0 platen0 upn0 vtrh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMrestn0 platen0 downn0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * bit 1
@@ -135,6 +141,7 @@ XCstackn1a stackn1a vss cap_cmim w=3u l=3u
 XCstackn1b stackn1b vss cap_cmim w=3u l=3u
 XMinvn1n upn1 downn1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMinvn1p upn1 downn1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XCupn1 upn1 vss cap_cmim w=3u l=3u
 XMstepn1 platen1 upn1 vtrh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMrestn1 platen1 downn1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * bit 2
@@ -152,6 +159,7 @@ XCstackn2a stackn2a vss cap_cmim w=3u l=3u
 XCstackn2b stackn2b vss cap_cmim w=3u l=3u
 XMinvn2n upn2 downn2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMinvn2p upn2 downn2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XCupn2 upn2 vss cap_cmim w=3u l=3u
 XMstepn2 platen2 upn2 vtrh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMrestn2 platen2 downn2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * bit 3
@@ -173,6 +181,7 @@ XCstackn3a stackn3a vss cap_cmim w=3u l=3u
 XCstackn3b stackn3b vss cap_cmim w=3u l=3u
 XMinvn3n upn3 downn3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMinvn3p upn3 downn3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XCupn3 upn3 vss cap_cmim w=3u l=3u
 XMstepn3 platen3 upn3 vtrh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMrestn3 platen3 downn3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * bit 4
@@ -202,6 +211,7 @@ XCstackn4a stackn4a vss cap_cmim w=3u l=3u
 XCstackn4b stackn4b vss cap_cmim w=3u l=3u
 XMinvn4n upn4 downn4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMinvn4p upn4 downn4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XCupn4 upn4 vss cap_cmim w=3u l=3u
 XMstepn4 platen4 upn4 vtrh vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrestn4 platen4 downn4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -50,11 +50,13 @@ foreach {side top select label} {p vgp s "VGP SIDE, STEPPED WHEN S IS HIGH" n vg
         lappend lines [pmos nand$side${bit}d $down phi2 vdd 0.5]
         lappend lines [pmos nand$side${bit}e $down $select vdd 0.5]
         lappend lines [pmos nand$side${bit}f $down m$bit vdd 0.5]
-        # a falling phi2 would pull the floating stack nodes below ground without these
+        # a falling phi2 would pull the floating stack nodes, and the lightly loaded inverter
+        # outputs, past the rails without these
         lappend lines "XCstack$side${bit}a stack$side${bit}a vss cap_cmim w=3u l=3u"
         lappend lines "XCstack$side${bit}b stack$side${bit}b vss cap_cmim w=3u l=3u"
         lappend lines [nmos inv$side${bit}n $up $down vss 0.3]
         lappend lines [pmos inv$side${bit}p $up $down vdd 0.6]
+        lappend lines "XCup$side$bit $up vss cap_cmim w=3u l=3u"
         # the 127 fF group gets wider plate switches to keep its step under a nanosecond
         set width [expr {$bit == 4 ? 1 : 0.5}]
         lappend lines [nmos step$side$bit $plate $up vtrh $width]
