@@ -5,9 +5,8 @@ IHP SG13G2 (sg13_lv devices, cap_cmim capacitors). It samples a 1.1 Vpp differen
 1 MS/s onto 1 pF per side and holds it on 1 pF loads for the SAR digitiser of an accelerator die's
 droop and thermal monitors. Dozens run on one die, so the macro is held to 140 uW and aims at
 80 uW, and no thin-oxide device may see more than its supply while the switch gates ride to
-Vin + VDD. A 6-bit
-signed trim array at the virtual grounds, set on the tester by a comparator and a small search
-engine, removes the amplifier offset.
+Vin + VDD. A 6-bit signed trim array at the virtual grounds, set on the tester by a comparator
+and a small search engine, removes the amplifier offset.
 
 ```
           bias ── VTOP, VCM, VTRH, mirror gates
@@ -22,7 +21,42 @@ engine, removes the amplifier offset.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/sampler.toml` in a clean clone of commit
+6a3a5b0 through `.ci/run` (2026-12-24), copied from its `spec/table.md`. Every transistor figure is
+from the schematic with estimated wire loads: the core is not drawn yet, so the rows that the
+specification holds on the extracted core (sfdr, settling, phase margin) are schematic figures
+here. "Worst" is the worst over the four corners (and samples or sweep points) at which the row
+runs.
+
+| row | limit | worst | at | status |
+|---|---|---|---|---|
+| function error, typical | at most 2 mV | 1.22 mV | typical | met, schematic |
+| function error, every corner | at most 2 mV | 1.57 mV | slow_hot | met, schematic |
+| function error, input common mode VCM +- 50 mV | at most 2 mV | 1.65 mV | slow_hot, +50 mV | met, schematic |
+| SFDR, 484.375 kHz full scale, 64 samples | at least 66 dB | 89.3 dB | slow_cold | met, schematic |
+| SFDR at typical (stretch) | at least 72 dB | 91.9 dB | typical | met, schematic |
+| settling, full-scale step, 450 ns | at most 0.3 mV | 0.0027 mV | slow_hot | met, schematic |
+| offset after trim, 8 mismatch samples | at most 1.5 mV | 1.01 mV | typical, sample 3 | met, schematic |
+| offset before trim (reported) | none | 3.59 mV largest | | measured, schematic |
+| trim step | 0.75 to 1.5 mV | 1.06 to 1.31 mV | slow_cold, fast_cold | met, schematic |
+| trim range at 1.08 V | at least 31 mV | 32.7 mV | slow_cold | met, schematic |
+| held-output noise at 100 C (estimate) | at most 180 uV | 251 uV | typical | **missed**, schematic, pending |
+| overstress over the supply | at most 80 mV | 70.0 mV | fast_cold | met, schematic |
+| junction forward bias | at most 300 mV | 234 mV | slow_cold | met, schematic |
+| differential phase margin in hold | at least 55 deg | 67.4 deg | slow_hot | met, schematic |
+| common-mode phase margin in hold | at least 45 deg | 100.9 deg | slow_cold | met, schematic |
+| start-up from a 1 us supply ramp | at most 20 us | 6.98 us | slow_hot | met, schematic |
+| supply power at 1.2 V, search idle | at most 140 uW (stretch 80 uW) | 62.8 uW | typical | met, schematic |
+| input switch resistance, 0.2 to 0.88 V | at most 180 ohm | 174 ohm | slow_cold, 0.88 V | met, schematic |
+| input switch boost ratio | at least 0.8 | 0.871 | fast_cold, 0.88 V | met, schematic |
+| feedback switch resistance, output range | at most 8 kohm | 4.24 kohm | slow_cold, 0.5 V | met, schematic |
+| trim search bench errors | 0 | 0 | Icarus | met |
+| trim search residual | at most 1 LSB | 0.75 LSB | Icarus | met |
+| trim search reset, unknown outputs | 0 | 0 | Icarus | met |
+| model agreement | at most 0.5 mV | | | not built, pending |
+| trim search flow, slack and routing | no negative slack, no violation | | | not built, pending |
+
+The open items, each with its reason, are in `signoff/pending`.
 
 ## Using it
 
@@ -74,4 +108,5 @@ simulates these microseconds of whole circuit:
 | power | 1 | 14.5 | 14.5 |
 
 That is about 1,500 us, or some 6,900 CPU-seconds, inside the 14,400 CPU-seconds of the plan.
-CI_TIME
+`.ci/run` on a clean clone of commit 6a3a5b0, with an empty HOME, took 1,203 s of wall time on the
+8 cores of this machine, the sign-off run 1,197 s of it.
