@@ -53,7 +53,8 @@ Interface requirements
   VCM +- 50 mV. Outside that range the amplifier input common mode in hold
   (VTOP + VCM - Vin,cm, with VTOP = VDD/4) leaves the range of the PMOS input pair.
 - Each trim code moves the held differential output by about 1.07 mV at 1.08 V and 1.31 mV at
-  1.32 V. Code +31 and code -31 reach at least 31 mV at 1.08 V.
+  1.32 V by design (a 7.95 fF unit stepped by VDD/8 against 1 pF). Code +31 and code -31 must
+  reach at least 31 mV at 1.08 V. The trim bench's figures are in the README's results table.
 - ``trim``, ``swap`` and ``cmp_en`` may change only while ``clk`` is low, or within 2 ns of its
   rising edge, because the trim array steps at the start of each hold.
 

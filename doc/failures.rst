@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each failure met while bringing up the first transistor cut, with its cause and fix. Figures are
-from ``signoff sim`` runs at the typical corner unless a corner is named.
+Each failure met while bringing up the first transistor cut, with its cause and fix. Every figure
+here is from the schematic, in ``signoff sim`` runs of the bench named (the block benches through
+a configuration that lists only the cells they need), at the typical corner unless a corner is
+named, on the design as it stood at that step. The current figures are in the README.
 
 Amplifier outputs stuck at the rails
 ------------------------------------

@@ -90,10 +90,10 @@ Pass the tests (pytest on the measurement scripts, the generated netlist check, 
 
 ## Run time
 
-Whole-circuit transient on the schematic costs about 4.6 CPU-seconds per simulated microsecond at
-the typical corner. That was measured with `/usr/bin/time` around
+Whole-circuit transient on the schematic costs about 4.2 CPU-seconds per simulated microsecond at
+the typical corner. That was measured at commit 5fc9b56 with `/usr/bin/time` around
 `signoff sim signoff/sampler.toml function --corner typical`: three runs of 14 us (the typical
-point and both ends of the input common-mode range) took 195 CPU-seconds. One `signoff run`
+point and both ends of the input common-mode range) took 177 CPU-seconds. One `signoff run`
 simulates these microseconds of whole circuit:
 
 | bench | runs | us a run | us in all |
@@ -107,6 +107,7 @@ simulates these microseconds of whole circuit:
 | startup | 4 | 30 | 120 |
 | power | 1 | 14.5 | 14.5 |
 
-That is about 1,500 us, or some 6,900 CPU-seconds, inside the 14,400 CPU-seconds of the plan.
+That is about 1,500 us, or some 6,300 CPU-seconds at that rate, inside the 14,400 CPU-seconds of
+the plan.
 `.ci/run` on a clean clone of commit 6a3a5b0, with an empty HOME, took 1,203 s of wall time on the
 8 cores of this machine, the sign-off run 1,197 s of it.
