@@ -40,6 +40,11 @@ def sfdr_db(samples, cycles=None):
         raise RecordError(f"{count} samples are too few for a spectrum")
     magnitude = numpy.abs(numpy.fft.rfft(samples - numpy.mean(samples)))
     magnitude[0] = 0.0
+
+    # A real tone at fs/2 puts all of its amplitude in one bin, not half as every other bin.
+    if count % 2 == 0:
+        magnitude[-1] /= 2.0
+
     fundamental = int(numpy.argmax(magnitude))
     if cycles is not None and fundamental != cycles:
         raise RecordError(f"the largest bin is {fundamental}, not the {cycles} cycles of the input")

@@ -43,6 +43,15 @@ def test_third_harmonic_at_70_db():
     assert spur_bin == 29
 
 
+def test_spur_at_nyquist_reads_true_level():
+    # A tone at fs/2 is (-1)^n; the rfft gives it twice the height of any other bin's tone.
+    index = numpy.arange(COUNT)
+    signal = record() + 0.55 * 10 ** (-70 / 20) * (-1.0) ** index
+    value, spur_bin = spectrum.sfdr_db(signal, CYCLES)
+    assert spur_bin == COUNT // 2
+    assert value == pytest.approx(70.0, abs=0.05)
+
+
 def test_scale_and_offset_do_not_matter():
     small = spectrum.sfdr_db(record([(5, 66.0)], amplitude=0.01), CYCLES)[0]
     large = spectrum.sfdr_db(record([(5, 66.0)], amplitude=0.55, offset=0.3), CYCLES)[0]
