@@ -32,17 +32,18 @@ XMclockn clock clockb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p p
 XMclockp clock clockb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * STRONGARM LATCH
-* The input pair is longer than minimum for offset, well inside the trim range. The tail
-* matches the pair width, which keeps the 0.1 mV decision under 3 ns at slow_cold.
-XMtail tail clock vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMinplus drainminus plus tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMinminus drainplus minus tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The pair's 2.4 um2 a side keeps the offset that the swap reverses near 5 mV sigma, so three
+* sigma of it and of the amplifier stay inside the 31 mV trim range.
+XMtail tail clock vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=1.02p ps=5.36u pd=6.68u
+XMinplus drainminus plus tail vss sg13_lv_nmos w=6u l=0.4u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
+XMinminus drainplus minus tail vss sg13_lv_nmos w=6u l=0.4u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
 
 * cross-coupled pair, latchminus falls when plus is higher
-XMcrossnm latchminus latchplus drainminus vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMcrossnp latchplus latchminus drainplus vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMcrosspm latchminus latchplus vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMcrosspp latchplus latchminus vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* At minimum size their threshold mismatch gave 7.8 mV of the input offset, so they are 0.6 um2.
+XMcrossnm latchminus latchplus drainminus vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMcrossnp latchplus latchminus drainplus vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMcrosspm latchminus latchplus vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMcrosspp latchplus latchminus vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * LATCH NODE LOADS
 * The rising clock lifts the precharged nodes through the reset devices; 14 fF holds the lift near

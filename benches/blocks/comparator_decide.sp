@@ -25,7 +25,7 @@ XCout out 0 cparasitic c=10f
 .control
 set num_threads=1
 save vdd strobe out vdd#branch
-tran 10p 470n
+tran 50p 470n
 let half = v(vdd)[0]/2
 let decide_ns = 0
 let errors = 0

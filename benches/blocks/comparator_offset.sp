@@ -37,9 +37,13 @@ let normal_mv = trip0 * 1000
 let swapped_mv = trip1 * 1000
 let offset_mv = (trip0 + trip1) / 2 * 1000
 let split_mv = (trip0 - trip1) / 2 * 1000
+let magnitude_mv = abs(offset_mv)
+let split_magnitude_mv = abs(split_mv)
 echo "normal_mv = $&normal_mv"
 echo "swapped_mv = $&swapped_mv"
 echo "offset_mv = $&offset_mv"
 echo "split_mv = $&split_mv"
+echo "magnitude_mv = $&magnitude_mv"
+echo "split_magnitude_mv = $&split_magnitude_mv"
 .endc
 .end

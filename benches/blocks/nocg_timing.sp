@@ -47,7 +47,7 @@ foreach port $ports
   save ramp$port
 end
 
-tran 20p 2.2u uic
+tran 0.1n 2.2u uic
 let half = v(vdd)[0]/2
 
 * RISING CLOCK, SECOND CYCLE
