@@ -7,7 +7,7 @@ VVP ?= vvp
 RTL_BUILD = build/rtl
 COSIM = $(RTL_BUILD)/trim_search_cosim.vvp
 
-.PHONY: all rtl cells search-bench search-reset test check typical signoff clean
+.PHONY: all rtl cells search-bench search-reset test check typical crossings signoff clean
 
 all: rtl cells
 
@@ -37,6 +37,15 @@ search-reset: $(RTL_BUILD)/tb_trim_reset.vvp
 cells:
 	tclsh scripts/trimdac.tcl
 	git diff --exit-code -- cells/trimdac.spice
+
+# CROSSINGS
+# The shortest bench of every block at the corners that the supply, temperature and passive
+# ranges allow beyond the signed-off four. Not part of CI; the figures are kept in doc/crossings.rst.
+CROSSINGS = slow_cold_high,fast_hot_low,fast_slow_passives,slow_fast_passives
+CROSSING_BENCHES = bootswitch_ron passgate_ron nocg_timing comparator_decide vtrh_supply loop cmloop noise function trim
+
+crossings: rtl
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # TESTS AND SIGN-OFF
 test:

@@ -49,7 +49,7 @@ XCcmp cmp 0 cparasitic c=20f
 .control
 set num_threads=1
 save outp outn inp_source inn_source
-tran 1n 14u 0 1n uic
+tran 10n 14u 0 10n uic
 let held = v(outp) - v(outn)
 let input = v(inp_source) - v(inn_source)
 

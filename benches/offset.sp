@@ -3,14 +3,23 @@ offset: held output with the inputs shorted, before and after the trim search
 .include cells/sampler.spice
 .param cm={vdd/2}
 
+* SUPPLY STEPS
+* A part trimmed at 1.2 V is then held at 1.08 V and at 1.32 V, three conversions each, so the
+* trim is shown to hold across the supply range. Other corners stop after the search.
+.param resupply={abs(vdd - 1.2) < 1m ? 1 : 0}
+.csparam resupply={resupply}
+.csparam stoptime={resupply > 0.5 ? 28.1u : 22.1u}
+
 * SUPPLY AND BIAS
 * The run starts from empty capacitors and a 100 ns supply ramp (uic): the operating point in
 * track fails to converge at slow_cold, with the CMFB node and the latches undetermined.
-Vdd vdd 0 PWL(0 0 100n {vdd})
+Vdd vdd 0 PWL(0 0 100n {vdd} 22.1u {vdd} 22.2u {resupply > 0.5 ? 1.08 : vdd} 25.1u {resupply > 0.5 ? 1.08 : vdd}
++ 25.2u {resupply > 0.5 ? 1.32 : vdd})
 Ibias vdd ibias 2u
 
 * CLOCK
-Vclk clk_source 0 PULSE(0 {vdd} 500n 1n 1n 499n 1000n)
+Vunit unit 0 PULSE(0 1 500n 1n 1n 499n 1000n)
+Bclk clk_source 0 V = v(unit) * v(vdd)
 Rclk clk_source clk 50
 
 * INPUTS SHORTED AT THE COMMON MODE
@@ -45,7 +54,7 @@ XCcmp cmp 0 cparasitic c=20f
 .control
 set num_threads=1
 save vdd outp outn done trim5 trim4 trim3 trim2 trim1 trim0
-tran 1n 22.1u 0 1n uic
+tran 10n $&stoptime 0 10n uic
 let held = v(outp) - v(outn)
 let code = (16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)) / v(vdd) * (1 - 2*v(trim5)/v(vdd))
 
@@ -63,6 +72,18 @@ if finished > 0.5*supply
   echo "trimmed_mv = $&trimmed_mv"
 else
   echo "Error: the trim search has not finished by 21.9 us"
+end
+if resupply > 0.5
+  meas tran low find held at=24.98u
+  meas tran high find held at=27.98u
+  meas tran low_supply find v(vdd) at=24.98u
+  meas tran high_supply find v(vdd) at=27.98u
+  let trimmed_low_mv = abs(low) * 1000
+  let trimmed_high_mv = abs(high) * 1000
+  echo "low_supply = $&low_supply"
+  echo "high_supply = $&high_supply"
+  echo "trimmed_low_mv = $&trimmed_low_mv"
+  echo "trimmed_high_mv = $&trimmed_high_mv"
 end
 .endc
 .end

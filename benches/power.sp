@@ -39,7 +39,7 @@ XCcmp cmp 0 cparasitic c=20f
 .control
 set num_threads=1
 save vdd i(vdd)
-tran 1n 14.5u 0 1n uic
+tran 10n 14.5u 0 10n uic
 
 * TEN CONVERSIONS AFTER FOUR
 meas tran current avg i(vdd) from=4.5u to=14.5u

@@ -2,6 +2,7 @@ settling: full-scale step held 450 ns, against the end of a 2 us hold
 .include cells/core.spice
 .include cells/sampler.spice
 .param cm={vdd/2}
+.param code=0
 
 * SUPPLY AND BIAS
 * The run starts from empty capacitors and a 100 ns supply ramp (uic): the operating point in
@@ -25,12 +26,15 @@ Rinp inp_source inp 200
 Rinn inn_source inn 200
 
 * TRIM AND SEARCH PINS
-Vtrim5 trim5 0 0
-Vtrim4 trim4 0 0
-Vtrim3 trim3 0 0
-Vtrim2 trim2 0 0
-Vtrim1 trim1 0 0
-Vtrim0 trim0 0 0
+* Sign and magnitude of the code parameter. At code +-31 the held step carries the trim array's
+* full charge, drawn from VTRH at the start of every hold.
+.param magnitude={abs(code)}
+Vtrim5 trim5 0 {code < 0 ? vdd : 0}
+Vtrim4 trim4 0 {vdd*(floor(magnitude/16) - 2*floor(magnitude/32))}
+Vtrim3 trim3 0 {vdd*(floor(magnitude/8) - 2*floor(magnitude/16))}
+Vtrim2 trim2 0 {vdd*(floor(magnitude/4) - 2*floor(magnitude/8))}
+Vtrim1 trim1 0 {vdd*(floor(magnitude/2) - 2*floor(magnitude/4))}
+Vtrim0 trim0 0 {vdd*(magnitude - 2*floor(magnitude/2))}
 Vswap swap 0 0
 Vcmpen cmp_en 0 0
 
@@ -43,7 +47,7 @@ XCcmp cmp 0 cparasitic c=20f
 .control
 set num_threads=1
 save outp outn
-tran 1n 11u 0 1n uic
+tran 10n 11u 0 10n uic
 let held = v(outp) - v(outn)
 
 * RISING AND FALLING STEPS

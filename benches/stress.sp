@@ -47,7 +47,7 @@ XCcmp cmp 0 cparasitic c=20f
 .control
 set num_threads=1
 set filetype=binary
-tran 1n 19u 0 1n uic
+tran 5n 19u 0 5n uic
 write stress.raw
 echo "simulated_us = 19"
 .endc

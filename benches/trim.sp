@@ -39,7 +39,7 @@ XCcmp cmp 0 cparasitic c=20f
 .control
 set num_threads=1
 save outp outn
-tran 1n 11u 0 1n uic
+tran 10n 11u 0 10n uic
 let held = v(outp) - v(outn)
 
 * HELD OUTPUT AT EACH CODE

@@ -16,21 +16,48 @@ XRcm ibn vbcm vss rhigh w=0.5u l=30u
 XCcm vbcm vss cap_cmim w=12u l=12u
 
 * LADDER
-* Eight equal segments of about 43 kohm, 3.5 uA at 1.2 V. Equal segments make VTOP, VCM and VTRH
-* exact fractions of VDD, so the trim step tracks the supply. VTRH sees 7/64 of the string, 38 kohm.
+* Eight equal segments of about 43 kohm, 3.5 uA at 1.2 V, so VTOP and VCM are exact fractions of VDD.
 XR8 vdd tap7 vss rhigh w=0.5u l=13u
 XR7 tap7 tap6 vss rhigh w=0.5u l=13u
 XR6 tap6 tap5 vss rhigh w=0.5u l=13u
 XR5 tap5 vcm vss rhigh w=0.5u l=13u
 XR4 vcm tap3 vss rhigh w=0.5u l=13u
 XR3 tap3 vtop vss rhigh w=0.5u l=13u
-XR2 vtop vtrh vss rhigh w=0.5u l=13u
-XR1 vtrh vss vss rhigh w=0.5u l=13u
+XR2 vtop tap1 vss rhigh w=0.5u l=13u
+XR1 tap1 vss vss rhigh w=0.5u l=13u
 
 * DECOUPLING
-* VTRH carries the trim array's 33 fC step at code 31. 5 pF keeps the kick near 7 mV, and the
-* 190 ns recovery through 38 kohm is done well before the end of the hold.
-XCvtrh vtrh vss cap_cmim w=58u l=58u
 XCvtop vtop vss cap_cmim w=36u l=36u
 XCvcm vcm vss cap_cmim w=36u l=36u
+
+* TRIM REFERENCE CURRENT
+* One unit of the input diode, cascoded so its drain sits near the diode's own. The PMOS pair
+* is 32 um2 a side for 2% matching of the copy.
+XMtrimcopy trimsink ibn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtrimcascode trimdiode stack trimsink vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMtrimdiode trimdiode trimdiode vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMtrimsource stack trimdiode vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* REPLICA
+* stack = I*R + two gate-source drops. The lower diode matches the follower below, the upper
+* one its cascode, so VTRH = I*R whatever the supply. rppd drifts 1.7% over 0 to 100 C.
+XMreplicatop stack stack replica vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMreplica replica replica trimset vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XRtrim trimset vss vss rppd w=1u l=262u
+* 5 pF filters the mirror noise on the follower gate to 88 uV.
+XCreplica replica vss cap_cmim w=58u l=58u
+
+* FOLLOWER
+* Two replica units at twice the current, under a cascode that gives them the replica's Vds, to
+* avoid the 35 mV of drain-induced shift an uncascoded follower showed.
+XMfollowercascode1 vdd stack followerdrain vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMfollowercascode2 vdd stack followerdrain vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMfollower1 followerdrain replica vtrh vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMfollower2 followerdrain replica vtrh vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMsink1 vtrh ibn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsink2 vtrh ibn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* VTRH RESERVOIR
+* Carries the 37 fC of a code 31 step. The follower recovers it in about 40 ns.
+XCvtrh vtrh vss cap_cmim w=58u l=58u
 .ends

@@ -53,8 +53,11 @@ XClatchminus latchminus vss cap_cmim w=3u l=3u
 
 * RESET
 * The pair drains are precharged too, so no memory of the last decision is left.
-XMresetlatchminus latchminus clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMresetlatchplus latchplus clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMresetlatchminus latchminus clock vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMresetlatchplus latchplus clock vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* The low latch node rises 1.3 V at reset and lifts the high one through the cross pair's gate
+* capacitance. Shorting the two during reset turns that lift into a shared level.
+XMequalize latchplus clock latchminus vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMresetdrainminus drainminus clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMresetdrainplus drainplus clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

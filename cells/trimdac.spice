@@ -2,8 +2,8 @@
 .subckt trimdac vdd vss vgp vgn phi2 s m0 m1 m2 m3 m4 vtrh
 
 * UNIT
-* 2.25 um square is 7.95 fF in the kit's model. Stepped by VDD/8 it moves the held
-* output 1.07 mV at 1.08 V and 1.31 mV at 1.32 V, and code 31 reaches 33 mV at 1.08 V.
+* 2.25 um square is 7.95 fF in the kit's model. Stepped by VTRH (148 mV typical, made
+* from the bias current and independent of VDD) it moves the held output about 1.15 mV.
 
 * SIGN
 XMsignn sb s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -80,7 +80,7 @@ XMinvp3n upp3 downp3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p 
 XMinvp3p upp3 downp3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XCupp3 upp3 vss cap_cmim w=3u l=3u
 XMstepp3 platep3 upp3 vtrh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrestp3 platep3 downp3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrestp3 platep3 downp3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * bit 4
 XCp4u1 vgp platep4 cap_cmim w=2.25u l=2.25u
 XCp4u2 vgp platep4 cap_cmim w=2.25u l=2.25u
@@ -110,7 +110,7 @@ XMinvp4n upp4 downp4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p 
 XMinvp4p upp4 downp4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XCupp4 upp4 vss cap_cmim w=3u l=3u
 XMstepp4 platep4 upp4 vtrh vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMrestp4 platep4 downp4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrestp4 platep4 downp4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * VGN SIDE, STEPPED WHEN S IS LOW
 * bit 0
@@ -183,7 +183,7 @@ XMinvn3n upn3 downn3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p 
 XMinvn3p upn3 downn3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XCupn3 upn3 vss cap_cmim w=3u l=3u
 XMstepn3 platen3 upn3 vtrh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrestn3 platen3 downn3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrestn3 platen3 downn3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * bit 4
 XCn4u1 vgn platen4 cap_cmim w=2.25u l=2.25u
 XCn4u2 vgn platen4 cap_cmim w=2.25u l=2.25u
@@ -213,6 +213,6 @@ XMinvn4n upn4 downn4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p 
 XMinvn4p upn4 downn4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XCupn4 upn4 vss cap_cmim w=3u l=3u
 XMstepn4 platen4 upn4 vtrh vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMrestn4 platen4 downn4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrestn4 platen4 downn4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .ends

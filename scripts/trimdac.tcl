@@ -26,8 +26,8 @@ lappend lines "* Typed out by scripts/trimdac.tcl; edit the script, not this fil
 lappend lines ".subckt trimdac vdd vss vgp vgn phi2 s m0 m1 m2 m3 m4 vtrh"
 lappend lines ""
 lappend lines "* UNIT"
-lappend lines "* 2.25 um square is 7.95 fF in the kit's model. Stepped by VDD/8 it moves the held"
-lappend lines "* output 1.07 mV at 1.08 V and 1.31 mV at 1.32 V, and code 31 reaches 33 mV at 1.08 V."
+lappend lines "* 2.25 um square is 7.95 fF in the kit's model. Stepped by VTRH (148 mV typical, made"
+lappend lines "* from the bias current and independent of VDD) it moves the held output about 1.15 mV."
 lappend lines ""
 lappend lines "* SIGN"
 lappend lines [nmos signn sb s vss 0.5]
@@ -60,7 +60,12 @@ foreach {side top select label} {p vgp s "VGP SIDE, STEPPED WHEN S IS HIGH" n vg
         # the 127 fF group gets wider plate switches to keep its step under a nanosecond
         set width [expr {$bit == 4 ? 1 : 0.5}]
         lappend lines [nmos step$side$bit $plate $up vtrh $width]
-        lappend lines [nmos rest$side$bit $plate $down vss $width]
+
+        # The virtual ground dips by a fifth of the left plate's step at the start of track, and a
+        # weakly held plate follows it below ground, past the rest device's gate-drain limit. The
+        # two large groups are held hard.
+        set rest [expr {$bit == 4 ? 4 : ($bit == 3 ? 2 : 0.5)}]
+        lappend lines [nmos rest$side$bit $plate $down vss $rest]
     }
 }
 lappend lines ""

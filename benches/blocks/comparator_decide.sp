@@ -22,9 +22,25 @@ Rstrobe strobesource strobe 50
 Xcomparator vdd vss inp inn swap strobe en out comparator
 XCout out 0 cparasitic c=10f
 
+* FULL-SCALE COPY
+* A second comparator decides on +-0.55 V, as on a held full-scale sample, where the latch
+* nodes move fastest and couple furthest past the rails.
+Vlarge largesource cm PULSE(-0.275 0.275 45n 1n 1n 49n 100n)
+Blargen largensource 0 V = 2*v(cm) - v(largesource)
+Rlargep largesource largep 200
+Rlargen largensource largen 200
+XClargep largep 0 cparasitic c=1p
+XClargen largen 0 cparasitic c=1p
+Xlarge vdd vss largep largen swap strobe en largeout comparator
+XClargeout largeout 0 cparasitic c=10f
+
 .control
 set num_threads=1
 save vdd strobe out vdd#branch
+set latchnodes = ( latchplus latchminus drainplus drainminus plus minus clock tail sethigh resethigh setlow resetlow outb )
+foreach node $latchnodes
+  save xlarge.$node
+end
 tran 50p 470n
 let half = v(vdd)[0]/2
 let decide_ns = 0
@@ -146,7 +162,28 @@ end
 meas tran idle_current avg vdd#branch from=405n to=415n
 let idle_na = abs(idle_current)*1e9
 
+* LATCH NODES PAST THE RAILS
+let node_over = -1
+let node_under = -1
+foreach node $latchnodes
+  let over = vecmax(v(xlarge.$node) - v(vdd))
+  let under = -vecmin(v(xlarge.$node))
+  if over > node_over
+    let node_over = over
+    set highest = $node
+  end
+  if under > node_under
+    let node_under = under
+    set lowest = $node
+  end
+end
+let node_over_mv = node_over * 1000
+let node_under_mv = node_under * 1000
+
 echo "decide_ns = $&decide_ns"
+echo "node_over_mv = $&node_over_mv"
+echo "node_under_mv = $&node_under_mv"
+echo "highest node $highest, lowest node $lowest"
 echo "idle_na = $&idle_na"
 echo "errors = $&errors"
 .endc
