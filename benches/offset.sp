@@ -8,13 +8,13 @@ offset: held output with the inputs shorted, before and after the trim search
 * trim is shown to hold across the supply range. Other corners stop after the search.
 .param resupply={abs(vdd - 1.2) < 1m ? 1 : 0}
 .csparam resupply={resupply}
-.csparam stoptime={resupply > 0.5 ? 28.1u : 22.1u}
+.csparam stoptime={resupply > 0.5 ? 25.1u : 19.1u}
 
 * SUPPLY AND BIAS
 * The run starts from empty capacitors and a 100 ns supply ramp (uic): the operating point in
 * track fails to converge at slow_cold, with the CMFB node and the latches undetermined.
-Vdd vdd 0 PWL(0 0 100n {vdd} 22.1u {vdd} 22.2u {resupply > 0.5 ? 1.08 : vdd} 25.1u {resupply > 0.5 ? 1.08 : vdd}
-+ 25.2u {resupply > 0.5 ? 1.32 : vdd})
+Vdd vdd 0 PWL(0 0 100n {vdd} 19.1u {vdd} 19.2u {resupply > 0.5 ? 1.08 : vdd} 22.1u {resupply > 0.5 ? 1.08 : vdd}
++ 22.2u {resupply > 0.5 ? 1.32 : vdd})
 Ibias vdd ibias 2u
 
 * CLOCK
@@ -28,10 +28,10 @@ Rinp in_source inp 200
 Rinn in_source inn 200
 
 * TESTER
-* Reset for the first microsecond. Start is taken at the 7.5 us edge; the search holds 14
-* conversions and presents its code from the 21.5 us edge.
+* Reset for the first microsecond. Start is taken at the 4.5 us edge; the search holds 14
+* conversions and presents its code from the 18.5 us edge.
 Vreset rst_n 0 PWL(0 0 1u 0 1.001u {vdd})
-Vstart start 0 PWL(0 0 6.6u 0 6.601u {vdd} 7.7u {vdd} 7.701u 0)
+Vstart start 0 PWL(0 0 3.6u 0 3.601u {vdd} 4.7u {vdd} 4.701u 0)
 
 * SEARCH LOGIC IN ICARUS
 * One threshold at VDD/2. Between two thresholds the bridge gives X, and Icarus counts 0 to X and
@@ -59,11 +59,11 @@ let held = v(outp) - v(outn)
 let code = (16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)) / v(vdd) * (1 - 2*v(trim5)/v(vdd))
 
 * BEFORE AND AFTER
-meas tran before find held at=6.98u
-meas tran after find held at=21.98u
-meas tran finished find v(done) at=21.9u
-meas tran supply find v(vdd) at=21.9u
-meas tran final_code find code at=21.9u
+meas tran before find held at=3.98u
+meas tran after find held at=18.98u
+meas tran finished find v(done) at=18.9u
+meas tran supply find v(vdd) at=18.9u
+meas tran final_code find code at=18.9u
 let untrimmed_mv = abs(before) * 1000
 echo "untrimmed_mv = $&untrimmed_mv"
 echo "code = $&final_code"
@@ -71,13 +71,13 @@ if finished > 0.5*supply
   let trimmed_mv = abs(after) * 1000
   echo "trimmed_mv = $&trimmed_mv"
 else
-  echo "Error: the trim search has not finished by 21.9 us"
+  echo "Error: the trim search has not finished by 18.9 us"
 end
 if resupply > 0.5
-  meas tran low find held at=24.98u
-  meas tran high find held at=27.98u
-  meas tran low_supply find v(vdd) at=24.98u
-  meas tran high_supply find v(vdd) at=27.98u
+  meas tran low find held at=21.98u
+  meas tran high find held at=24.98u
+  meas tran low_supply find v(vdd) at=21.98u
+  meas tran high_supply find v(vdd) at=24.98u
   let trimmed_low_mv = abs(low) * 1000
   let trimmed_high_mv = abs(high) * 1000
   echo "low_supply = $&low_supply"

@@ -40,7 +40,7 @@ XCcmp cmp 0 cparasitic c=20f
 .control
 set num_threads=1
 save outp outn
-tran 2n 70u 0 2n uic
+tran 2n 70u 0 10n uic
 let held = v(outp) - v(outn)
 linearize held
 

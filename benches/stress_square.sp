@@ -18,8 +18,9 @@ Rclk clk_source clk 50
 * The common mode sits 50 mV below VCM until 8.6 us and 50 mV above it after.
 Vsquare square 0 PULSE(-0.275 0.275 600n 1n 1n 999n 2000n)
 Vshift shift 0 PWL(0 -0.05 8.6u -0.05 8.601u 0.05)
-Binp inp_source 0 V = v(vdd)/2 + v(shift) + v(square)
-Binn inn_source 0 V = v(vdd)/2 + v(shift) - v(square)
+* Both scale with the supply ramp, so no input sits below ground before the supply is up.
+Binp inp_source 0 V = (v(vdd)/2 + (v(shift) + v(square))*v(vdd)/{vdd})
+Binn inn_source 0 V = (v(vdd)/2 + (v(shift) - v(square))*v(vdd)/{vdd})
 Rinp inp_source inp 200
 Rinn inn_source inn 200
 

@@ -58,7 +58,7 @@ XMinvp2n upp2 downp2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p 
 XMinvp2p upp2 downp2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XCupp2 upp2 vss cap_cmim w=3u l=3u
 XMstepp2 platep2 upp2 vtrh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrestp2 platep2 downp2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrestp2 platep2 downp2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * bit 3
 XCp3u1 vgp platep3 cap_cmim w=2.25u l=2.25u
 XCp3u2 vgp platep3 cap_cmim w=2.25u l=2.25u
@@ -161,7 +161,7 @@ XMinvn2n upn2 downn2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p 
 XMinvn2p upn2 downn2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XCupn2 upn2 vss cap_cmim w=3u l=3u
 XMstepn2 platen2 upn2 vtrh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrestn2 platen2 downn2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrestn2 platen2 downn2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * bit 3
 XCn3u1 vgn platen3 cap_cmim w=2.25u l=2.25u
 XCn3u2 vgn platen3 cap_cmim w=2.25u l=2.25u

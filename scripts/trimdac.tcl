@@ -63,8 +63,8 @@ foreach {side top select label} {p vgp s "VGP SIDE, STEPPED WHEN S IS HIGH" n vg
 
         # The virtual ground dips by a fifth of the left plate's step at the start of track, and a
         # weakly held plate follows it below ground, past the rest device's gate-drain limit. The
-        # two large groups are held hard.
-        set rest [expr {$bit == 4 ? 4 : ($bit == 3 ? 2 : 0.5)}]
+        # three large groups are held hard.
+        set rest [expr {$bit == 4 ? 4 : ($bit == 3 ? 2 : ($bit == 2 ? 1 : 0.5))}]
         lappend lines [nmos rest$side$bit $plate $down vss $rest]
     }
 }
