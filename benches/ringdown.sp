@@ -1,0 +1,85 @@
+ringdown: phase margin of the hold loop from the step response to a charge packet at the virtual grounds
+.include cells/core.spice
+.param cm={vdd/2}
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 2u
+Xbias vdd 0 ibias ibp ibn vtop vcm vtrh vbcm bias
+
+* STATIC HOLD
+Vphi1 phi1 0 0
+Vphi1b phi1b 0 {vdd}
+Vphi1e phi1e 0 0
+Vphi1eb phi1eb 0 {vdd}
+Vphi2 phi2 0 {vdd}
+Vphi2b phi2b 0 0
+Vstrobe strobe 0 0
+
+* INPUT
+Vin in_source 0 {cm}
+Rinp in_source inp 200
+Rinn in_source inn 200
+
+* CHARGE PACKET
+* 10 fC in antiphase over 5 ns, short against the loop's time constant, so the held output
+* takes a 10 mV differential step with the closed loop's own ringing.
+Ikickp 0 vgp PULSE(0 2u 200n 0.5n 0.5n 4.5n 10u)
+Ikickn vgn 0 PULSE(0 2u 200n 0.5n 0.5n 4.5n 10u)
+
+* CORE WITH ITS LOADS
+Xcore vdd 0 inp inn outp outn outp outn vgp vgn vtop vcm vbcm cmfb phi1 phi1b phi1e phi1eb phi2 phi2b ibp core
+Xtrim vdd 0 vgp vgn phi2 0 0 0 0 0 0 vtrh trimdac
+Xcomparator vdd 0 outp outn 0 strobe 0 cmp comparator
+XCloadp outp 0 cap_cmim w=25.8u l=25.8u
+XCloadn outn 0 cap_cmim w=25.8u l=25.8u
+
+* DC CLOSURE
+* As in the loop bench: each virtual ground sits at VTOP with its output at VCM. 100 Gohm does
+* not act within the 2 us run.
+Bgrounds grounds 0 V = v(vtop) + 1e4 * (v(vtop) - (v(vgp) + v(vgn))/2)
+Bclosep closep 0 V = v(grounds) + v(outp) - v(vcm)
+Bclosen closen 0 V = v(grounds) + v(outn) - v(vcm)
+Rclosep closep vgp 100G noisy=0
+Rclosen closen vgn 100G noisy=0
+Bcharge charge 0 V = v(xcore.xcmfb.reference) + (v(outp) + v(outn))/2 - v(vcm)
+Rcharge charge cmfb 1meg noisy=0
+.options rshunt=1e12
+
+.control
+set num_threads=1
+save outp outn
+tran 0.2n 1.2u 0 0.2n
+let held = v(outp) - v(outn)
+meas tran start find held at=190n
+meas tran final find held at=1.19u
+let step = final - start
+if abs(step) < 5m
+  echo "Error: the charge packet moved the output by less than 5 mV"
+  quit
+end
+
+* OVERSHOOT
+let response = (held - start) / step
+meas tran peak max response from=200n to=1.19u
+let overshoot = peak - 1
+let overshoot_pct = overshoot * 100
+
+* SECOND-ORDER EQUIVALENT
+* Damping from the overshoot, then the margin of the two-pole loop with that damping. With no
+* overshoot the damping is at least 1, which is 76 degrees or more.
+if overshoot > 1e-4
+  let logarithm = ln(overshoot)
+  let damping = -logarithm / sqrt(pi^2 + logarithm^2)
+else
+  let damping = 1
+end
+let margin = atan(2*damping / sqrt(sqrt(1 + 4*damping^4) - 2*damping^2))
+let ringdown_pm_deg = margin * 180 / pi
+let step_mv = step * 1000
+echo "step_mv = $&step_mv"
+echo "overshoot_pct = $&overshoot_pct"
+echo "damping = $&damping"
+echo "phase_margin_deg = $&ringdown_pm_deg"
+.endc
+.end
