@@ -12,20 +12,20 @@ Vdd vdd 0 PWL(0 0 100n {vdd})
 Ibias vdd ibias 2u
 
 * CLOCK
-* High is hold. Six warm-up conversions let the CMFB refresh settle from the start.
+* High is hold. Three warm-up conversions let the CMFB refresh settle from the start.
 Vclk clk_source 0 PULSE(0 {vdd} 500n 1n 1n 499n 1000n)
 Rclk clk_source clk 50
 
 * INPUT
-* One level a conversion from the seventh on, changed 100 ns into the hold before its track.
-Vinp inp_source 0 PWL(0 {cm} 5.6u {cm} 5.601u {cm+(-0.55)/2} 6.6u {cm+(-0.55)/2} 6.601u {cm+(-0.55+step)/2}
-+ 7.6u {cm+(-0.55+step)/2} 7.601u {cm+(-0.55+2*step)/2} 8.6u {cm+(-0.55+2*step)/2} 8.601u {cm+(-0.55+3*step)/2}
-+ 9.6u {cm+(-0.55+3*step)/2} 9.601u {cm+(-0.55+4*step)/2} 10.6u {cm+(-0.55+4*step)/2} 10.601u {cm+(-0.55+5*step)/2}
-+ 11.6u {cm+(-0.55+5*step)/2} 11.601u {cm+(-0.55+6*step)/2} 12.6u {cm+(-0.55+6*step)/2} 12.601u {cm+(-0.55+7*step)/2})
-Vinn inn_source 0 PWL(0 {cm} 5.6u {cm} 5.601u {cm-(-0.55)/2} 6.6u {cm-(-0.55)/2} 6.601u {cm-(-0.55+step)/2}
-+ 7.6u {cm-(-0.55+step)/2} 7.601u {cm-(-0.55+2*step)/2} 8.6u {cm-(-0.55+2*step)/2} 8.601u {cm-(-0.55+3*step)/2}
-+ 9.6u {cm-(-0.55+3*step)/2} 9.601u {cm-(-0.55+4*step)/2} 10.6u {cm-(-0.55+4*step)/2} 10.601u {cm-(-0.55+5*step)/2}
-+ 11.6u {cm-(-0.55+5*step)/2} 11.601u {cm-(-0.55+6*step)/2} 12.6u {cm-(-0.55+6*step)/2} 12.601u {cm-(-0.55+7*step)/2})
+* One level a conversion from the fourth on, changed 100 ns into the hold before its track.
+Vinp inp_source 0 PWL(0 {cm} 2.6u {cm} 2.601u {cm+(-0.55)/2} 3.6u {cm+(-0.55)/2} 3.601u {cm+(-0.55+step)/2}
++ 4.6u {cm+(-0.55+step)/2} 4.601u {cm+(-0.55+2*step)/2} 5.6u {cm+(-0.55+2*step)/2} 5.601u {cm+(-0.55+3*step)/2}
++ 6.6u {cm+(-0.55+3*step)/2} 6.601u {cm+(-0.55+4*step)/2} 7.6u {cm+(-0.55+4*step)/2} 7.601u {cm+(-0.55+5*step)/2}
++ 8.6u {cm+(-0.55+5*step)/2} 8.601u {cm+(-0.55+6*step)/2} 9.6u {cm+(-0.55+6*step)/2} 9.601u {cm+(-0.55+7*step)/2})
+Vinn inn_source 0 PWL(0 {cm} 2.6u {cm} 2.601u {cm-(-0.55)/2} 3.6u {cm-(-0.55)/2} 3.601u {cm-(-0.55+step)/2}
++ 4.6u {cm-(-0.55+step)/2} 4.601u {cm-(-0.55+2*step)/2} 5.6u {cm-(-0.55+2*step)/2} 5.601u {cm-(-0.55+3*step)/2}
++ 6.6u {cm-(-0.55+3*step)/2} 6.601u {cm-(-0.55+4*step)/2} 7.6u {cm-(-0.55+4*step)/2} 7.601u {cm-(-0.55+5*step)/2}
++ 8.6u {cm-(-0.55+5*step)/2} 8.601u {cm-(-0.55+6*step)/2} 9.6u {cm-(-0.55+6*step)/2} 9.601u {cm-(-0.55+7*step)/2})
 Rinp inp_source inp 200
 Rinn inn_source inn 200
 
@@ -49,28 +49,28 @@ XCcmp cmp 0 cparasitic c=20f
 .control
 set num_threads=1
 save outp outn inp_source inn_source
-tran 10n 14u 0 10n uic
+tran 10n 11u 0 10n uic
 let held = v(outp) - v(outn)
 let input = v(inp_source) - v(inn_source)
 
 * HELD LEVELS
 * Read 480 ns into each hold. The input of a hold is read 50 ns before it starts.
-meas tran held0 find held at=6.98u
-meas tran held1 find held at=7.98u
-meas tran held2 find held at=8.98u
-meas tran held3 find held at=9.98u
-meas tran held4 find held at=10.98u
-meas tran held5 find held at=11.98u
-meas tran held6 find held at=12.98u
-meas tran held7 find held at=13.98u
-meas tran input0 find input at=6.45u
-meas tran input1 find input at=7.45u
-meas tran input2 find input at=8.45u
-meas tran input3 find input at=9.45u
-meas tran input4 find input at=10.45u
-meas tran input5 find input at=11.45u
-meas tran input6 find input at=12.45u
-meas tran input7 find input at=13.45u
+meas tran held0 find held at=3.98u
+meas tran held1 find held at=4.98u
+meas tran held2 find held at=5.98u
+meas tran held3 find held at=6.98u
+meas tran held4 find held at=7.98u
+meas tran held5 find held at=8.98u
+meas tran held6 find held at=9.98u
+meas tran held7 find held at=10.98u
+meas tran input0 find input at=3.45u
+meas tran input1 find input at=4.45u
+meas tran input2 find input at=5.45u
+meas tran input3 find input at=6.45u
+meas tran input4 find input at=7.45u
+meas tran input5 find input at=8.45u
+meas tran input6 find input at=9.45u
+meas tran input7 find input at=10.45u
 
 * ERROR AFTER THE MEAN OFFSET
 let errors = vector(8)

@@ -19,14 +19,14 @@ Rinp in_source inp 200
 Rinn in_source inn 200
 
 * CODES
-* Code 0 for six warm-up conversions and the seventh, then +1, -1, +31 and -31, one conversion
+* Code 0 for three warm-up conversions and the fourth, then +1, -1, +31 and -31, one conversion
 * each. A code changes 100 ns into the track before its hold.
-Vtrim5 trim5 0 PWL(0 0 8.1u 0 8.101u {vdd} 9.1u {vdd} 9.101u 0 10.1u 0 10.101u {vdd})
-Vtrim4 trim4 0 PWL(0 0 9.1u 0 9.101u {vdd})
-Vtrim3 trim3 0 PWL(0 0 9.1u 0 9.101u {vdd})
-Vtrim2 trim2 0 PWL(0 0 9.1u 0 9.101u {vdd})
-Vtrim1 trim1 0 PWL(0 0 9.1u 0 9.101u {vdd})
-Vtrim0 trim0 0 PWL(0 0 7.1u 0 7.101u {vdd})
+Vtrim5 trim5 0 PWL(0 0 5.1u 0 5.101u {vdd} 6.1u {vdd} 6.101u 0 7.1u 0 7.101u {vdd})
+Vtrim4 trim4 0 PWL(0 0 6.1u 0 6.101u {vdd})
+Vtrim3 trim3 0 PWL(0 0 6.1u 0 6.101u {vdd})
+Vtrim2 trim2 0 PWL(0 0 6.1u 0 6.101u {vdd})
+Vtrim1 trim1 0 PWL(0 0 6.1u 0 6.101u {vdd})
+Vtrim0 trim0 0 PWL(0 0 4.1u 0 4.101u {vdd})
 Vswap swap 0 0
 Vcmpen cmp_en 0 0
 
@@ -39,15 +39,15 @@ XCcmp cmp 0 cparasitic c=20f
 .control
 set num_threads=1
 save outp outn
-tran 10n 11u 0 10n uic
+tran 10n 8u 0 10n uic
 let held = v(outp) - v(outn)
 
 * HELD OUTPUT AT EACH CODE
-meas tran zero find held at=6.98u
-meas tran plus1 find held at=7.98u
-meas tran minus1 find held at=8.98u
-meas tran plus31 find held at=9.98u
-meas tran minus31 find held at=10.98u
+meas tran zero find held at=3.98u
+meas tran plus1 find held at=4.98u
+meas tran minus1 find held at=5.98u
+meas tran plus31 find held at=6.98u
+meas tran minus31 find held at=7.98u
 let step1_mv = (plus1 - minus1) / 2 * 1000
 let step_mv = (plus31 - minus31) / 62 * 1000
 let up = plus31 - zero

@@ -38,6 +38,15 @@ XMtrimcascode trimdiode stack trimsink vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p 
 XMtrimdiode trimdiode trimdiode vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMtrimsource stack trimdiode vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
+* START-UP
+* The copy's cascode takes its gate from the replica stack, which the copy itself feeds, so the
+* loop can rest with no current. While the stack is low the inverter pulls the PMOS diode down.
+* Once the stack passes the NMOS threshold the pull-down is off and carries no current.
+XMstartpull trimdiode startup vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMstartn startup stack vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* long and weak, so the inverter trips near the NMOS threshold and draws under 0.2 uA once running
+XMstartp startup vss vdd vdd sg13_lv_pmos w=0.3u l=40u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
 * REPLICA
 * stack = I*R + two gate-source drops. The lower diode matches the follower below, the upper
 * one its cascode, so VTRH = I*R whatever the supply. rppd drifts 1.7% over 0 to 100 C.
