@@ -202,3 +202,59 @@ def test_port_count_mismatch(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(deck), str(raw), "--vdd", "1.2"],
                             capture_output=True, text=True)
     assert result.returncode != 0 and "ports" in result.stderr
+
+
+# EXTRACTED NETLIST
+# Magic's flat extraction names devices X0, X1, ... and inner nets by their schematic path with
+# underscores, and adds parasitic capacitors and shunt resistors.
+
+EXTRACTED = """\
+* core, extracted by Magic
+.subckt core vdd vss a y
+X0 y a xswitch_mid vss sg13_lv_nmos ad=0.102p pd=1.28u as=0.102p ps=1.28u w=0.3u l=0.13u pre_layout=0
+X1 xswitch_mid a vdd xswitch_well sg13_lv_pmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=0.13u pre_layout=0
+X2 y vss cap_cmim l=9.1u w=9.1u
+Cw0 y xswitch_mid 5.5e-17
+Rfloat0 net_1_06_150_85 0 1e15
+.ends core
+"""
+
+EXTRACTED_DECK = """\
+stress test deck on an extracted cell
+.include cells.spice
+Vdd vdd 0 1.2
+Xcore vdd 0 in out core
+.end
+"""
+
+
+def run_extracted(tmp_path, waves):
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
+    deck = tmp_path / "run.sp"
+    deck.write_text(EXTRACTED_DECK)
+    raw = write_raw(tmp_path / "run.raw", waves)
+    return subprocess.run([sys.executable, str(SCRIPT), str(deck), str(raw), "--vdd", "1.2"],
+                          capture_output=True, text=True)
+
+
+def extracted_quiet(points=5):
+    return {"vdd": [1.2] * points, "in": [0.6] * points, "out": [0.6] * points,
+            "xcore.xswitch_mid": [0.6] * points, "xcore.xswitch_well": [1.2] * points}
+
+
+def test_extracted_flat_names(tmp_path):
+    waves = extracted_quiet()
+    waves["xcore.xswitch_mid"] = [0.6, 0.6, -0.1, 0.6, 0.6]
+    result = run_extracted(tmp_path, waves)
+    values = figures(result)
+    # X1 sees 1.3 V from drain to source (vdd 1.2 V, drain -0.1 V), 100 mV over the supply.
+    assert values["excess_mv"] == pytest.approx(100.0, abs=0.01)
+    assert "xcore.x1 vds" in result.stdout
+    assert "# 2 sg13_lv devices" in result.stdout
+
+
+def test_extracted_inner_net_missing_fails(tmp_path):
+    waves = extracted_quiet()
+    del waves["xcore.xswitch_well"]
+    result = run_extracted(tmp_path, waves)
+    assert result.returncode != 0 and "xcore.xswitch_well" in result.stderr
