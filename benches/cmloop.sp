@@ -30,10 +30,14 @@ XCloadp outp 0 cap_cmim w=25.8u l=25.8u
 XCloadn outn 0 cap_cmim w=25.8u l=25.8u
 
 * DC CLOSURE
-Rfeedbackp outp vgp 1G noisy=0
-Rfeedbackn outn vgn 1G noisy=0
-Rtopp vgp vtop 1G noisy=0
-Rtopn vgn vtop 1G noisy=0
+* As in the noise bench: each virtual ground closes through 1 Gohm from its output, offset by
+* VTOP - VCM, with its common mode held stiffer, and a 1 Mohm common-mode copy of the refresh
+* charge closes the CMFB line.
+Bgrounds grounds 0 V = v(vtop) + 100 * (v(vtop) - (v(vgp) + v(vgn))/2)
+Bclosep closep 0 V = v(grounds) + v(outp) - v(vcm)
+Bclosen closen 0 V = v(grounds) + v(outn) - v(vcm)
+Rclosep closep vgp 1G noisy=0
+Rclosen closen vgn 1G noisy=0
 Bcharge charge 0 V = v(xcmfb.reference) + (v(outp) + v(outn))/2 - v(vcm)
 Rcharge charge control 1meg noisy=0
 
@@ -45,6 +49,14 @@ let common_error = abs(common_mv) / 1000
 echo "common_mv = $&common_mv"
 if common_error > 5m
   echo "Error: the outputs sit more than 5 mV from VCM"
+  quit
+end
+let ground_p_mv = (v(vgp) - v(vtop)) * 1000
+let ground_n_mv = (v(vgn) - v(vtop)) * 1000
+echo "ground_p_mv = $&ground_p_mv"
+echo "ground_n_mv = $&ground_n_mv"
+if abs(ground_p_mv) > 5 | abs(ground_n_mv) > 5
+  echo "Error: a virtual ground sits more than 5 mV from VTOP"
   quit
 end
 

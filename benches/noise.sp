@@ -30,21 +30,32 @@ XCloadp outp 0 cap_cmim w=25.8u l=25.8u
 XCloadn outn 0 cap_cmim w=25.8u l=25.8u
 
 * DC CLOSURE
-* Noiseless 1 Gohm paths give the floating virtual grounds and the CMFB node the operating
-* point that the switched capacitors would hold. 1 Tohm loses to the solver's gmin and the gate
-* leakage, so 1 Gohm is used. Against 1 pF it acts only below 160 Hz. The CMFB node carries
-* about 80 pA of gate leakage and gets 1 Mohm, which also keeps the operating point unique at
-* slow_cold (10 Mohm let the outputs settle 34 mV low). Its copy follows the common mode only.
-Rfeedbackp outp vgp 1G noisy=0
-Rfeedbackn outn vgn 1G noisy=0
-Rtopp vgp vtop 1G noisy=0
-Rtopn vgn vtop 1G noisy=0
+* Each virtual ground closes through a noiseless 1 Gohm path from its output, offset by VTOP - VCM,
+* so it sits at VTOP with the output at VCM and no current flows. A resistor from the output
+* straight to the virtual ground would put it halfway between the two. The common mode of the
+* virtual grounds is held 100 times stiffer, because the pair's gate leakage (about 6 pA at 100 C)
+* would otherwise pull it 7 mV off. The 1 Gohm corner near 120 Hz also bounds the leakage noise
+* that the floating nodes integrate, which in the circuit the track phase resets every period.
+* The CMFB node carries about 80 pA of gate leakage and gets 1 Mohm from a copy of the refresh
+* charge that follows the common mode only.
+Bgrounds grounds 0 V = v(vtop) + 100 * (v(vtop) - (v(vgp) + v(vgn))/2)
+Bclosep closep 0 V = v(grounds) + v(outp) - v(vcm)
+Bclosen closen 0 V = v(grounds) + v(outn) - v(vcm)
+Rclosep closep vgp 1G noisy=0
+Rclosen closen vgn 1G noisy=0
 Bcharge charge 0 V = v(xcore.xcmfb.reference) + (v(outp) + v(outn))/2 - v(vcm)
 Rcharge charge cmfb 1meg noisy=0
 
 * TEMPERATURE
 Btemp celsius 0 V = temper
 Rtemp celsius 0 1meg noisy=0
+
+* OPERATING POINT
+* The stack nodes of the idle trim decode and comparator gates float between off devices, and
+* at slow_cold gmin and source stepping fail on them. 1 Tohm from every node to ground, as
+* large as the solver's own gmin, lets the operating point converge without the transient
+* fallback.
+.options rshunt=1e12
 
 .control
 set num_threads=1
@@ -64,14 +75,83 @@ if differential > 5m
   echo "Error: the outputs differ by more than 5 mV at the operating point"
   quit
 end
-noise v(outp,outn) vinp dec 20 1 10g
+let ground_p_mv = (v(vgp) - v(vtop)) * 1000
+let ground_n_mv = (v(vgn) - v(vtop)) * 1000
+echo "ground_p_mv = $&ground_p_mv"
+echo "ground_n_mv = $&ground_n_mv"
+if abs(ground_p_mv) > 5 | abs(ground_n_mv) > 5
+  echo "Error: a virtual ground sits more than 5 mV from VTOP"
+  quit
+end
+noise v(outp,outn) vinp dec 20 1 10g 1
 setplot noise2
 let ota_uv = onoise_total * 1e6
 
+* NOISE SPLIT
+* Sums in squares of the per-device parts that the summary keeps, with the neutralising devices
+* counted with the pair. A missing device stops the run.
+let pair_sq = 0
+foreach device xcore.xota.xminp.nsg13_lv_pmos xcore.xota.xminn.nsg13_lv_pmos xcore.xota.xmneutp.nsg13_lv_pmos xcore.xota.xmneutn.nsg13_lv_pmos
+  foreach part idid ididedge flicker igig igs igd ibs ibd rgate
+    let pair_sq = pair_sq + onoise_total_n.$device[]_$part ^ 2
+  end
+end
+let second_stage_sq = 0
+foreach device xcore.xota.xmdrivep.nsg13_lv_nmos xcore.xota.xmdriven.nsg13_lv_nmos xcore.xota.xmsourcep.nsg13_lv_pmos xcore.xota.xmsourcen.nsg13_lv_pmos
+  foreach part idid ididedge flicker igig igs igd ibs ibd rgate
+    let second_stage_sq = second_stage_sq + onoise_total_n.$device[]_$part ^ 2
+  end
+end
+let loads_sq = 0
+foreach device xcore.xota.xmloadp.nsg13_lv_nmos xcore.xota.xmloadn.nsg13_lv_nmos xcore.xota.xmloaddiode.nsg13_lv_nmos xcore.xota.xmsensep.nsg13_lv_nmos xcore.xota.xmsensen.nsg13_lv_nmos xcore.xota.xmsensediode.nsg13_lv_pmos xcore.xota.xmsensemirror.nsg13_lv_pmos xcore.xota.xmcrossp.nsg13_lv_nmos xcore.xota.xmcrossn.nsg13_lv_nmos
+  foreach part idid ididedge flicker igig igs igd ibs ibd rgate
+    let loads_sq = loads_sq + onoise_total_n.$device[]_$part ^ 2
+  end
+end
+let switches_sq = 0
+foreach device xcore.xfeedbackp.xmp.nsg13_lv_pmos xcore.xfeedbackp.xmn.nsg13_lv_nmos xcore.xfeedbackn.xmp.nsg13_lv_pmos xcore.xfeedbackn.xmn.nsg13_lv_nmos xcore.xmbottomp.nsg13_lv_nmos xcore.xmbottomn.nsg13_lv_nmos
+  foreach part idid ididedge flicker igig igs igd ibs ibd rgate
+    let switches_sq = switches_sq + onoise_total_n.$device[]_$part ^ 2
+  end
+end
+let null_sq = 0
+let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzp.nr1_body thermal noise" ^ 2
+let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzp.nr1_body 1/f noise" ^ 2
+let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzp.nr1_end 1 resistance thermal noise" ^ 2
+let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzp.nr1_end 2 resistance thermal noise" ^ 2
+let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzn.nr1_body thermal noise" ^ 2
+let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzn.nr1_body 1/f noise" ^ 2
+let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzn.nr1_end 1 resistance thermal noise" ^ 2
+let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzn.nr1_end 2 resistance thermal noise" ^ 2
+let flicker_sq = 0
+foreach device xcore.xota.xminp.nsg13_lv_pmos xcore.xota.xminn.nsg13_lv_pmos xcore.xota.xmloadp.nsg13_lv_nmos xcore.xota.xmloadn.nsg13_lv_nmos xcore.xota.xmdrivep.nsg13_lv_nmos xcore.xota.xmdriven.nsg13_lv_nmos xcore.xota.xmsourcep.nsg13_lv_pmos xcore.xota.xmsourcen.nsg13_lv_pmos
+  let flicker_sq = flicker_sq + onoise_total_n.$device[]_flicker ^ 2
+end
+let other_sq = onoise_total^2 - pair_sq - second_stage_sq - loads_sq - switches_sq - null_sq
+if other_sq < -1e-3 * onoise_total^2
+  echo "Error: the noise groups add up to more than the total"
+  quit
+end
+let pair_uv = sqrt(pair_sq) * 1e6
+let second_stage_uv = sqrt(second_stage_sq) * 1e6
+let loads_uv = sqrt(loads_sq) * 1e6
+let switches_uv = sqrt(switches_sq) * 1e6
+let null_uv = sqrt(null_sq) * 1e6
+let other_uv = sqrt(abs(other_sq)) * 1e6
+let flicker_pct = 100 * flicker_sq / onoise_total^2
+echo "pair_uv = $&pair_uv"
+echo "second_stage_uv = $&second_stage_uv"
+echo "loads_uv = $&loads_uv"
+echo "null_uv = $&null_uv"
+echo "switches_uv = $&switches_uv"
+echo "other_uv = $&other_uv"
+echo "flicker_pct = $&flicker_pct"
+
 * SAMPLED KT/C
-* 2kT(Cs + Cp)/Cs^2 for the two sides, with Cs = 1 pF and Cp = 0.35 pF at each virtual
-* ground (amplifier input, trim array, bottom-plate switch and wiring).
-let sampled = sqrt(2 * 1.380649e-23 * $kelvin * 1.35e-12 / 1e-24)
+* 2kT(Cs + Cp)/Cs^2 for the two sides, with Cs = 1 pF and Cp = 0.395 pF at each virtual
+* ground: trim array 0.25 pF, amplifier input 90 fF (input pair and neutralising device),
+* bottom-plate switch and wiring.
+let sampled = sqrt(2 * 1.380649e-23 * $kelvin * 1.395e-12 / 1e-24)
 let sampled_uv = sampled * 1e6
 let total_uv = sqrt(ota_uv^2 + sampled_uv^2)
 echo "ota_uv = $&ota_uv"

@@ -1,12 +1,13 @@
 .subckt bootswitch vdd vss in out phi phib
 
 * MAIN SWITCH
-* 8u/0.13u gives about 150 ohm at slow_cold with the gate boosted to Vin + 0.85 VDD.
-XMswitch in boost out vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=10.7u pd=10.7u
+* 10u/0.13u gives about 140 ohm at slow_cold with the gate boosted to Vin + 0.88 VDD.
+XMswitch in boost out vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=12.68u pd=12.68u
 
 * BOOST CAPACITOR
-* 300 fF against about 45 fF on the boosted node keeps the boost ratio near 0.87.
-XCboost top bottom cap_cmim w=14.2u l=14.2u
+* 860 fF, because the drawn core puts about 70 fF of wiring on the boosted node and the top plate
+* besides the switch gate. The ratio stays near 0.88.
+XCboost top bottom cap_cmim w=24u l=24u
 
 * CHARGING
 * Small, because each hold only replaces the charge given to the boosted node.
@@ -63,9 +64,4 @@ XCrelease release vss cap_cmim w=5.5u l=5.5u
 * DELAYED PHASE LOAD
 * Steadies the kick gate against the dip of the bottom plate at turn-on.
 XCdelayed delayed vss cap_cmim w=3u l=3u
-
-* WIRE LOADS
-XCwboost boost vss cparasitic c=5f
-XCwtop top vss cparasitic c=3f
-XCwbottom bottom vss cparasitic c=3f
 .ends

@@ -2,10 +2,10 @@
 
 * REFERENCE
 * 2 uA from the filtered bias into a PMOS diode at the second-stage sources' length. Refresh charge
-* (VCM - reference) then centres the outputs. 1.74 um puts them within 4 mV of VCM at every corner,
+* (VCM - reference) then centres the outputs. 2.02 um puts them within 4 mV of VCM at every corner,
 * where the D9 check allows 5 mV.
 XMreference reference vbcm vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMdiode reference reference vdd vdd sg13_lv_pmos w=1.74u l=2u ng=1 as=0.59p ad=0.59p ps=4.16u pd=4.16u
+XMdiode reference reference vdd vdd sg13_lv_pmos w=2.02u l=2u ng=1 as=0.69p ad=0.69p ps=4.72u pd=4.72u
 
 * SENSE
 * 100 fF a side, 8.1 um square.

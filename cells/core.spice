@@ -38,13 +38,4 @@ Xshort vdd vss outp outn phi1 phi1b passgate
 * AMPLIFIER
 Xota vdd vss vgn vgp outp outn cmfb ibp ota
 Xcmfb vdd vss outp outn cmfb vcm vbcm phi1 phi1b phi2 phi2b cmfb
-
-* WIRE LOADS
-XCwvgp vgp vss cparasitic c=10f
-XCwvgn vgn vss cparasitic c=10f
-XCwleftp leftp vss cparasitic c=15f
-XCwleftn leftn vss cparasitic c=15f
-XCwoutp outp vss cparasitic c=20f
-XCwoutn outn vss cparasitic c=20f
-XCwcmfb cmfb vss cparasitic c=5f
 .ends

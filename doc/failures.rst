@@ -123,3 +123,88 @@ nodes:
   slow_cold.
 - The switch gate dipped 65 mV below ground at turn-on as the control node fell. The pull-down
   now lets go of the gate only when the kick starts, which halves the dip.
+
+Small-signal benches at the wrong operating point
+-------------------------------------------------
+The loop, cmloop and noise benches closed each virtual ground through 1 Gohm to its output and
+1 Gohm to VTOP, which put it halfway between the two. The noise run at typical and 100 C read
+v(vgp) = 0.453 V against VTOP = 0.300 V, so the input pair was linearised 150 mV away from its
+hold point, and the closure to ``outp`` bypassed the loop probe: the printed 36 dB was the
+closure's gain at 10 kHz. At slow_cold the operating point converged only through the
+transient fallback.
+
+- Each virtual ground now closes through 1 Gohm (100 Gohm in the loop bench) from its feedback
+  node, offset by VTOP - VCM, so it sits at VTOP with the outputs at VCM, and the loop bench's
+  closure starts behind the probe. With plain resistors the pair's gate leakage (about 6 pA at
+  100 C) pulled both virtual grounds 7.4 mV above VTOP, so the common mode of the closure is held
+  100 times (10^4 times in the loop bench) stiffer than its difference.
+- Every deck prints ``ground_p_mv`` and ``ground_n_mv`` and stops with an error beyond 5 mV.
+- The stack nodes of the idle trim decode and comparator gates float between off devices, and
+  gmin and source stepping failed on them at slow_cold. ``.options rshunt=1e12`` in the loop and
+  noise benches, as large as the solver's gmin, lets the operating point converge directly.
+- Below a few kHz a leakage conductance at the virtual grounds (about 6 nS at fast_cold) shunts
+  the capacitive divider, so a loop gain read at 100 Hz reads low. The loop bench reads the
+  amplifier gain at 100 Hz and the feedback factor at 100 kHz, and prints their product.
+
+With the first amplifier the corrected loop bench gave a static loop gain of 490 at typical
+(0.55 V / 490 = 1.12 mV of gain error, against 1.22 mV of function error), and the corrected noise
+bench 244.8 uV at typical and 100 C (amplifier 214.5 uV).
+
+Cross-coupled first-stage load near latch-up
+--------------------------------------------
+The first stage's cross-coupled share at 0.95 of the diodes set its gain, and a mismatch of about
+4 sigma would have latched it. The diodes and the cross-coupled share are gone. The first stage
+now has NMOS current-source loads, and a local common-mode loop (sense devices on the first-stage
+outputs, mirrored onto the load gates) sets its operating point. Their gds is the whole
+first-stage output conductance, because the sg13_lv NMOS has an Early voltage of only 3 V to 5 V
+even at L = 4 um. A weak cross-coupled pair (0.5 um / 8 um) cancels 38% (fast, 1.08 V, 100 C) to
+58% (slow_cold) of that conductance, read from the operating points of the loop bench, so its gm
+would have to grow 1.7 times to latch the stage. Over eight mismatch samples at slow_cold, in
+copies of the loop bench with the operating-point checks opened (mismatch moves the output
+common mode by up to 15 mV), the amplifier gain stayed within 70.2 dB to 71.7 dB (71.2 dB without mismatch). The amplifier gain is
+67.1 dB at slow_hot, 70.4 dB at typical, 71.2 dB at slow_cold and 71.3 dB at fast_cold, 72.9 dB
+at slow, 1.32 V, 0 C and 64.8 dB at fast, 1.08 V, 100 C, where the first-stage output sits only
+0.29 V above ground and the loads approach triode.
+
+Held error set by the first stage's track state
+-----------------------------------------------
+With current-source loads the first stage has no feedback in track, while the outputs are
+shorted, so firstp - firstn ended each track anywhere within +-0.2 V, set by the previous held
+value through the Miller capacitors. The pair's gate-drain capacitance carried that state into
+the sampled charge. The function bench read 2.29 mV at typical and 2.04 mV at slow_hot, an
+S-shaped error over the eight levels. A device of half the pair's width, off, with drain and
+source on the opposite first-stage node, cancels the overlap capacitance in antiphase. The
+function bench then read 0.32 mV at typical and 0.43 mV at slow_hot.
+
+Held-output noise over 180 uV
+-----------------------------
+The held-output noise row (at most 180 uV at 100 C) was missed with 251 uV at typical. At the
+corrected operating point the noise bench gave 244.8 uV at typical and 100 C: amplifier 214.5 uV,
+sampled kT/C 117.9 uV. The amplifier's part was mostly the input pair, the second stage, the
+nulling resistors and the first-stage loads. Three attempts were made. Every figure is from the
+noise bench at 100 C on the schematic, and power from the power bench at typical.
+
+- Attempt 1: current-source first-stage loads as above, tail 25 uA, Cc 2.4 pF, second stage
+  unchanged. The amplifier gave 190.1 uV and the total 223.7 uV at typical. The second stage and
+  the nulling resistors now gave 129 uV of it, mostly above 10 MHz. Beyond the loop crossover
+  their noise sits on the output node like kT/C of that node and does not fall with current.
+  Power 82.2 uW (62.8 uW before), from the doubled tail and the common-mode loop.
+- Attempt 2: 2.9 pF from each output to ground, Cc 4.7 pF, input pair doubled to 32 um, same
+  currents. The amplifier gave 118.0 uV and the total 166.8 uV at typical (161.7 uV at slow_hot,
+  with 0.35 pF at each virtual ground in the kT/C term). The settling bench failed: 1.76 mV at
+  typical. The 12.5 uA PMOS sources had to charge Cc and the output capacitors together, about
+  9.5 pF a side, and the held output slewed at 2.6 V/us to 3.4 V/us at slow_hot.
+- Attempt 3: second stage doubled to 25 uA a side, Cc 4.1 pF, 3.5 pF a side at the outputs,
+  nulling resistor 10 kohm, and the neutralising devices described above. The noise is
+  174.5 uV at typical and 169.9 uV at slow_hot (amplifier 126.7 uV and 120.4 uV, kT/C 119.9 uV
+  with 0.395 pF at each virtual ground). The settling bench reads at most 0.057 mV (slow_hot).
+  Power 120.1 uW.
+
+The row is met, but not with the 15 uV of margin that we wanted for the drawn core. What remains
+is the sampled kT/C, set by the trim array's 0.25 pF at each virtual ground, the pair's flicker
+noise (16% of the amplifier's), and the output-node noise, which larger capacitors would lower
+only at the cost of slew. The pair's gate-leakage shot noise, integrated from 1 Hz up to the
+120 Hz corner of the bench's closure, was 41 uV of the amplifier's 121 uV in a split of attempt
+2, although every track resets the virtual grounds in the circuit. The peak slew of the held
+output at slow_hot is 4.1 V/us differential, against 6.6 V/us for the first amplifier measured
+the same way (steepest 20 ns of the settling bench's step).
