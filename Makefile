@@ -60,7 +60,7 @@ cells:
 # The shortest bench of every block at the corners that the supply, temperature and passive
 # ranges allow beyond the signed-off four. Not part of CI; the figures are kept in doc/crossings.rst.
 CROSSINGS = slow_cold_high,fast_hot_low,fast_slow_passives,slow_fast_passives
-CROSSING_BENCHES = bootswitch_ron passgate_ron nocg_timing comparator_decide vtrh_supply loop cmloop noise function trim
+CROSSING_BENCHES = bootswitch_ron switch_drawn passgate_ron nocg_timing comparator_decide vtrh_supply loop cmloop ringdown noise function trim
 
 crossings: rtl layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings

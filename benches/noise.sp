@@ -1,6 +1,7 @@
 noise: held-output noise, hold-phase .noise plus sampled kT/C (an estimate)
 .include cells/core.spice
-.param cm={vdd/2}
+.param cm={vdd/2} noise_split=0
+.csparam split={noise_split}
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -89,63 +90,69 @@ let ota_uv = onoise_total * 1e6
 
 * NOISE SPLIT
 * Sums in squares of the per-device parts that the summary keeps, with the neutralising devices
-* counted with the pair. A missing device stops the run.
-let pair_sq = 0
-foreach device xcore.xota.xminp.nsg13_lv_pmos xcore.xota.xminn.nsg13_lv_pmos xcore.xota.xmneutp.nsg13_lv_pmos xcore.xota.xmneutn.nsg13_lv_pmos
-  foreach part idid ididedge flicker igig igs igd ibs ibd rgate
-    let pair_sq = pair_sq + onoise_total_n.$device[]_$part ^ 2
+* counted with the pair. The extracted core has numbered devices, so the split runs only on the
+* schematic (signoff sim ... noise --schematic --at noise_split=1), and a missing device there
+* stops the run.
+if split > 0.5
+  let pair_sq = 0
+  foreach device xcore.xota.xminp.nsg13_lv_pmos xcore.xota.xminn.nsg13_lv_pmos xcore.xota.xmneutp.nsg13_lv_pmos xcore.xota.xmneutn.nsg13_lv_pmos
+    foreach part idid ididedge flicker igig igs igd ibs ibd rgate
+      let pair_sq = pair_sq + onoise_total_n.$device[]_$part ^ 2
+    end
   end
-end
-let second_stage_sq = 0
-foreach device xcore.xota.xmdrivep.nsg13_lv_nmos xcore.xota.xmdriven.nsg13_lv_nmos xcore.xota.xmsourcep.nsg13_lv_pmos xcore.xota.xmsourcen.nsg13_lv_pmos
-  foreach part idid ididedge flicker igig igs igd ibs ibd rgate
-    let second_stage_sq = second_stage_sq + onoise_total_n.$device[]_$part ^ 2
+  let second_stage_sq = 0
+  foreach device xcore.xota.xmdrivep.nsg13_lv_nmos xcore.xota.xmdriven.nsg13_lv_nmos xcore.xota.xmsourcep.nsg13_lv_pmos xcore.xota.xmsourcen.nsg13_lv_pmos
+    foreach part idid ididedge flicker igig igs igd ibs ibd rgate
+      let second_stage_sq = second_stage_sq + onoise_total_n.$device[]_$part ^ 2
+    end
   end
-end
-let loads_sq = 0
-foreach device xcore.xota.xmloadp.nsg13_lv_nmos xcore.xota.xmloadn.nsg13_lv_nmos xcore.xota.xmloaddiode.nsg13_lv_nmos xcore.xota.xmsensep.nsg13_lv_nmos xcore.xota.xmsensen.nsg13_lv_nmos xcore.xota.xmsensediode.nsg13_lv_pmos xcore.xota.xmsensemirror.nsg13_lv_pmos xcore.xota.xmcrossp.nsg13_lv_nmos xcore.xota.xmcrossn.nsg13_lv_nmos
-  foreach part idid ididedge flicker igig igs igd ibs ibd rgate
-    let loads_sq = loads_sq + onoise_total_n.$device[]_$part ^ 2
+  let loads_sq = 0
+  foreach device xcore.xota.xmloadp.nsg13_lv_nmos xcore.xota.xmloadn.nsg13_lv_nmos xcore.xota.xmloaddiode.nsg13_lv_nmos xcore.xota.xmsensep.nsg13_lv_nmos xcore.xota.xmsensen.nsg13_lv_nmos xcore.xota.xmsensediode.nsg13_lv_pmos xcore.xota.xmsensemirror.nsg13_lv_pmos xcore.xota.xmcrossp.nsg13_lv_nmos xcore.xota.xmcrossn.nsg13_lv_nmos
+    foreach part idid ididedge flicker igig igs igd ibs ibd rgate
+      let loads_sq = loads_sq + onoise_total_n.$device[]_$part ^ 2
+    end
   end
-end
-let switches_sq = 0
-foreach device xcore.xfeedbackp.xmp.nsg13_lv_pmos xcore.xfeedbackp.xmn.nsg13_lv_nmos xcore.xfeedbackn.xmp.nsg13_lv_pmos xcore.xfeedbackn.xmn.nsg13_lv_nmos xcore.xmbottomp.nsg13_lv_nmos xcore.xmbottomn.nsg13_lv_nmos
-  foreach part idid ididedge flicker igig igs igd ibs ibd rgate
-    let switches_sq = switches_sq + onoise_total_n.$device[]_$part ^ 2
+  let switches_sq = 0
+  foreach device xcore.xfeedbackp.xmp.nsg13_lv_pmos xcore.xfeedbackp.xmn.nsg13_lv_nmos xcore.xfeedbackn.xmp.nsg13_lv_pmos xcore.xfeedbackn.xmn.nsg13_lv_nmos xcore.xmbottomp.nsg13_lv_nmos xcore.xmbottomn.nsg13_lv_nmos
+    foreach part idid ididedge flicker igig igs igd ibs ibd rgate
+      let switches_sq = switches_sq + onoise_total_n.$device[]_$part ^ 2
+    end
   end
+  let null_sq = 0
+  let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzp.nr1_body thermal noise" ^ 2
+  let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzp.nr1_body 1/f noise" ^ 2
+  let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzp.nr1_end 1 resistance thermal noise" ^ 2
+  let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzp.nr1_end 2 resistance thermal noise" ^ 2
+  let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzn.nr1_body thermal noise" ^ 2
+  let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzn.nr1_body 1/f noise" ^ 2
+  let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzn.nr1_end 1 resistance thermal noise" ^ 2
+  let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzn.nr1_end 2 resistance thermal noise" ^ 2
+  let flicker_sq = 0
+  foreach device xcore.xota.xminp.nsg13_lv_pmos xcore.xota.xminn.nsg13_lv_pmos xcore.xota.xmloadp.nsg13_lv_nmos xcore.xota.xmloadn.nsg13_lv_nmos xcore.xota.xmdrivep.nsg13_lv_nmos xcore.xota.xmdriven.nsg13_lv_nmos xcore.xota.xmsourcep.nsg13_lv_pmos xcore.xota.xmsourcen.nsg13_lv_pmos
+    let flicker_sq = flicker_sq + onoise_total_n.$device[]_flicker ^ 2
+  end
+  let other_sq = onoise_total^2 - pair_sq - second_stage_sq - loads_sq - switches_sq - null_sq
+  if other_sq < -1e-3 * onoise_total^2
+    echo "Error: the noise groups add up to more than the total"
+    quit
+  end
+  let pair_uv = sqrt(pair_sq) * 1e6
+  let second_stage_uv = sqrt(second_stage_sq) * 1e6
+  let loads_uv = sqrt(loads_sq) * 1e6
+  let switches_uv = sqrt(switches_sq) * 1e6
+  let null_uv = sqrt(null_sq) * 1e6
+  let other_uv = sqrt(abs(other_sq)) * 1e6
+  let flicker_pct = 100 * flicker_sq / onoise_total^2
+  echo "pair_uv = $&pair_uv"
+  echo "second_stage_uv = $&second_stage_uv"
+  echo "loads_uv = $&loads_uv"
+  echo "null_uv = $&null_uv"
+  echo "switches_uv = $&switches_uv"
+  echo "other_uv = $&other_uv"
+  echo "flicker_pct = $&flicker_pct"
+else
+  echo "Note: noise split not computed, it needs the schematic and noise_split=1"
 end
-let null_sq = 0
-let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzp.nr1_body thermal noise" ^ 2
-let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzp.nr1_body 1/f noise" ^ 2
-let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzp.nr1_end 1 resistance thermal noise" ^ 2
-let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzp.nr1_end 2 resistance thermal noise" ^ 2
-let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzn.nr1_body thermal noise" ^ 2
-let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzn.nr1_body 1/f noise" ^ 2
-let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzn.nr1_end 1 resistance thermal noise" ^ 2
-let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzn.nr1_end 2 resistance thermal noise" ^ 2
-let flicker_sq = 0
-foreach device xcore.xota.xminp.nsg13_lv_pmos xcore.xota.xminn.nsg13_lv_pmos xcore.xota.xmloadp.nsg13_lv_nmos xcore.xota.xmloadn.nsg13_lv_nmos xcore.xota.xmdrivep.nsg13_lv_nmos xcore.xota.xmdriven.nsg13_lv_nmos xcore.xota.xmsourcep.nsg13_lv_pmos xcore.xota.xmsourcen.nsg13_lv_pmos
-  let flicker_sq = flicker_sq + onoise_total_n.$device[]_flicker ^ 2
-end
-let other_sq = onoise_total^2 - pair_sq - second_stage_sq - loads_sq - switches_sq - null_sq
-if other_sq < -1e-3 * onoise_total^2
-  echo "Error: the noise groups add up to more than the total"
-  quit
-end
-let pair_uv = sqrt(pair_sq) * 1e6
-let second_stage_uv = sqrt(second_stage_sq) * 1e6
-let loads_uv = sqrt(loads_sq) * 1e6
-let switches_uv = sqrt(switches_sq) * 1e6
-let null_uv = sqrt(null_sq) * 1e6
-let other_uv = sqrt(abs(other_sq)) * 1e6
-let flicker_pct = 100 * flicker_sq / onoise_total^2
-echo "pair_uv = $&pair_uv"
-echo "second_stage_uv = $&second_stage_uv"
-echo "loads_uv = $&loads_uv"
-echo "null_uv = $&null_uv"
-echo "switches_uv = $&switches_uv"
-echo "other_uv = $&other_uv"
-echo "flicker_pct = $&flicker_pct"
 
 * SAMPLED KT/C
 * 2kT(Cs + Cp)/Cs^2 for the two sides, with Cs = 1 pF and Cp = 0.395 pF at each virtual
