@@ -16,8 +16,10 @@ XMcharge top boost vdd well sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 * WELL SWITCH
 * The well of the charging PMOS follows the higher of VDD and the top plate, so neither junction
 * forward-biases while the supply ramps with an empty capacitor.
-XMwellvdd well top vdd well sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMwelltop well vdd top well sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The drawn well, with its ring, carries far more capacitance than the devices alone, so the
+* switches are 2 um to let it follow a fast top plate within 0.3 V.
+XMwellvdd well top vdd well sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMwelltop well vdd top well sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * BOTTOM PLATE
 * Grounded directly by phib, so the plate falls one gate delay before the gate pull-down acts.

@@ -687,8 +687,8 @@ proc bootswitch {name in out phi phib} {
         [mos ${b}hold p 0.3 1 1 [list ${b}control ${b}boost ${b}top ${b}top]] \
         [cap ${b}cboost 24 24 [list ${b}top ${b}bottom]] \
         [mos ${b}charge p 1 0.13 1 [list ${b}top ${b}boost vdd ${b}well]] \
-        [mos ${b}wellvdd p 0.5 0.13 1 [list ${b}well ${b}top vdd ${b}well]] \
-        [mos ${b}welltop p 0.5 0.13 1 [list ${b}well vdd ${b}top ${b}well]] \
+        [mos ${b}wellvdd p 2 0.13 1 [list ${b}well ${b}top vdd ${b}well]] \
+        [mos ${b}welltop p 2 0.13 1 [list ${b}well vdd ${b}top ${b}well]] \
         [mos ${b}cascode n 1 0.13 1 [list ${b}boost vdd ${b}pull vss]] \
         [mos ${b}pulldown n 1 0.13 1 [list ${b}pull ${b}enable vss vss]] \
         [mos ${b}kick n 1 0.13 1 [list ${b}control ${b}delayed ${b}bottom vss]] \
