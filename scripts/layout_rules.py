@@ -237,6 +237,21 @@ def spacing(layout, cell):
     return figures, messages
 
 
+# NETLIST
+
+def check_netlist(path, cell_name):
+    """The netlist that the layout stands for must define the measured cell."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise RulesError(f"cannot read netlist {path}: {error.strerror}") from None
+    names = {line.split()[1].lower() for line in text.splitlines()
+             if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    if cell_name.lower() not in names:
+        raise RulesError(f"{path} defines no subcircuit {cell_name}")
+
+
 # REPORT
 
 def main(arguments=None):
@@ -244,9 +259,12 @@ def main(arguments=None):
         description="Latch-up tie distance (LU.b) and wide-metal spacing of an IHP SG13G2 layout.")
     parser.add_argument("gds", help="layout file (GDS or OASIS)")
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")
+    parser.add_argument("--netlist", help="netlist that must define the cell, such as its extraction")
     options = parser.parse_args(arguments)
     try:
         layout, cell = load(options.gds, options.cell)
+        if options.netlist:
+            check_netlist(options.netlist, cell.name)
         lub, lub_messages = latchup(layout, cell)
         space, space_messages = spacing(layout, cell)
     except RulesError as error:

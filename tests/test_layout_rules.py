@@ -262,3 +262,34 @@ def test_command_line_exit_code(tmp_path):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "no such file" in done.stderr
+
+
+# NETLIST OF THE MEASURED CELL
+
+def tied_cell(tmp_path):
+    return draw(tmp_path / "tie.gds", tie(0, 0, 1, 1) + nplus(5, 0, 6, 1))
+
+
+def run_command(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True)
+
+
+def test_netlist_that_defines_the_cell_passes(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\n.ends\n.SUBCKT CORE vdd vss\n.ends\n")
+    done = run_command(tied_cell(tmp_path), "--cell", "core", "--netlist", netlist)
+    assert done.returncode == 0, done.stderr
+    assert "lub_violations = 0" in done.stdout
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\n.ends\n")
+    done = run_command(tied_cell(tmp_path), "--cell", "core", "--netlist", netlist)
+    assert done.returncode != 0 and "no subcircuit core" in done.stderr
+    assert "lub_violations" not in done.stdout
+
+
+def test_missing_netlist_fails(tmp_path):
+    done = run_command(tied_cell(tmp_path), "--cell", "core", "--netlist", tmp_path / "absent.spice")
+    assert done.returncode != 0 and "cannot read netlist" in done.stderr
