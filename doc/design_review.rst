@@ -71,8 +71,7 @@ Where that bench does not yet hold the case, the row says so and the item is on
      - high
      - The core has ``fbp`` and ``fbn`` pins. The loop bench runs Tian's method between them and
        the outputs, injecting in antiphase on the two sides.
-     - loop bench (schematic). The ring-down cross-check and the extracted core are not built yet
-       (pending).
+     - loop bench on the extracted core, and the ring-down cross-check (V8).
    * - D9
      - With static clocks the virtual grounds and the CMFB node float, so .ac and .noise
        linearise a saturated circuit.
@@ -106,3 +105,154 @@ Where that bench does not yet hold the case, the row says so and the item is on
        procedure shorts the inputs together at a driven voltage in that range.
      - function bench at both ends of the range (``function_common_mode``), offset and trim
        benches with the inputs shorted at VCM through 200 ohm.
+
+Review of the first circuit
+---------------------------
+
+Once the first circuit was complete, its netlists, benches and waveforms were read against the
+specification, and runs were made at the crossings. The findings and their repairs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - held by
+   * - V1
+     - The loop, cmloop and noise benches closed each virtual ground to its output and to VTOP,
+       which put it halfway between them (0.453 V against 0.300 V at typical) and let the DC
+       path bypass the loop probe. At slow_cold the operating point needed the transient
+       fallback.
+     - high
+     - Each virtual ground closes from the feedback side of the break, offset by VTOP - VCM, with
+       its common mode held stiffer than its difference against gate leakage. Every deck checks
+       ``ground_p_mv`` and ``ground_n_mv`` within 5 mV. ``rshunt`` of 1 Tohm lets slow_cold
+       converge. The loop bench prints the static loop gain and the gain error it implies.
+     - loop, cmloop, noise and ringdown benches at every corner. The loop bench's gain error
+       (0.23 mV typical, 0.33 mV slow_hot, schematic) is consistent with the function bench's
+       0.33 mV and 0.45 mV.
+   * - V2
+     - Held-output noise 251 uV at typical and 243 uV at slow_hot, 100 C, against 180 uV.
+     - high
+     - Three recorded attempts (``doc/failures.rst``). The amplifier now has current-source
+       first-stage loads, a 25 uA tail, 25 uA a side in the second stage, 4.1 pF of Cc and
+       3.5 pF from each output to vss. Power rose to about 120 uW at 1.2 V.
+     - ``noise`` at typical and slow_hot, 100 C, on the extraction. The split by device runs on
+       the schematic with ``--at noise_split=1``.
+   * - V3
+     - Function error up to 1.75 mV, mostly gain error; the cross-coupled load at 0.95 of the
+       diodes was about 4 sigma from latching.
+     - medium
+     - The diode and cross-coupled loads are replaced by current sources with a local
+       common-mode loop and a weak cross pair (0.5 um / 8 um), which must grow 1.7 times at
+       slow_cold to latch. Neutralising devices cancel the pair's gate-drain charge. Gain 67 to
+       71 dB at the four corners, 64.8 dB at ff, 1.08 V, 100 C (schematic).
+     - ``function`` and ``function_common_mode`` at every corner; loop bench
+       ``amplifier_gain_db``; crossings in ``doc/crossings.rst``.
+   * - V4
+     - At 484.375 kHz a left plate steps at most 0.38 V, so the stress run never met the 0.55 V
+       step of a full-scale flip. That step dips the virtual ground and pulls the trim array's
+       resting plates below ground, past the rest device's gate-drain limit (102 mV over the
+       supply at fast_cold on the first circuit).
+     - high
+     - Rest devices of the three large trim groups widened to 1, 2 and 4 um. A square-wave stress
+       run flips full scale every hold at VCM - 50 mV and VCM + 50 mV, codes +31 and -31. The
+       comparator's inner nodes, which the larger comparator devices pushed past the supply, are
+       loaded and the latch is equalised at reset.
+     - ``overstress_square`` and ``forward_bias_square`` at every corner, beside the sine stress
+       rows; ``comparator_decide`` prints the comparator's node excursion.
+   * - V5
+     - VTRH came from the supply ladder. It recovered from a code +-31 step with time constants
+       up to 336 ns, and the trim step followed VDD while the offset does not.
+     - medium
+     - VTRH is the bias current through a 262 um rppd, buffered by a cascoded NMOS follower
+       matched to a replica, with 5 pF on the follower gate and on VTRH. It drifts 1 to 2.4%
+       over the supply range, against 10% for the ladder.
+     - ``trim_reference_supply`` (``vtrh_supply``), ``settling_trim_codes`` at +31 and -31,
+       ``offset_trimmed_low_supply`` and ``offset_trimmed_high_supply``, every corner or typical
+       with 8 samples.
+   * - V6
+     - CI took 12,729 CPU-s, with a 1 ns maximum step and six warm-up conversions in every
+       deck.
+     - high
+     - Maximum step 10 ns in the transient benches and 5 ns in the stress runs, the sfdr record
+       still on a 2 ns grid; three warm-up conversions in the function, trim and offset benches.
+       Each change was compared before and after (``doc/failures.rst``).
+     - CPU per bench in the README, from ``/usr/bin/time`` on a clean-clone ``.ci/run``.
+   * - V7
+     - The clock generator and comparator benches were committed but never run.
+     - medium
+     - Their figures are the project's own rows at every corner. The cosimulation smoke deck is
+       removed, because the offset and stress runs carry the search.
+     - ``clock_*``, ``comparator_decision``, ``comparator_errors``,
+       ``comparator_swapped_offset``.
+   * - V8
+     - The ring-down cross-check of the loop margin was not built.
+     - medium
+     - A 10 fC charge packet at the virtual grounds in hold; the overshoot of the output step
+       gives the damping and the margin of the equivalent two-pole loop.
+     - ``phase_margin_ringdown`` at every corner.
+   * - V9
+     - The spectrum read the fs/2 bin of a 64-point record 6 dB high.
+     - low
+     - The Nyquist bin is halved.
+     - ``test_spur_at_nyquist_reads_true_level``.
+
+Review of the trim reference
+----------------------------
+
+The new VTRH generator (V5) changed the architecture, so it was read by a reviewer who had only
+the specification and the change, with small runs of the kit's devices. T1 to T5 are that
+review's findings. T6 was found by the first whole-circuit trim run after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - held by
+   * - T1
+     - With plain mirrors the replica copy ran at 0.69 V of drain against its diode's 0.30 V and
+       the follower at 0.96 V against the replica's 0.24 V. VTRH came out at 236 mV (step
+       1.84 mV against 1.5 mV) and still moved 29 mV over the supply range.
+     - high
+     - Cascoded copy, a second replica diode that sets the gate of a cascode on the follower, and
+       the resistor set from simulation (262 um).
+     - ``trim_step``, ``trim_range``, ``trim_reference_supply``.
+   * - T2
+     - Copies of 2 um2 gave VTRH a mismatch sigma near 4%, which takes the range margin.
+     - medium
+     - The PMOS pair is 8 um / 4 um. The NMOS copy stays a unit of the input diode, as every
+       other mirror of the macro, so its part of the spread is left.
+     - ``offset_trimmed`` over 8 samples at every corner; range at nominal only.
+   * - T3
+     - VTRH noise of about 220 uV rms, 54 uV at the held output at code +-31.
+     - medium
+     - 5 pF on the follower gate (about 88 uV on VTRH, 21 uV at the output by the review's
+       estimate).
+     - Estimate only. The noise bench runs at code 0, where VTRH does not reach the virtual
+       grounds.
+   * - T4
+     - A follower of twice the width is no match in this kit, whose threshold depends on width.
+     - low
+     - The follower and its sink are two units each.
+     - ``vtrh_supply`` at every corner.
+   * - T5
+     - The change understated its supply current (9.3 uA, 11 uW, not 6 uA).
+     - low
+     - Budget corrected.
+     - ``power``.
+   * - T6
+     - The cascode's gate comes from the stack that the copy feeds, so the loop can rest with no
+       current. VTRH was still at zero 6 us after the ramp at slow_cold.
+     - high
+     - A skewed inverter on the stack pulls the PMOS diode down until the stack is up, then
+       carries no current.
+     - ``trim_step`` and ``trim_range`` at every corner (the trim bench reads its first step
+       4 us after the ramp).

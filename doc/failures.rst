@@ -208,3 +208,88 @@ only at the cost of slew. The pair's gate-leakage shot noise, integrated from 1 
 2, although every track resets the virtual grounds in the circuit. The peak slew of the held
 output at slow_hot is 4.1 V/us differential, against 6.6 V/us for the first amplifier measured
 the same way (steepest 20 ns of the settling bench's step).
+Comparator offset that the swap reverses
+----------------------------------------
+With the block bench ``comparator_offset`` at eight fixed-seed samples (typical, schematic),
+the half-difference of the trip points in the two swap states had a sigma of 11.6 mV, against
+5 mV in the budget. That part enters each polarity of the trim search on top of the amplifier
+offset, so three sigma of it (35 mV) left the 31 mV trim range. The input pair went from
+2 um / 0.2 um to 6 um / 0.4 um (8.6 mV sigma), then the latch pair from 1 um / 0.13 um to
+2 um / 0.3 um (5.5 mV sigma, largest 8.6 mV). It is now the row ``comparator_swapped_offset``.
+
+Comparator nodes past the supply
+--------------------------------
+The larger latch devices coupled the low latch node's reset edge into the high node, and the
+sine stress run at fast_cold read 127 mV over the supply on ``xcomparator.xmresetbn``. The block
+bench ``comparator_decide`` now drives a second comparator with full-scale held levels and
+prints how far its inner nodes pass the rails. A PMOS that shorts the latch nodes during reset,
+14 fF on the drain and set-reset driver nodes, and 31 fF on the latch nodes took the worst node
+from 107 mV to 44 mV at fast_cold; the decision for 0.1 mV takes 3.6 ns at slow_cold.
+
+Square-wave stress run below ground at power-up
+-----------------------------------------------
+The first square-wave stress deck added the input's common-mode shift and square wave to a
+common mode that followed the supply ramp, so at 0 s the input sat 0.33 V below ground and the
+switch's junction read 325 mV of forward bias. The whole input now scales with the ramp.
+
+Trim reference that did not start
+---------------------------------
+The first cut of the new VTRH generator took the gate of the reference copy's cascode from the
+replica stack, which the copy itself feeds, so with every node at 0 V the loop rested with no
+current. At slow_cold VTRH was still at 0.3 mV 6 us after the supply ramp, and the trim bench
+read a step of 0.0008 mV at code +1. A skewed inverter on the stack now pulls the PMOS diode down
+until the stack passes the NMOS threshold, and then carries no current. VTRH reaches 99% of its
+value 4 us after the ramp at slow_cold.
+
+Boost ratio lost to the drawn wiring
+------------------------------------
+The drawn core puts about 40 fF of wiring on each boosted gate and 47 fF and 53 fF on the boost
+capacitor's plates, against the 5 fF and 3 fF that the schematic estimated. With those loads on
+the switch bench at slow_cold, the 300 fF boost capacitor gave a ratio of 0.715 and 430 ohm at
+0.88 V, against 0.8 and 180 ohm. The capacitor is now 24 um square and the main switch 10 um,
+which read 0.877 and 141 ohm with the same loads. The rows ``input_switch_resistance_drawn`` and
+``input_switch_boost_drawn`` now measure the switch inside the extraction.
+
+Boost well behind its top plate
+-------------------------------
+With the larger boost capacitor and the drawn well's capacitance, the stress run on the
+extraction read 355 mV of forward bias at slow_hot on the n-side switch's well device, 1.03 us
+into the supply ramp, where the top plate rose faster than the 0.5 um well switches could lift
+the well. At 2 um they hold it to 194 mV (slow_hot) and 188 mV (slow_cold).
+
+Maximum time step of the transient benches
+------------------------------------------
+Every transient deck ran with a 1 ns maximum step, which costs a step every nanosecond whether
+or not anything moves. Each bench was run at one corner with the old and the new step on the
+same netlist (schematic), and the step kept where no figure moved by a tenth of its margin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - step
+     - CPU-s
+     - figure
+   * - function, typical
+     - 1 ns / 5 ns / 10 ns
+     - 82.5 / 57.0 / 49.7
+     - error 1.2150 / 1.2150 / 1.2151 mV
+   * - trim, typical
+     - 1 ns / 10 ns
+     - 130 / 39.6
+     - step 1.1782 / 1.1782 mV
+   * - settling, slow_hot
+     - 1 ns / 5 ns / 10 ns
+     - 57.3 / 32.6 / 29.4
+     - 0.0027 / 0.0027 / 0.0031 mV
+   * - stress, fast_cold
+     - 1 ns / 5 ns
+     - 187 / 132
+     - 126.76 / 126.90 mV over the supply
+   * - sfdr, typical
+     - 2 ns / 10 ns, 2 ns record grid
+     - 352 / 257
+     - 91.83 / 91.58 dB
+
+The offset bench with three warm-up conversions in place of six read the same trimmed outputs
+(0.3087 and 0.1692 mV over two samples at typical) in 297 CPU-s against 368.
