@@ -39,7 +39,7 @@ XCcmp cmp 0 cparasitic c=20f
 .control
 set num_threads=1
 save outp outn
-tran 10n 30u 0 10n uic
+tran 1n 30u 0 10n uic
 let held = v(outp) - v(outn)
 let common = (v(outp) + v(outn)) / 2
 linearize held common

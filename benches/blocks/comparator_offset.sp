@@ -26,7 +26,7 @@ XCout out 0 cparasitic c=10f
 .control
 set num_threads=1
 save vdd inp inn out
-tran 1n 6u 0 1n
+tran 0.5n 6u 0 0.5n
 let input = v(inp) - v(inn)
 let half = v(vdd)[0]/2
 meas tran first0 when v(out)=half rise=1 from=0.1u to=3u
