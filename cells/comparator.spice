@@ -59,12 +59,8 @@ XMresetlatchplus latchplus clock vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.5
 * The low latch node rises 1.3 V at reset and lifts the high one through the cross pair's gate
 * capacitance. Shorting the two during reset turns that lift into a shared level.
 XMequalize latchplus clock latchminus vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* The rising clock lifts the precharged drains through their reset devices' gate-drain
-* capacitance, as at the latch nodes, so they get the same 14 fF.
 XMresetdrainminus drainminus clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMresetdrainplus drainplus clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCdrainminus drainminus vss cap_cmim w=3u l=3u
-XCdrainplus drainplus vss cap_cmim w=3u l=3u
 
 * BUFFERS
 * The latch nodes drive identical inverters rather than the set-reset gates, whose input
@@ -77,10 +73,6 @@ XMsetn setlow sethigh vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.10
 XMsetp setlow sethigh vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMresetn resetlow resethigh vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMresetp resetlow resethigh vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* The fast edge on sethigh and resethigh couples through the inverters' gate-drain capacitance
-* past the rails before the outputs move; 14 fF keeps that under 50 mV.
-XCsetlow setlow vss cap_cmim w=3u l=3u
-XCresetlow resetlow vss cap_cmim w=3u l=3u
 
 * SET-RESET LATCH
 * Both inputs are high in reset, so out holds the last decision.

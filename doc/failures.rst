@@ -223,8 +223,16 @@ The larger latch devices coupled the low latch node's reset edge into the high n
 sine stress run at fast_cold read 127 mV over the supply on ``xcomparator.xmresetbn``. The block
 bench ``comparator_decide`` now drives a second comparator with full-scale held levels and
 prints how far its inner nodes pass the rails. A PMOS that shorts the latch nodes during reset,
-14 fF on the drain and set-reset driver nodes, and 31 fF on the latch nodes took the worst node
-from 107 mV to 44 mV at fast_cold; the decision for 0.1 mV takes 3.6 ns at slow_cold.
+31 fF on the latch nodes and 1.5 um latch resets bring the whole-circuit stress runs to 66 mV at
+fast_cold and 68 mV at slow_cold (extracted core). The decision for 0.1 mV takes 3.5 ns at
+slow_cold.
+
+We also tried 14 fF on the pair drains and on the set-reset driver nodes, which brought the
+comparator's own bench to 44 mV. With them the trimmed offset read 1.75 mV at fast_cold, sample
+6, against 1.5 mV in the clean-clone CI run of 9295fc7: the search chose code -3 where -2 was
+right. The comparator bench's trip points, taken over a slow ramp, then differed by up to
+1.5 mV in their mean over the two swap states (0.6 mV before), a part that the swap does not
+cancel. Without those capacitors the same eight samples at fast_cold read at most 1.03 mV.
 
 Square-wave stress run below ground at power-up
 -----------------------------------------------
