@@ -21,93 +21,155 @@ and a small search engine, removes the amplifier offset.
 
 ## Results
 
-All figures below come from one `signoff run signoff/sampler.toml` in a clean clone of commit
-6a3a5b0 through `.ci/run` (2026-12-24), copied from its `spec/table.md`. Every transistor figure is
-from the schematic with estimated wire loads: the core is not drawn yet, so the rows that the
-specification holds on the extracted core (sfdr, settling, phase margin) are schematic figures
-here. "Worst" is the worst over the four corners (and samples or sweep points) at which the row
-runs.
+All figures below come from one `.ci/run` in a clean clone of commit 3d4c1c1 with an empty HOME
+(2026-12-25), copied from `build/signoff/sampler/spec/table.md` and `values.csv` and from
+`build/signoff/core/spec/table.md`. The netlist column says what was simulated. "Extracted"
+means that the deck includes the drawn core, which ran as its flat Magic extraction (the run
+folders' `cells.spice` hold it), while the blocks around it ran from their SPICE netlists. Note
+that `signoff run` labels every transistor figure of `sampler.toml` "on the schematic", this
+kind of configuration having no drawn cell of its own; that label is listed in
+`signoff/pending`. "Worst" is the worst over the four corners and the samples or sweep points at
+which the row runs.
 
-| row | limit | worst | at | status |
-|---|---|---|---|---|
-| function error, typical | at most 2 mV | 1.22 mV | typical | met, schematic |
-| function error, every corner | at most 2 mV | 1.57 mV | slow_hot | met, schematic |
-| function error, input common mode VCM +- 50 mV | at most 2 mV | 1.65 mV | slow_hot, +50 mV | met, schematic |
-| SFDR, 484.375 kHz full scale, 64 samples | at least 66 dB | 89.3 dB | slow_cold | met, schematic |
-| SFDR at typical (stretch) | at least 72 dB | 91.9 dB | typical | met, schematic |
-| settling, full-scale step, 450 ns | at most 0.3 mV | 0.0027 mV | slow_hot | met, schematic |
-| offset after trim, 8 mismatch samples | at most 1.5 mV | 1.01 mV | typical, sample 3 | met, schematic |
-| offset before trim (reported) | none | 3.59 mV largest | | measured, schematic |
-| trim step | 0.75 to 1.5 mV | 1.06 to 1.31 mV | slow_cold, fast_cold | met, schematic |
-| trim range at 1.08 V | at least 31 mV | 32.7 mV | slow_cold | met, schematic |
-| held-output noise at 100 C (estimate) | at most 180 uV | 251 uV | typical | **missed**, schematic, pending |
-| overstress over the supply | at most 80 mV | 70.0 mV | fast_cold | met, schematic |
-| junction forward bias | at most 300 mV | 234 mV | slow_cold | met, schematic |
-| differential phase margin in hold | at least 55 deg | 67.4 deg | slow_hot | met, schematic |
-| common-mode phase margin in hold | at least 45 deg | 100.9 deg | slow_cold | met, schematic |
-| start-up from a 1 us supply ramp | at most 20 us | 6.98 us | slow_hot | met, schematic |
-| supply power at 1.2 V, search idle | at most 140 uW (stretch 80 uW) | 62.8 uW | typical | met, schematic |
-| input switch resistance, 0.2 to 0.88 V | at most 180 ohm | 174 ohm | slow_cold, 0.88 V | met, schematic |
-| input switch boost ratio | at least 0.8 | 0.871 | fast_cold, 0.88 V | met, schematic |
-| feedback switch resistance, output range | at most 8 kohm | 4.24 kohm | slow_cold, 0.5 V | met, schematic |
-| trim search bench errors | 0 | 0 | Icarus | met |
-| trim search residual | at most 1 LSB | 0.75 LSB | Icarus | met |
-| trim search reset, unknown outputs | 0 | 0 | Icarus | met |
-| model agreement | at most 0.5 mV | | | not built, pending |
-| trim search flow, slack and routing | no negative slack, no violation | | | not built, pending |
+| row | limit | worst | at | netlist | status |
+|---|---|---|---|---|---|
+| function error, typical | at most 2 mV | 0.139 mV | typical | extracted | met |
+| function error, every corner | at most 2 mV | 0.280 mV | slow_hot | extracted | met |
+| function error, input common mode VCM +- 50 mV | at most 2 mV | 0.421 mV | slow_hot, +50 mV | extracted | met |
+| SFDR, 484.375 kHz full scale, 64 samples | at least 66 dB | 88.7 dB | slow_cold | extracted | met |
+| SFDR at typical (stretch) | at least 72 dB | 89.4 dB | typical | extracted | met |
+| settling, 0.6 V step, 450 ns | at most 0.3 mV | 0.286 mV | slow_cold | extracted | met |
+| settling at codes +31 and -31 | at most 0.3 mV | 0.323 mV | slow_cold, +31 | extracted | **missed**, pending |
+| offset after trim, 8 mismatch samples | at most 1.5 mV | 1.235 mV | slow_hot, sample 6 | extracted | met |
+| offset before trim (reported) | none | 1.67 mV largest | | extracted | measured |
+| offset trimmed at 1.2 V, held at 1.08 V | at most 1.5 mV | 1.560 mV | typical, sample 7 | extracted | **missed**, pending |
+| offset trimmed at 1.2 V, held at 1.32 V | at most 1.5 mV | 0.967 mV | typical, sample 2 | extracted | met |
+| trim step | 0.75 to 1.5 mV | 1.055 to 1.272 mV | | extracted | met |
+| trim range at 1.08 V | at least 31 mV | 31.66 mV | fast_cold | extracted | met |
+| VTRH change over the supply range | at most 3 % | 2.41 % | slow_cold | schematic | met |
+| held-output noise at 100 C (estimate) | at most 180 uV | 173.0 uV | typical | extracted | met |
+| overstress over the supply, sine | at most 80 mV | 67.9 mV | slow_cold | extracted | met |
+| overstress over the supply, square wave | at most 80 mV | 65.5 mV | fast_cold | extracted | met |
+| junction forward bias, sine | at most 300 mV | 219 mV | fast_cold | extracted | met |
+| junction forward bias, square wave | at most 300 mV | 232 mV | fast_cold | extracted | met |
+| differential phase margin in hold | at least 55 deg | 81.7 deg | slow_hot | extracted | met |
+| ring-down phase margin | at least 55 deg | 76.3 deg (no overshoot) | every corner | extracted | met |
+| common-mode phase margin in hold | at least 45 deg | 87.1 deg | fast_cold | schematic | met |
+| start-up from a 1 us supply ramp | at most 20 us | 7.98 us | slow_hot | extracted | met |
+| supply power at 1.2 V, search idle | at most 140 uW (stretch 80 uW) | 122.7 uW | typical | extracted | met, stretch missed |
+| input switch resistance, 0.2 to 0.88 V | at most 180 ohm | 105 ohm | slow_cold, 0.88 V | schematic | met |
+| input switch resistance in the drawn core | at most 180 ohm | 131 ohm | slow_cold, 0.88 V | extracted | met |
+| input switch boost ratio | at least 0.8 | 0.954 | fast_cold, 0.88 V | schematic | met |
+| input switch boost ratio in the drawn core | at least 0.8 | 0.884 | fast_cold, 0.88 V | extracted | met |
+| feedback switch resistance, output range | at most 8 kohm | 4.24 kohm | slow_cold, 0.5 V | schematic | met |
+| phi1e ahead of phi1 | at least 1 ns | 1.33 ns | fast_cold | schematic | met |
+| phase gaps (track to hold, hold to track) | at least 1 ns | 1.52 ns | fast_cold | schematic | met |
+| strobe ahead of the end of phi2 | at least 5 ns | 7.02 ns | fast_cold | schematic | met |
+| hold width | at least 480 ns | 504 ns | fast_cold | schematic | met |
+| comparator decision for 0.1 mV | at most 5 ns | 3.48 ns | slow_cold | schematic | met |
+| comparator offset reversed by the swap, 8 samples | at most 15 mV | 8.54 mV | typical, sample 7 | schematic | met |
+| trim search bench errors | 0 | 0 | Icarus | model | met |
+| trim search residual | at most 1 LSB | 0.75 LSB | Icarus | model | met |
+| trim search reset, unknown outputs | 0 | 0 | Icarus | RTL | met |
+| core: DRC (kit deck), LVS, extraction | clean, match | clean, match | | drawn core | met |
+| core: own LU.b and wide-metal spacing | 0 violations | 0 | | drawn core | met |
+| model agreement | at most 0.5 mV | | | | not built, pending |
+| trim search flow, slack and routing | no negative slack, no violation | | | | not built, pending |
 
-The open items, each with its reason, are in `signoff/pending`.
+`signoff run signoff/core.toml` ended in `SIGNOFF PASS` and `signoff run signoff/sampler.toml` in
+`SIGNOFF OPEN`: every item that failed is on `signoff/pending` with its reason. Both planted
+faults (the pass gate's PMOS body at VDD, and the bootstrapped switch's follower wired to the
+wrong plate in the layout script) were caught.
+
+## The drawn core
+
+![Sampling core](doc/core_layout.png)
+
+`layout/core.tcl` draws the sampling core in Magic from the kit's device generators: both
+bootstrapped switches, the bottom-plate switches, the feedback switches and the output short, the
+6 x 6 Cs array (four units a side per row, rows p, n, n, p, with a dummy ring), the amplifier and
+its CMFB. Every device sits in its own substrate or well ring, the input pair and its loads are
+in ABBA order, and the wiring is typed into the script as Metal2 drops to Metal3 channel tracks.
+`make layout` writes `build/layout/core.gds` (197 x 313 um, 61,693 um2 by the sign-off's
+figure), and `layout/rhigh_layers.py` adds the rhigh marking layers that Magic leaves out.
+`make layout-plot` remakes the committed plot `doc/core_layout.png` with `layout/plot_core.py`.
+
+`signoff/core.toml` holds the core alone: the kit's DRC deck, LVS by Magic and netgen, a
+capacitance-only extraction, the loop bench on the extraction, and our own measurement of two
+kit rules. In `signoff/sampler.toml` the core is a leaf with its layout, so every deck that
+includes it simulates its extraction. The blocks around it (bias, clock generator, trim array,
+comparator) are simulated from their SPICE netlists, with estimated wire loads.
+
+`scripts/layout_rules.py` measures LU.b (every part of an N+ area outside a well within 20 um of
+a substrate tie) and the wide-metal spacing rules (Metal1, Metal2 to Metal5, the 10 um rule and
+TopMetal2) on a GDS with KLayout's Python module. It prints its violations and the worst tie
+distance as figures, and fails on a missing file, cell or netlist. `tests/test_layout_rules.py`
+draws its own small layouts on both sides of every limit.
 
 ## Using it
 
 The pins, the interface requirements (VCM = VDD/2, input common mode within VCM +- 50 mV) and the
-trim procedure are in `doc/datasheet.rst`. The design review is in `doc/design_review.rst`, and
-every design failure met so far, with its cause and fix, in `doc/failures.rst`.
+trim procedure are in `doc/datasheet.rst`. The design review is in `doc/design_review.rst`,
+every design failure met so far, with its cause and fix, in `doc/failures.rst`, and the runs at
+the corners beyond the signed-off four in `doc/crossings.rst`.
 
 | path | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block. `trimdac.spice` is typed out by `scripts/trimdac.tcl` |
 | `benches/` | ngspice decks named as the figures of the specification; `benches/blocks/` holds block runs |
 | `rtl/` | trim search logic, its self-checking testbench, reset test and cosimulation wrapper |
-| `scripts/` | `spectrum.py` (SFDR of a held record), `stress.py` (device voltages from a raw file) |
-| `signoff/` | sign-off configuration, the copy of the locked limits, and the pending list |
+| `layout/` | `core.tcl` (the drawn core in Magic), `rhigh_layers.py`, `plot_core.py` (the committed plot) |
+| `scripts/` | `spectrum.py` (SFDR of a held record), `stress.py` (device voltages from a raw file), `layout_rules.py` (LU.b and wide-metal spacing on a GDS), `trimdac.tcl` |
+| `signoff/` | `sampler.toml` (the macro, with the copy of the locked limits), `core.toml` (the drawn core alone), and the pending list |
+| `tests/` | pytest on the measurement scripts; `tests/faults/` holds the planted faults |
 
 ## Checking it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
-ngspice 45, Icarus Verilog, Tcl and Python 3 with numpy and pytest. The sign-off is only what
-`signoff run` prints: only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed is on `signoff/pending`, each with its reason.
+ngspice 45, Magic with the IHP SG13G2 PDK, Icarus Verilog, Tcl and Python 3 with numpy, pytest and
+KLayout's Python module (`klayout`, installed from PyPI by `.ci/run` where it is missing). The
+sign-off is only what `signoff run` prints: only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, each with its reason.
 
 Run the main bench (the whole circuit over eight DC levels) at the typical corner:
 
     make typical
 
-Pass the tests (pytest on the measurement scripts, the generated netlist check, then
+Pass the tests (pytest on the measurement scripts, the generated netlist check, the layout, then
 `signoff run` on every configuration in `signoff/`), as CI does:
 
     make check
 
+`make crossings` runs the shortest bench of every block at the four crossings of
+`benches/crossings.toml` (not part of CI).
+
 ## Run time
 
-Whole-circuit transient on the schematic costs about 4.2 CPU-seconds per simulated microsecond at
-the typical corner. That was measured at commit 5fc9b56 with `/usr/bin/time` around
-`signoff sim signoff/sampler.toml function --corner typical`: three runs of 14 us (the typical
-point and both ends of the input common-mode range) took 177 CPU-seconds. One `signoff run`
-simulates these microseconds of whole circuit:
+`.ci/run` on a clean clone of commit 3d4c1c1, with an empty HOME, took 12,812 CPU-seconds of user
+time (`/usr/bin/time`) and 27 min 42 s of wall time on the 8 cores of this machine. That is over
+the 9,000 CPU-seconds budgeted for the drawn core, and the overrun is listed in
+`signoff/pending`. On a 2-core machine it would take about 107 of CI's 120 minutes.
 
-| bench | runs | us a run | us in all |
-|---|---|---|---|
-| function | 12 (4 corners, 3 input common modes) | 14 | 168 |
-| sfdr | 4 | 70 | 280 |
-| settling | 4 | 11 | 44 |
-| offset | 32 (4 corners, 8 mismatch samples) | 22 | 707 |
-| trim | 8 (4 corners, also at 1.08 V) | 11 | 88 |
-| stress | 4 | 19 | 76 |
-| startup | 4 | 30 | 120 |
-| power | 1 | 14.5 | 14.5 |
+Every ngspice run is one thread, so the time of each bench is the sum of its runs' times, read
+from the file times of its run folders in that CI run (12,817 s in all):
 
-That is about 1,500 us, or some 6,300 CPU-seconds at that rate, inside the 14,400 CPU-seconds of
-the plan.
-`.ci/run` on a clean clone of commit 6a3a5b0, with an empty HOME, took 1,203 s of wall time on the
-8 cores of this machine, the sign-off run 1,197 s of it.
+| bench | runs | seconds |
+|---|---|---|
+| offset (4 corners, 8 samples, cosimulated search) | 32 | 6,735 |
+| sfdr (70 us of transient) | 4 | 1,524 |
+| stress (sine, cosimulated search) | 4 | 815 |
+| function (3 input common modes) | 12 | 778 |
+| startup | 4 | 657 |
+| settling (codes 0, +31, -31) | 12 | 599 |
+| trim (also at 1.08 V) | 8 | 428 |
+| stress_square | 4 | 421 |
+| switch_drawn | 5 | 249 |
+| comparator_offset (8 samples) | 8 | 164 |
+| nocg_timing | 4 | 144 |
+| ringdown | 4 | 126 |
+| power | 1 | 78 |
+| comparator_decide | 4 | 52 |
+| bootswitch_ron, passgate_ron, loop, cmloop, noise, vtrh_supply | 32 | 47 |
+
+The transient decks run with a 10 ns maximum step (5 ns in the stress runs) and three warm-up
+conversions. `doc/failures.rst` has the figures with the old and new step.
