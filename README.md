@@ -171,5 +171,6 @@ from the file times of its run folders in that CI run (12,817 s in all):
 | comparator_decide | 4 | 52 |
 | bootswitch_ron, passgate_ron, loop, cmloop, noise, vtrh_supply | 32 | 47 |
 
-The transient decks run with a 10 ns maximum step (5 ns in the stress runs) and three warm-up
-conversions. `doc/failures.rst` has the figures with the old and new step.
+The transient decks run with a 10 ns maximum step (5 ns in the stress runs), and the function,
+trim and offset benches with three warm-up conversions in place of six. `doc/failures.rst` has
+the figures with the old and new step.
