@@ -47,7 +47,7 @@ XCcmp cmp 0 cparasitic c=20f
 .control
 set num_threads=1
 save outp outn
-tran 10n 11u 0 10n uic
+tran 2n 11u 0 2n uic
 let held = v(outp) - v(outn)
 
 * RISING AND FALLING STEPS

@@ -58,10 +58,11 @@ XCoutp outp vss cap_cmim w=48u l=48u
 XCoutn outn vss cap_cmim w=48u l=48u
 
 * COMPENSATION
-* 4.1 pF sets about 9 MHz of crossover with the pair's 240 uS at typical. 10 kohm, about 3/gm of
-* the second stage, puts the zero near the output pole.
+* 4.1 pF sets about 9 MHz of crossover with the pair's 240 uS at typical. The null is 9.2 kohm.
+* At 10 kohm the zero fell below crossover at slow_cold and left a 64 ns pole-zero tail in the
+* hold; at 8.5 kohm the loop overshoots at slow_hot.
 XCcp firstp zerop cap_cmim w=52u l=52u
 XCcn firstn zeron cap_cmim w=52u l=52u
-XRzp zerop outp vss rhigh w=0.5u l=3u
-XRzn zeron outn vss rhigh w=0.5u l=3u
+XRzp zerop outp vss rhigh w=0.5u l=2.75u
+XRzn zeron outn vss rhigh w=0.5u l=2.75u
 .ends

@@ -13,7 +13,7 @@ array set size {
     ota.source       {p 20   2    10}
     ota.out          {c 48   48}
     ota.cc           {c 52   52}
-    ota.rz           {r 0.5  3}
+    ota.rz           {r 0.5  2.75}
     cmfb.reference   {n 2    1    1}
     cmfb.diode       {p 2.02 2    1}
     cmfb.sense       {c 8.1  8.1}
