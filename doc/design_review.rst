@@ -130,10 +130,9 @@ specification, and runs were made at the crossings. The findings and their repai
      - Each virtual ground closes from the feedback side of the break, offset by VTOP - VCM, with
        its common mode held stiffer than its difference against gate leakage. Every deck checks
        ``ground_p_mv`` and ``ground_n_mv`` within 5 mV. ``rshunt`` of 1 Tohm lets slow_cold
-       converge. The loop bench prints the static loop gain and the gain error it implies.
-     - loop, cmloop, noise and ringdown benches at every corner. The loop bench's gain error
-       (0.23 mV typical, 0.33 mV slow_hot, schematic) is consistent with the function bench's
-       0.33 mV and 0.45 mV.
+       converge.
+     - loop, cmloop, noise and ringdown benches at every corner. The printed gain error is low
+       by about half (A3).
    * - V2
      - Held-output noise 251 uV at typical and 243 uV at slow_hot, 100 C, against 180 uV.
      - high
@@ -256,3 +255,43 @@ review's findings. T6 was found by the first whole-circuit trim run after it.
        carries no current.
      - ``trim_step`` and ``trim_range`` at every corner (the trim bench reads its first step
        4 us after the ramp).
+
+Review of the amplifier
+-----------------------
+
+The lower-noise amplifier of V2 and V3 changed the amplifier's topology. It was read by a reviewer
+who had only the specification, the netlists and a summary of the change, with small runs of its
+own and copies of the extracted benches. That review came after the amplifier was built and
+drawn, at the end of the work on the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - held by
+   * - A1
+     - The 10 kohm null put the compensation zero below crossover at slow_cold. The closed loop
+       kept a slow pole with a 64 ns time constant, and the extracted settling bench read
+       0.306 mV at slow_cold with a 0.5 ns step (0.343 mV at code +31), against 0.3 mV.
+     - high
+     - Null at 9.2 kohm (rhigh 2.75 um). The extracted settling bench then reads 0.086 mV at
+       slow_cold, 0.133 mV at code +31.
+     - ``settling`` and ``settling_trim_codes`` at every corner; ``phase_margin`` 78.3 deg worst.
+   * - A2
+     - The settling bench's 10 ns maximum step read that tail about 7% low (0.286 mV against
+       0.306 mV at slow_cold), where the step had been chosen on the first amplifier.
+     - medium
+     - 2 ns maximum step in the settling bench.
+     - ``settling``.
+   * - A3
+     - The loop bench prints a feedback factor above 1 (1.16 to 1.95), so its ``gain_error_mv``
+       is about half the closed-loop error (0.23 mV at slow_cold, 0.51 mV at ff, 1.08 V, 100 C
+       by a closed-loop sweep).
+     - low
+     - None yet. The function bench measures the held error directly, and no figure is taken
+       from ``gain_error_mv``. Listed in ``signoff/pending``.
+     - ``function`` at every corner.

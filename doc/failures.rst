@@ -301,3 +301,14 @@ same netlist (schematic), and the step kept where no figure moved by a tenth of 
 
 The offset bench with three warm-up conversions in place of six read the same trimmed outputs
 (0.3087 and 0.1692 mV over two samples at typical) in 297 CPU-s against 368.
+
+Slow tail in the hold
+---------------------
+With a 10 kohm null, the compensation zero of the new amplifier sat below the loop's crossover at
+slow_cold, and the loop gain hardly fell between 2 and 10 MHz. The closed loop kept a pole with a
+64 ns time constant, which a reading of the phase margin (81.7 degrees) does not show. On the
+extracted core the settling bench read 0.306 mV at slow_cold with a 0.5 ns step, against
+0.3 mV, and 0.286 mV with the 10 ns step that had been chosen on the first amplifier. The null
+is now 9.2 kohm (8.5 kohm overshoots at slow_hot), and the settling bench runs with a 2 ns step.
+It reads 0.086 mV at slow_cold and 0.133 mV at code +31 (``signoff sim`` on the extracted core,
+commit 306b961).
