@@ -39,7 +39,8 @@ and ``make crossings`` runs the benches. CI does not. The figures below are from
 (``signoff sim benches/crossings.toml`` with the benches of the Makefile's list but noise, on
 commit d687000, 2026-12-25). Decks that include the core ran
 on its extraction. The well switches of the boost well were widened after this run, which none
-of these benches reads.
+of these benches reads, and the amplifier's null went from 10 to 9.2 kohm (design review A1),
+which moves the loop and ring-down figures below. They have not been run again at the crossings.
 
 .. list-table::
    :header-rows: 1
