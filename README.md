@@ -21,40 +21,41 @@ and a small search engine, removes the amplifier offset.
 
 ## Results
 
-All figures below come from one `.ci/run` in a clean clone of commit 3d4c1c1 with an empty HOME
-(2026-12-25), copied from `build/signoff/sampler/spec/table.md` and `values.csv` and from
-`build/signoff/core/spec/table.md`. The netlist column says what was simulated. "Extracted"
-means that the deck includes the drawn core, which ran as its flat Magic extraction (the run
-folders' `cells.spice` hold it), while the blocks around it ran from their SPICE netlists. Note
-that `signoff run` labels every transistor figure of `sampler.toml` "on the schematic", this
-kind of configuration having no drawn cell of its own; that label is listed in
-`signoff/pending`. "Worst" is the worst over the four corners and the samples or sweep points at
-which the row runs.
+All figures below come from one `.ci/run` in a clean clone of commit 306b961 with an empty HOME
+(2026-12-25), copied from `build/signoff/sampler/spec/values.csv` and
+`build/signoff/core/spec/table.md`. That run failed on one row, `offset_trimmed`, which now
+stands in `signoff/pending`, and on a pending row of `offset_trimmed_low_supply` under which
+nothing failed any longer; the list was corrected after the run, and the run was not repeated.
+The netlist column says what was simulated. "Extracted" means that the deck includes the drawn
+core, which ran as its flat Magic extraction (the run folders' `cells.spice` hold it), while the
+blocks around it ran from their SPICE netlists. Note that `signoff run` labels every transistor
+figure of `sampler.toml` "on the schematic"; that label is listed in `signoff/pending`. "Worst"
+is the worst over the four corners and the samples or sweep points at which the row runs.
 
 | row | limit | worst | at | netlist | status |
 |---|---|---|---|---|---|
-| function error, typical | at most 2 mV | 0.139 mV | typical | extracted | met |
-| function error, every corner | at most 2 mV | 0.280 mV | slow_hot | extracted | met |
-| function error, input common mode VCM +- 50 mV | at most 2 mV | 0.421 mV | slow_hot, +50 mV | extracted | met |
-| SFDR, 484.375 kHz full scale, 64 samples | at least 66 dB | 88.7 dB | slow_cold | extracted | met |
-| SFDR at typical (stretch) | at least 72 dB | 89.4 dB | typical | extracted | met |
-| settling, 0.6 V step, 450 ns | at most 0.3 mV | 0.286 mV | slow_cold | extracted | met |
-| settling at codes +31 and -31 | at most 0.3 mV | 0.323 mV | slow_cold, +31 | extracted | **missed**, pending |
-| offset after trim, 8 mismatch samples | at most 1.5 mV | 1.235 mV | slow_hot, sample 6 | extracted | met |
-| offset before trim (reported) | none | 1.67 mV largest | | extracted | measured |
-| offset trimmed at 1.2 V, held at 1.08 V | at most 1.5 mV | 1.560 mV | typical, sample 7 | extracted | **missed**, pending |
-| offset trimmed at 1.2 V, held at 1.32 V | at most 1.5 mV | 0.967 mV | typical, sample 2 | extracted | met |
+| function error, typical | at most 2 mV | 0.140 mV | typical | extracted | met |
+| function error, every corner | at most 2 mV | 0.285 mV | slow_hot | extracted | met |
+| function error, input common mode VCM +- 50 mV | at most 2 mV | 0.431 mV | slow_hot, +50 mV | extracted | met |
+| SFDR, 484.375 kHz full scale, 64 samples | at least 66 dB | 86.6 dB | slow_hot | extracted | met |
+| SFDR at typical (stretch) | at least 72 dB | 89.3 dB | typical | extracted | met |
+| settling, 0.6 V step, 450 ns | at most 0.3 mV | 0.086 mV | slow_cold | extracted | met |
+| settling at codes +31 and -31 | at most 0.3 mV | 0.133 mV | slow_cold, +31 | extracted | met |
+| offset after trim, 8 mismatch samples | at most 1.5 mV | 1.530 mV | fast_cold, sample 6 | extracted | **missed**, pending |
+| offset before trim (reported) | none | 1.64 mV largest | slow_hot, sample 8 | extracted | measured |
+| offset trimmed at 1.2 V, held at 1.08 V | at most 1.5 mV | 1.451 mV | typical, sample 7 | extracted | met |
+| offset trimmed at 1.2 V, held at 1.32 V | at most 1.5 mV | 0.708 mV | typical, sample 7 | extracted | met |
 | trim step | 0.75 to 1.5 mV | 1.055 to 1.272 mV | | extracted | met |
 | trim range at 1.08 V | at least 31 mV | 31.66 mV | fast_cold | extracted | met |
 | VTRH change over the supply range | at most 3 % | 2.41 % | slow_cold | schematic | met |
-| held-output noise at 100 C (estimate) | at most 180 uV | 173.0 uV | typical | extracted | met |
-| overstress over the supply, sine | at most 80 mV | 67.9 mV | slow_cold | extracted | met |
+| held-output noise at 100 C (estimate) | at most 180 uV | 172.8 uV | typical | extracted | met |
+| overstress over the supply, sine | at most 80 mV | 68.2 mV | slow_cold | extracted | met |
 | overstress over the supply, square wave | at most 80 mV | 65.5 mV | fast_cold | extracted | met |
 | junction forward bias, sine | at most 300 mV | 219 mV | fast_cold | extracted | met |
-| junction forward bias, square wave | at most 300 mV | 232 mV | fast_cold | extracted | met |
-| differential phase margin in hold | at least 55 deg | 81.7 deg | slow_hot | extracted | met |
-| ring-down phase margin | at least 55 deg | 76.3 deg (no overshoot) | every corner | extracted | met |
-| common-mode phase margin in hold | at least 45 deg | 87.1 deg | fast_cold | schematic | met |
+| junction forward bias, square wave | at most 300 mV | 233 mV | fast_cold | extracted | met |
+| differential phase margin in hold | at least 55 deg | 78.3 deg | slow_hot | extracted | met |
+| ring-down phase margin | at least 55 deg | 72.4 deg | slow_hot | extracted | met |
+| common-mode phase margin in hold | at least 45 deg | 86.6 deg | fast_cold | schematic | met |
 | start-up from a 1 us supply ramp | at most 20 us | 7.98 us | slow_hot | extracted | met |
 | supply power at 1.2 V, search idle | at most 140 uW (stretch 80 uW) | 122.7 uW | typical | extracted | met, stretch missed |
 | input switch resistance, 0.2 to 0.88 V | at most 180 ohm | 105 ohm | slow_cold, 0.88 V | schematic | met |
@@ -68,18 +69,17 @@ which the row runs.
 | hold width | at least 480 ns | 504 ns | fast_cold | schematic | met |
 | comparator decision for 0.1 mV | at most 5 ns | 3.48 ns | slow_cold | schematic | met |
 | comparator offset reversed by the swap, 8 samples | at most 15 mV | 8.54 mV | typical, sample 7 | schematic | met |
-| trim search bench errors | 0 | 0 | Icarus | model | met |
-| trim search residual | at most 1 LSB | 0.75 LSB | Icarus | model | met |
+| trim search bench errors | 0 | 0 | Icarus | behavioural sampler | met |
+| trim search residual | at most 1 LSB | 0.75 LSB | Icarus | behavioural sampler | met |
 | trim search reset, unknown outputs | 0 | 0 | Icarus | RTL | met |
 | core: DRC (kit deck), LVS, extraction | clean, match | clean, match | | drawn core | met |
 | core: own LU.b and wide-metal spacing | 0 violations | 0 | | drawn core | met |
 | model agreement | at most 0.5 mV | | | | not built, pending |
 | trim search flow, slack and routing | no negative slack, no violation | | | | not built, pending |
 
-`signoff run signoff/core.toml` ended in `SIGNOFF PASS` and `signoff run signoff/sampler.toml` in
-`SIGNOFF OPEN`: every item that failed is on `signoff/pending` with its reason. Both planted
-faults (the pass gate's PMOS body at VDD, and the bootstrapped switch's follower wired to the
-wrong plate in the layout script) were caught.
+`signoff run signoff/core.toml` ended in `SIGNOFF PASS`. Both planted faults (the pass gate's
+PMOS body at VDD, and the bootstrapped switch's follower wired to the wrong plate in the layout
+script) were caught.
 
 ## The drawn core
 
@@ -145,14 +145,15 @@ Pass the tests (pytest on the measurement scripts, the generated netlist check, 
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 3d4c1c1, with an empty HOME, took 12,812 CPU-seconds of user
-time (`/usr/bin/time`) and 27 min 42 s of wall time on the 8 cores of this machine. That is over
+`.ci/run` on a clean clone of commit 306b961, with an empty HOME, took 12,140 CPU-seconds of user
+time (`/usr/bin/time`) and 33 min 18 s of wall time on the 8 cores of this machine. That is over
 the 9,000 CPU-seconds budgeted for the drawn core, and the overrun is listed in
-`signoff/pending`. On a 2-core machine it would take about 107 of CI's 120 minutes.
+`signoff/pending`. On a 2-core machine it would take about 101 of CI's 120 minutes.
 
-Every ngspice run is one thread, so the time of each bench is the sum of its runs' times, read
-from the file times of its run folders in that CI run (12,817 s in all):
-
+Every ngspice run is one thread, so the time of each bench is the sum of its runs' times. The
+table reads them from the file times of the run folders of the earlier clean-clone run of
+3d4c1c1 (12,812 CPU-s, 12,817 s of runs in all), in which the settling bench still had a 10 ns
+step; at 2 ns it costs more, and the null change made the other benches a little cheaper.
 | bench | runs | seconds |
 |---|---|---|
 | offset (4 corners, 8 samples, cosimulated search) | 32 | 6,735 |
