@@ -154,6 +154,7 @@ Every ngspice run is one thread, so the time of each bench is the sum of its run
 table reads them from the file times of the run folders of the earlier clean-clone run of
 3d4c1c1 (12,812 CPU-s, 12,817 s of runs in all), in which the settling bench still had a 10 ns
 step; at 2 ns it costs more, and the null change made the other benches a little cheaper.
+
 | bench | runs | seconds |
 |---|---|---|
 | offset (4 corners, 8 samples, cosimulated search) | 32 | 6,735 |
