@@ -3,6 +3,11 @@ offset: held output with the inputs shorted, before and after the trim search
 .include cells/sampler.spice
 .param cm={vdd/2}
 
+* SOLVER
+* This deck alone runs at reltol 1e-3. At fast_cold, sample 6, it took 92 CPU-s against 197 at
+* 1e-4, with the same decisions and every held value within 0.2 uV.
+.options reltol=1e-3
+
 * SUPPLY STEPS
 * A part trimmed at 1.2 V is then held at 1.08 V and at 1.32 V, three conversions each, so the
 * trim is shown to hold across the supply range. Other corners stop after the search.

@@ -3,6 +3,11 @@ sfdr: 64 coherent held samples of a full-scale 484.375 kHz input
 .include cells/sampler.spice
 .param cm={vdd/2}
 
+* SOLVER
+* This deck runs at reltol 3e-4. At typical it read 89.40 dB against 89.30 dB at 1e-4 in about
+* three quarters of the time; 1e-3 read 87.20 dB.
+.options reltol=3e-4
+
 * SUPPLY AND BIAS
 * The run starts from empty capacitors and a 100 ns supply ramp (uic): the operating point in
 * track fails to converge at slow_cold, with the CMFB node and the latches undetermined.

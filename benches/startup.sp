@@ -2,6 +2,11 @@ startup: from a 1 us supply ramp with empty capacitors to a settled held output
 .include cells/core.spice
 .include cells/sampler.spice
 
+* SOLVER
+* This deck runs at reltol 1e-3. It read the same start-up times as at 1e-4 (6.98 us at typical,
+* 7.98 us at slow_hot) in about 60% of the time.
+.options reltol=1e-3
+
 * SUPPLY AND BIAS
 * Every node starts at 0 V (uic). The bias current follows the supply.
 Vdd vdd 0 PWL(0 0 1u {vdd})

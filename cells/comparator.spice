@@ -1,17 +1,17 @@
 .subckt comparator vdd vss inp inn swap strobe en out
 
 * INPUT SWAP
-* The switches only charge gate capacitance between decisions, so small devices do.
 XMswapbn swapb swap vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMswapbp swapb swap vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMstraightplusn inp swapb plus vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMstraightplusp inp swap plus vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMstraightminusn inn swapb minus vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMstraightminusp inn swap minus vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMcrossedplusn inn swap plus vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMcrossedplusp inn swapb plus vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMcrossedminusn inp swap minus vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMcrossedminusp inp swapb minus vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Each side passes a well-switched transmission gate and then 200 kohm, which both swap states
+* share, into its reservoir. Near-threshold gates alone left up to 0.9 mV of offset that differs
+* between the two states and so survives the search. The reservoirs recover in about 20 ns.
+Xstraightplus vdd vss inp plusjoin swapb swap passgate
+Xcrossedplus vdd vss inn plusjoin swap swapb passgate
+Xstraightminus vdd vss inn minusjoin swapb swap passgate
+Xcrossedminus vdd vss inp minusjoin swap swapb passgate
+XRplus plusjoin plus vss rhigh w=0.5u l=73.5u
+XRminus minusjoin minus vss rhigh w=0.5u l=73.5u
 
 * INPUT RESERVOIRS
 * The pair draws its gate charge from these 100 fF at the strobe, not through the switches.

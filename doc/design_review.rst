@@ -199,6 +199,18 @@ specification, and runs were made at the crossings. The findings and their repai
      - low
      - The Nyquist bin is halved.
      - ``test_spur_at_nyquist_reads_true_level``.
+   * - V10
+     - Each polarity of the search rounds down, so the mean keeps up to 0.99 step (1.29 mV of
+       the 1.5 mV row at fast_cold), and past the row with a 0.25 mV comparator part that the
+       swap does not reverse. The search bench's 0.75 step comes from its 0.25 and 0.5 step grid.
+     - medium
+     - Trials at whole codes place the offset only within one step, so no combining rule can
+       promise less (``doc/failures.rst``), and the present rule reaches that bound. The
+       comparator's unreversed part is removed instead: its swap switches are well-switched
+       gates feeding one shared 200 kohm resistor a side. The trimmed offset then reads at most
+       0.872 mV over 32 extracted runs. Off-grid sweeps come with the search bench around the
+       real-number model.
+     - ``offset_trimmed`` at every corner, 8 samples; ``search_residual``.
 
 Review of the trim reference
 ----------------------------

@@ -312,3 +312,92 @@ extracted core the settling bench read 0.306 mV at slow_cold with a 0.5 ns step,
 is now 9.2 kohm (8.5 kohm overshoots at slow_hot), and the settling bench runs with a 2 ns step.
 It reads 0.086 mV at slow_cold and 0.133 mV at code +31 (``signoff sim`` on the extracted core,
 commit 306b961).
+
+Trimmed offset above the row at fast_cold
+-----------------------------------------
+In the clean-clone CI run of 306b961 the search trimmed fast_cold, sample 6, to code -3 and left
+1.530 mV, against 1.5 mV. That part settles to +1.613 mV untrimmed with a 1.050 mV step, so
+code -2 would have left 0.49 mV. A copy of its offset deck that printed every hold showed the
+first polarity of the search ending at -7 and the second at +2. No comparator offset that the
+swap reverses gives both results, and the pair implies at least 0.46 step of offset that is the
+same in both swap states.
+
+The comparator's swap switches were small transmission gates at mid-supply, near threshold, and
+each swap state used a different pair of them. The comparator trip point was read on rising and
+on falling input ramps (typical, 100 ns strobes, 0.2 mV a strobe). Their mean puts the part that
+the swap does not reverse at -0.48 to +0.87 mV over the 8 samples. Each input now passes a
+well-switched gate (the pass-gate cell) and then a 200 kohm rhigh resistor, which both states
+share, into its reservoir. The same ramps read 0.00 mV in the 7 samples that finished; one
+stopped on a time step in that long-ramp copy. The offset bench on the extracted core then read
+at most 0.872 mV after trim over the 32 runs (fast_cold, sample 7), 1.116 mV held at 1.08 V and
+0.691 mV at 1.32 V (``signoff sim`` of the offset bench at reltol 1e-4).
+
+Comparator trip read from a partial pulse
+-----------------------------------------
+The comparator offset bench took each trip point from the first edge of the output. Near the
+trip point the output pulses part of the way toward the other level during a decision and then
+returns (1.18 V peak at typical, sample 1). The bench therefore read each state about 1 mV early,
+and the common part that it printed (-2.0 to -0.2 mV at typical) was mostly that reading. The
+search reads the output at the next clock edge, where the pulse has gone. The bench now reads each
+decision just before the next strobe.
+
+Search rounding and the one-step bound
+--------------------------------------
+The search only ever compares the held output at whole codes, in two polarities. It therefore
+learns the integer parts of (x + c) and (x - c), where x is the amplifier offset in steps and c
+the comparator offset that the swap reverses, and that places x only within one step. No rule
+for combining the two codes can promise less than one step of residual, and the mean rounded
+half away from zero reaches that bound. A half-step trial would need a half-unit in the 6-bit
+array. The trimmed offset is therefore held by keeping the comparator's unreversed part small
+(above) and the step below 1.3 mV at every corner.
+
+Solver tolerance and CI time
+----------------------------
+CI took 12,140 CPU-s on the extracted core, against the 9,000 budgeted, and the 32 offset runs
+were about half of it. Every deck ran at reltol 1e-4. Each long bench was run at one corner at
+1e-4 and at a looser tolerance on the same netlist, and the looser one kept where no figure moved
+by a tenth of its margin (``signoff sim``, extracted core, run times under a shared load):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - reltol
+     - time
+     - figure
+     - kept
+   * - offset, fast_cold, sample 6
+     - 1e-4 / 1e-3
+     - 197 / 92 CPU-s
+     - every held value within 0.2 uV, same decisions
+     - 1e-3
+   * - startup, typical
+     - 1e-4 / 1e-3
+     - 138 / 83 s
+     - 6.98 / 6.98 us
+     - 1e-3
+   * - sfdr, typical
+     - 1e-4 / 3e-4 / 1e-3
+     - 322 / 241 / 197 s
+     - 89.30 / 89.40 / 87.20 dB
+     - 3e-4
+   * - stress, typical
+     - 1e-4 / 1e-3
+     - not compared
+     - 55.09 / 55.42 mV over the supply, forward bias 203.8 / 201.0 mV
+     - 1e-4
+   * - stress_square, fast_cold
+     - 1e-4 / 1e-3
+     - not compared
+     - 65.52 / 63.55 mV over the supply, forward bias 232.97 / 218.46 mV
+     - 1e-4
+   * - settling, slow_cold
+     - 1e-4 (CI of 306b961) / 1e-3
+     - not compared
+     - 0.086 / 0.076 mV, 0.133 / 0.106 mV at code +31
+     - 1e-4
+
+The stress benches read peaks, and at 1e-3 the square wave read them low by more than a tenth
+of the margin, so both stress decks stay at 1e-4. At 1e-3 the settling figure at code +31 moved
+by more than a tenth of its margin. Each deck that runs looser says so beside its ``.options``
+line.

@@ -210,6 +210,21 @@ module tb_trim_search;
             end
         end
 
+        // OFF-GRID OFFSETS
+        // An offset just short of a whole step is where each polarity keeps the most, so the
+        // amplifier offset steps by 0.07 and the comparator takes off-grid values too.
+        for (int i = -443; i <= 443; i++) begin
+            for (int j = 0; j < 6; j++) begin
+                amp  = i * 0.07;
+                comp = (j == 0) ? 0.0 : (j == 1) ? 0.31 : (j == 2) ? -1.77 :
+                       (j == 3) ? 2.0 : (j == 4) ? -4.61 : 6.49;
+                if (magnitude(amp) + magnitude(comp) <= RANGE_LIMIT) begin
+                    run_search(amp, comp, start_cycles);
+                    start_cycles = start_cycles % 3 + 1;
+                end
+            end
+        end
+
         // A start pulse during a search is ignored.
         amp_offset  = 7.25;
         comp_offset = -3.5;

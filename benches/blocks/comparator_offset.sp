@@ -1,6 +1,10 @@
 comparator trip point in both swap states
 * The differential input ramps from -30 mV to +30 mV over 60 strobes, once with swap low and
-* once with swap high. The trip point is the input at the first changed decision.
+* once with swap high. The trip point is the input at the strobe of the first changed decision,
+* read to the 1 mV step of the ramp.
+* A decision is read just before the next strobe, as the search reads it. Near the trip the
+* output pulses part of the way during a decision and returns, which an edge measure takes for
+* a decision about 1 mV early.
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -26,24 +30,55 @@ XCout out 0 cparasitic c=10f
 .control
 set num_threads=1
 save vdd inp inn out
-tran 0.5n 6u 0 0.5n
+tran 0.5n 6.1u 0 0.5n
 let input = v(inp) - v(inn)
 let half = v(vdd)[0]/2
-meas tran first0 when v(out)=half rise=1 from=0.1u to=3u
-meas tran first1 when v(out)=half fall=1 from=3.1u to=6u
-meas tran trip0 find input at=first0
-meas tran trip1 find input at=first1
-let normal_mv = trip0 * 1000
-let swapped_mv = trip1 * 1000
-let offset_mv = (trip0 + trip1) / 2 * 1000
-let split_mv = (trip0 - trip1) / 2 * 1000
-let magnitude_mv = abs(offset_mv)
-let split_magnitude_mv = abs(split_mv)
-echo "normal_mv = $&normal_mv"
-echo "swapped_mv = $&swapped_mv"
-echo "offset_mv = $&offset_mv"
-echo "split_mv = $&split_mv"
-echo "magnitude_mv = $&magnitude_mv"
-echo "split_magnitude_mv = $&split_magnitude_mv"
+
+* SETTLED DECISIONS
+let trip0 = 1
+let trip1 = 1
+let k = 1
+while k < 120
+  let strobe_time = 20n + k*50n + 1n
+  let read_time = 20n + k*50n + 45n
+  meas tran decision find v(out) at=$&read_time
+  meas tran level find input at=$&strobe_time
+  if k < 60
+    if decision > half
+      if trip0 > 0.5
+        let trip0 = level
+      end
+    end
+  else
+    if k > 60
+      if decision < half
+        if trip1 > 0.5
+          let trip1 = level
+        end
+      end
+    end
+  end
+  let k = k + 1
+end
+if trip0 > 0.5
+  echo "Error: no decision changed with swap low"
+else
+  if trip1 > 0.5
+    echo "Error: no decision changed with swap high"
+  else
+    let normal_mv = trip0 * 1000
+    let swapped_mv = trip1 * 1000
+    let offset_mv = (trip0 + trip1) / 2 * 1000
+    let split_mv = (trip0 - trip1) / 2 * 1000
+    let magnitude_mv = abs(offset_mv)
+    let split_magnitude_mv = abs(split_mv)
+    echo "normal_mv = $&normal_mv"
+    echo "swapped_mv = $&swapped_mv"
+    echo "offset_mv = $&offset_mv"
+    echo "split_mv = $&split_mv"
+    echo "magnitude_mv = $&magnitude_mv"
+    echo "split_magnitude_mv = $&split_magnitude_mv"
+  end
+end
 .endc
 .end
