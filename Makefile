@@ -7,7 +7,7 @@ VVP ?= vvp
 RTL_BUILD = build/rtl
 COSIM = $(RTL_BUILD)/trim_search_cosim.vvp
 
-.PHONY: all rtl layout layout-plot cells search-bench search-reset test check typical crossings signoff clean
+.PHONY: all rtl layout layout-plot curves cells search-bench search-reset search-flow test check typical crossings signoff clean
 
 all: rtl layout cells
 
@@ -31,6 +31,10 @@ search-bench: $(RTL_BUILD)/tb_trim_search.vvp
 
 search-reset: $(RTL_BUILD)/tb_trim_reset.vvp
 	$(VVP) -n $<
+
+# The stock OpenROAD flow of the kit, routed and timed at its slow and fast Liberty corners.
+search-flow:
+	tclsh flow/search_flow.tcl build/flow
 
 # DRAWN CORE
 # Magic draws the core from the kit's generators. The rhigh marking layers that Magic leaves out
@@ -84,3 +88,14 @@ signoff: rtl layout
 
 clean:
 	rm -rf build
+
+# DATASHEET CURVES
+# Not part of CI. Runs the four benches once at the corners that the plots name and writes the
+# committed PNG files in doc/. Needs matplotlib.
+curves: rtl layout
+	rm -rf build/curves
+	signoff sim signoff/sampler.toml sfdr --corner slow_hot --samples 0 --out build/curves/sfdr
+	signoff sim signoff/sampler.toml settling --corner slow_cold --samples 0 --at curves=1 --out build/curves/settling
+	signoff sim signoff/sampler.toml trim --corner typical --samples 0 --out build/curves/trim
+	signoff sim signoff/sampler.toml noise --corner typical --samples 0 --at temp=100 --at curves=1 --out build/curves/noise
+	$(PYTHON) scripts/plot_curves.py build/curves doc --label "make curves at commit $$(git rev-parse --short HEAD), extracted core"

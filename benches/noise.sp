@@ -1,7 +1,8 @@
 noise: held-output noise, hold-phase .noise plus sampled kT/C (an estimate)
 .include cells/core.spice
-.param cm={vdd/2} noise_split=0
+.param cm={vdd/2} noise_split=0 curves=0
 .csparam split={noise_split}
+.csparam curves={curves}
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -85,6 +86,12 @@ if abs(ground_p_mv) > 5 | abs(ground_n_mv) > 5
   quit
 end
 noise v(outp,outn) vinp dec 20 1 10g 1
+
+* DENSITY FOR THE DATASHEET
+if curves > 0.5
+  setplot noise1
+  wrdata noise_density.txt onoise_spectrum
+end
 setplot noise2
 let ota_uv = onoise_total * 1e6
 

@@ -2,7 +2,8 @@ settling: full-scale step held 450 ns, against the end of a 2 us hold
 .include cells/core.spice
 .include cells/sampler.spice
 .param cm={vdd/2}
-.param code=0
+.param code=0 curves=0
+.csparam curves={curves}
 
 * SUPPLY AND BIAS
 * The run starts from empty capacitors and a 100 ns supply ramp (uic): the operating point in
@@ -64,5 +65,10 @@ let worst = vecmax(both)
 echo "rise_mv = $&rise_mv"
 echo "fall_mv = $&fall_mv"
 echo "error_mv = $&worst"
+
+* WAVEFORM FOR THE DATASHEET
+if curves > 0.5
+  wrdata settling_wave.txt held
+end
 .endc
 .end

@@ -72,14 +72,88 @@ The left plates are then connected to the outputs and the amplifier drives the h
 them with unity gain. At the falling edge of clk the comparator clock rises first, and the hold
 ends at least 5 ns later.
 
+Timing
+------
+
+The clock generator makes every phase from ``clk``. A rising edge ends track and a falling edge
+ends hold:
+
+.. code-block:: text
+
+                 track               hold                     track
+   clk     ______________/---------------------------\____________________
+   phi1e   -------------\____________________________/--------------------
+   phi1    --------------\___________________________/--------------------
+   phi2    _________________/----------------------\_______________________
+   strobe  _________________________________________/-\_____________________
+   cmp     ==========================================X=====================
+
+- phi1e falls first and fixes the sample on the bottom plates, phi1 follows at least 1 ns later.
+- phi2 rises at least 1 ns after phi1 has fallen, and falls at least 1 ns before phi1 rises.
+- With ``cmp_en`` high, the strobe rises at the falling edge of ``clk``, at least 5 ns before
+  phi2 falls, and the comparator decides on the held value. ``cmp`` holds that decision until
+  the next one.
+- The usable hold is at least 480 ns at 1 MS/s. The held output is read by the SAR digitiser up
+  to the falling edge of ``clk``.
+
+The clock figures at each corner are the rows ``clock_phi1e_lead``, ``clock_track_to_hold_gap``,
+``clock_hold_to_track_gap``, ``clock_strobe_lead`` and ``clock_hold_width`` in the README's
+results table.
+
+Trim search logic
+-----------------
+
+The search engine (``rtl/trim_search.sv``) is synthesised beside the macro and clocked by the
+same ``clk``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - clk
+     - in
+     - the sampler's clock. Every register changes on its rising edge
+   * - rst_n
+     - in
+     - asynchronous reset, active low, from the tester
+   * - start
+     - in
+     - a rising level seen at a rising ``clk`` edge starts a search, from the tester
+   * - cmp
+     - in
+     - the macro's comparator output
+   * - trim[5:0], swap, cmp_en
+     - out
+     - to the macro's pins of the same names
+   * - busy
+     - out
+     - high for the 14 holds of a search
+   * - done
+     - out
+     - rises when the result is on ``trim`` and stays high until the next start or reset
+
 Trim procedure
 --------------
 
 1. Short inp and inn together and drive them at VCM, or at a voltage within VCM +- 50 mV, through
    at most 200 ohm. Grounded or floating inputs leave the amplifier off, and the search then
    presents a meaningless code.
-2. Run clk at 1 MHz and reset the search logic (``rst_n`` low, then high).
-3. Raise ``start`` across a rising edge of clk. The search runs 14 conversions, first with the
-   comparator in its normal polarity and then with ``swap`` set, and raises ``done`` with the mean
-   of the two codes on ``trim``.
-4. Store the code and apply it on ``trim[5:0]`` in operation.
+2. Run ``clk`` at 1 MHz and wait at least 4 us after the supply is up, so that VTRH and the
+   held output have settled.
+3. Reset the search logic (``rst_n`` low, then high while ``clk`` is low).
+4. Raise ``start`` across a rising edge of ``clk``. From that edge the search holds
+   ``cmp_en`` and ``busy`` high for 14 conversions (14 us at 1 MHz). Each phase has seven
+   holds: one settling hold whose decision is dropped, the sign at code 0, then five magnitude
+   trials from bit 4 down. The first phase runs with ``swap`` low and the second with ``swap``
+   high.
+5. At the 14th rising edge ``done`` rises and ``trim`` carries the mean of the two codes,
+   rounded half away from zero. Each new code is applied at a rising edge of ``clk``, before the
+   hold that it trims.
+6. Read the code from ``trim``, store it, and apply it on ``trim[5:0]`` in operation. The search
+   leaves ``swap`` and ``cmp_en`` low.
+
+The residual after trim is at most one step plus the part of the comparator offset that the
+swap does not reverse, because the search compares only at whole codes. The trimmed offset
+over the fixed-seed samples at every corner is the row ``offset_trimmed`` (at most 1.5 mV).
