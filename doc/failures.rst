@@ -401,3 +401,30 @@ The stress benches read peaks, and at 1e-3 the square wave read them low by more
 of the margin, so both stress decks stay at 1e-4. At 1e-3 the settling figure at code +31 moved
 by more than a tenth of its margin. Each deck that runs looser says so beside its ``.options``
 line.
+
+2 MS/s on the same amplifier
+----------------------------
+At a 2 MHz clock the hold is about 225 ns. The 2 MS/s decks in ``benches/fast/`` were run on the
+extracted core at every corner (``signoff sim`` through a copy of ``sampler.toml`` with the 2 MS/s
+benches, commit ad05089 with the present amplifier). Three attempts were made, and none meets the
+rows at the slow corners:
+
+- Attempt 1, the 2 uA bias of 1 MS/s. SFDR is 45.3 dB at typical, 29.9 dB at slow_hot, 33.7 dB
+  at slow_cold and 62.9 dB at fast_cold. The 0.6 V step is 9.6, 45.7, 54.6 and 1.7 mV from its
+  final value 225 ns into the hold, and the function error 1.1, 9.7, 3.9 and 0.15 mV. The
+  amplifier slews at about 3.6 V/us at slow_cold, so a 0.6 V hold needs 150 to 245 ns, and
+  full-scale samples are cut to about 0.51 V. Supply power is 126.9 uW at typical.
+- Attempt 2, more bias current. From 3 to 8 uA the settling at slow_cold falls only to 4.8 mV,
+  because a 50 to 60 ns tail remains after the slew. It follows the null resistor and Cc
+  (9.2 kohm and 4.1 pF), which bias does not change. Above about 4 uA slow_hot loses loop gain
+  and its aliased third harmonic rises, so the best SFDR at both slow corners together is about
+  64.5 dB near 5 uA. At 4 uA the supply power is 224.4 uW at typical. The trim step (VTRH is the
+  bias current through a resistor) would also scale with the bias.
+- Attempt 3, a shorter null resistor on a copy of the extracted netlist. With 2 um in place of
+  2.75 um and 5 uA, SFDR is 68.5 dB at slow_cold and 80.9 dB at slow_hot. Settling at 4 uA is
+  still 2.7 mV at slow_cold and 2.0 mV at slow_hot, and 1.5 um rings with about 28 mV of
+  overshoot at slow_hot.
+
+The 2 MS/s rows therefore need an amplifier with more slew and a null that tracks the second
+stage, for example a triode MOS that follows 1/gm2. They stay in ``signoff/pending`` with these
+figures, and the decks run at the 2 uA bias of the macro.

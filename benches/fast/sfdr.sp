@@ -1,0 +1,64 @@
+sfdr: 64 coherent held samples of a full-scale 968.75 kHz input at 2 MS/s
+.include cells/core.spice
+.include cells/sampler.spice
+.param cm={vdd/2}
+.param bias_current=2u
+
+* SOLVER
+* Looser than the project's 1e-4, as the 1 MS/s deck runs.
+.options reltol=3e-4
+
+* SUPPLY AND BIAS
+* The run starts from empty capacitors and a 100 ns supply ramp (uic): the operating point in
+* track fails to converge at slow_cold, with the CMFB node and the latches undetermined.
+Vdd vdd 0 PWL(0 0 100n {vdd})
+Ibias vdd ibias {bias_current}
+
+* CLOCK
+* Twelve warm-up conversions, then 64 held samples read 230 ns into each hold.
+Vclk clk_source 0 PULSE(0 {vdd} 250n 1n 1n 249n 500n)
+Rclk clk_source clk 50
+
+* INPUT
+* 31 cycles in 64 samples, 0.55 V peak differential.
+Vinp inp_source 0 SIN({cm} 0.275 968.75k)
+Vinn inn_source 0 SIN({cm} -0.275 968.75k)
+Rinp inp_source inp 200
+Rinn inn_source inn 200
+
+* TRIM AND SEARCH PINS
+Vtrim5 trim5 0 0
+Vtrim4 trim4 0 0
+Vtrim3 trim3 0 0
+Vtrim2 trim2 0 0
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
+Vswap swap 0 0
+Vcmpen cmp_en 0 0
+
+* SAMPLER AND LOAD
+Xsampler vdd 0 inp inn outp outn clk ibias trim5 trim4 trim3 trim2 trim1 trim0 swap cmp_en cmp sampler
+XCloadp outp 0 cap_cmim w=25.8u l=25.8u
+XCloadn outn 0 cap_cmim w=25.8u l=25.8u
+XCcmp cmp 0 cparasitic c=20f
+
+.control
+set num_threads=1
+save outp outn
+tran 2n 38u 0 10n uic
+let held = v(outp) - v(outn)
+linearize held
+
+* RECORD
+* One sample a conversion at 6.48 us + k x 0.5 us, on the 2 ns grid.
+shell rm -f held.txt
+let k = 0
+while k < 64
+  let index = 3240 + k*250
+  let value = held[index]
+  echo $&value >> held.txt
+  let k = k + 1
+end
+echo "samples = $&k"
+.endc
+.end
