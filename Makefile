@@ -7,7 +7,7 @@ VVP ?= vvp
 RTL_BUILD = build/rtl
 COSIM = $(RTL_BUILD)/trim_search_cosim.vvp
 
-.PHONY: all rtl layout layout-plot curves cells search-bench search-reset search-flow test check typical crossings signoff clean
+.PHONY: all rtl layout layout-plot curves cells search-bench search-reset search-flow model-test test check typical crossings signoff clean
 
 all: rtl layout cells
 
@@ -35,6 +35,18 @@ search-reset: $(RTL_BUILD)/tb_trim_reset.vvp
 # The stock OpenROAD flow of the kit, routed and timed at its slow and fast Liberty corners.
 search-flow:
 	tclsh flow/search_flow.tcl build/flow
+
+# MODEL
+MODEL_TEST = $(RTL_BUILD)/tb_sampler_model.vvp
+
+$(MODEL_TEST): model/sampler_model.sv model/tb_sampler_model.sv
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -o $@ model/sampler_model.sv model/tb_sampler_model.sv
+
+model-test: $(MODEL_TEST)
+	$(VVP) -n $< +model_params=tests/cases/model_params.txt +model_noise_off
+	$(VVP) -n $< +model_params=tests/cases/model_params_early.txt +model_noise_off +early
+	$(VVP) -n $< +model_params=tests/cases/model_params.txt
 
 # DRAWN CORE
 # Magic draws the core from the kit's generators. The rhigh marking layers that Magic leaves out

@@ -46,6 +46,39 @@ Pins
      - comparator decision, high when outp > outn (swap low), valid from 20 ns after clk falls
        until the next clk falling edge
 
+Modes
+-----
+
+The rate is set by ``clk`` alone. Every other pin is driven as in the table of pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - clk
+     - hold
+     - ibias
+     - supply power at 1.2 V, typical
+     - status
+   * - 1 MS/s
+     - 1 MHz
+     - at least 480 ns
+     - 2 uA
+     - 122.7 uW
+     - every row of the specification is met, see the README
+   * - 2 MS/s
+     - 2 MHz
+     - about 225 ns
+     - 2 uA
+     - 126.9 uW
+     - not met at the slow corners
+
+At 2 MS/s the present amplifier slews too slowly and keeps a 50 to 60 ns tail after the slew, so
+a 0.6 V step is still 45 to 55 mV from its final value at the end of the hold at the slow
+corners, and SFDR falls to about 30 dB there. More bias current does not remove the tail, and it
+would also scale the trim step. The figures and the attempts are in ``doc/failures.rst``. The
+2 MS/s power figure is from a run of ``benches/fast/power.sp`` at typical.
+
 Interface requirements
 ----------------------
 
@@ -157,3 +190,63 @@ Trim procedure
 The residual after trim is at most one step plus the part of the comparator offset that the
 swap does not reverse, because the search compares only at whole codes. The trimmed offset
 over the fixed-seed samples at every corner is the row ``offset_trimmed`` (at most 1.5 mV).
+
+Real-number model
+-----------------
+
+``model/sampler_model.sv`` is a timed real-number model of the macro for digital benches. It
+tracks while ``clk`` is low, and at each rising edge it takes
+
+    held = (1 + gain error) (inp - inn)(t_edge + aperture) + offset + trim + noise
+
+where the trim is the sum of the steps of the set magnitude bits, each with its own step for
+either sign. The output slews at the slew rate toward that value, then settles exponentially with
+the time constant tau, and it is zero in track because the macro shorts its outputs there.
+``cmp`` is decided at the falling edge of ``clk`` from the held value, the comparator offset
+reversed by ``swap``, and stays low while ``cmp_en`` is low.
+
+.. code-block:: systemverilog
+
+   sampler_model sampler (
+       .clk(clk), .inp(vin_p), .inn(vin_n),
+       .trim(trim), .swap(swap), .cmp_en(cmp_en),
+       .held(held), .cmp(cmp)
+   );
+
+Run the simulation with ``+model_params=FILE``. ``+model_noise_off`` removes the noise and
+``+model_seed=N`` draws another noise sequence. A missing file, or a parameter that is missing,
+repeated, unknown or unreadable, stops the simulation at time 0. The file holds one name and
+value a line:
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - unit
+     - meaning
+   * - aperture_ns
+     - ns
+     - sampling instant after the rising edge of ``clk``. It is negative because the track RC
+       makes the held value lag the input
+   * - gain_error_pct
+     - %
+     - gain error of the held value
+   * - offset_mv
+     - mV
+     - held output with the inputs shorted at code 0
+   * - step_plus_mv_0 to _4, step_minus_mv_0 to _4
+     - mV
+     - held change of each magnitude bit, for positive and for negative codes
+   * - slew_v_per_us, tau_ns
+     - V/us, ns
+     - slew rate and settling time constant of the hold
+   * - noise_uv
+     - uV
+     - held-output noise, rms, the noise bench's estimate at the corner's temperature
+   * - comparator_offset_mv
+     - mV
+     - comparator offset that the swap reverses
+
+The model bench (``scripts/model_bench.tcl``) writes this file at each corner from short runs of
+the blocks at that corner and then holds the model to the transistors on the 64-sample SFDR
+record. The parameter values per corner and the agreement are in the README's results table.

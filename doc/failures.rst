@@ -428,3 +428,25 @@ rows at the slow corners:
 The 2 MS/s rows therefore need an amplifier with more slew and a null that tracks the second
 stage, for example a triode MOS that follows 1/gm2. They stay in ``signoff/pending`` with these
 figures, and the decks run at the 2 uA bias of the macro.
+
+Real-number model against the transistors
+-----------------------------------------
+The model bench was brought up at typical, slow_hot and slow_cold on the extracted core
+(``signoff sim`` through a copy of ``sampler.toml`` with the model bench, reltol 3e-4 in its
+decks). Two faults of the characterisation were found on the way, neither past the 0.5 mV row:
+
+- The first trim deck read the steps after five warm-up conversions, and bit 0 came out at
+  +1.26 and -0.93 mV. Code 0 still moved 0.10 mV a conversion there, decaying with about 1.9 us.
+  The deck now reads the codes after ten conversions against a code-0 baseline interpolated
+  between the conversions before and after them (+1.166 and -1.158 mV).
+- Tau was first taken from the last crossings of 3% and 0.3% of the step, which lie on a slow
+  recovery from a 1% overshoot (35 ns at typical, 61 ns at slow_hot). The model then left 0.37 mV
+  of its own step at the read time at slow_hot, where the transistors had settled, and the rms
+  error was 0.045, 0.256 and 0.106 mV at typical, slow_hot and slow_cold. Tau now comes from the
+  first crossings of 10% and 1%, and the slow part is carried by the gain, which is fitted at the
+  read time. With twelve sine samples the error was 0.023, 0.041 and 0.052 mV.
+
+The model leaves out that slow overshoot recovery, the slow_cold tail and the delay of about
+30 ns before the held output starts to move. A try at reltol 1e-3 in every deck of the model
+bench, to save CI time, took 423 CPU-s at slow_cold against 660, but the sine fit's residual
+rose from 0.016 to 0.057 mV and the rms error from 0.052 to 0.198 mV, so the decks stay at 3e-4.

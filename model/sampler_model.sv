@@ -1,0 +1,209 @@
+// Timed real-number model of the sample-and-hold, its trim array and its comparator.
+`timescale 1ns/1ps
+
+module sampler_model (
+    input  logic       clk,
+    input  real        inp,
+    input  real        inn,
+    input  logic [5:0] trim,        // sign and magnitude, trim[5] set is negative
+    input  logic       swap,
+    input  logic       cmp_en,
+    output real        held,        // differential held output, V
+    output logic       cmp
+);
+
+    localparam real UPDATE_NS = 0.1;    // output update step in hold
+    localparam int  PARAMETER_COUNT = 17;
+    localparam int  HISTORY = 1024;     // input changes kept for a sampling instant before the edge
+
+    // PARAMETERS
+    real aperture_ns;               // sampling instant after the rising clk edge, may be negative
+    real gain_error_pct;
+    real offset_mv;
+    real step_plus_mv [5];          // held change of each magnitude bit, positive codes
+    real step_minus_mv [5];         // held change of each magnitude bit, negative codes
+    real slew_v_per_us;
+    real tau_ns;
+    real noise_uv;                  // held-output noise, rms
+    real comparator_offset_mv;      // reversed by the swap
+
+    bit  noise_on;
+    int  seed;
+
+    // PARAMETER FILE
+    // Every name must appear exactly once, so a short or garbled file stops the run at time 0.
+    function automatic int parameter_index(input logic [8*32-1:0] name);
+        case (name)
+            "aperture_ns":          parameter_index = 0;
+            "gain_error_pct":       parameter_index = 1;
+            "offset_mv":            parameter_index = 2;
+            "step_plus_mv_0":       parameter_index = 3;
+            "step_plus_mv_1":       parameter_index = 4;
+            "step_plus_mv_2":       parameter_index = 5;
+            "step_plus_mv_3":       parameter_index = 6;
+            "step_plus_mv_4":       parameter_index = 7;
+            "step_minus_mv_0":      parameter_index = 8;
+            "step_minus_mv_1":      parameter_index = 9;
+            "step_minus_mv_2":      parameter_index = 10;
+            "step_minus_mv_3":      parameter_index = 11;
+            "step_minus_mv_4":      parameter_index = 12;
+            "slew_v_per_us":        parameter_index = 13;
+            "tau_ns":               parameter_index = 14;
+            "noise_uv":             parameter_index = 15;
+            "comparator_offset_mv": parameter_index = 16;
+            default:                parameter_index = -1;
+        endcase
+    endfunction
+
+    initial begin : read_parameters
+        string path;
+        logic [8*32-1:0] name;      // fscanf gives a string variable no width in Icarus
+        int    handle, fields, index, count;
+        real   value, values [PARAMETER_COUNT];
+        logic [PARAMETER_COUNT-1:0] seen;
+
+        if (!$value$plusargs("model_params=%s", path))
+            $fatal(1, "sampler_model: no +model_params=FILE given");
+        handle = $fopen(path, "r");
+        if (handle == 0)
+            $fatal(1, "sampler_model: cannot open parameter file %s", path);
+
+        seen  = '0;
+        count = 0;
+        while (!$feof(handle)) begin
+            fields = $fscanf(handle, " %s %f ", name, value);
+            if (fields <= 0 && $feof(handle))
+                break;
+            if (fields != 2)
+                $fatal(1, "sampler_model: unreadable line in %s after %0d parameters", path, count);
+            index = parameter_index(name);
+            if (index < 0)
+                $fatal(1, "sampler_model: unknown parameter %0s in %s", name, path);
+            if (seen[index])
+                $fatal(1, "sampler_model: %0s given twice in %s", name, path);
+            seen[index]   = 1'b1;
+            values[index] = value;
+            count++;
+        end
+        $fclose(handle);
+        if (!(&seen))
+            $fatal(1, "sampler_model: %0d of %0d parameters in %s", count, PARAMETER_COUNT, path);
+
+        aperture_ns    = values[0];
+        gain_error_pct = values[1];
+        offset_mv      = values[2];
+        for (int bit_index = 0; bit_index < 5; bit_index++) begin
+            step_plus_mv[bit_index]  = values[3 + bit_index];
+            step_minus_mv[bit_index] = values[8 + bit_index];
+        end
+        slew_v_per_us        = values[13];
+        tau_ns               = values[14];
+        noise_uv             = values[15];
+        comparator_offset_mv = values[16];
+        if (slew_v_per_us <= 0.0 || tau_ns <= 0.0 || noise_uv < 0.0)
+            $fatal(1, "sampler_model: slew, tau or noise out of range in %s", path);
+
+        noise_on = !$test$plusargs("model_noise_off");
+        if (!$value$plusargs("model_seed=%d", seed))
+            seed = 1;
+    end
+
+    // SAMPLED VALUE
+    function automatic real trim_mv(input logic [5:0] code);
+        trim_mv = 0.0;
+        for (int bit_index = 0; bit_index < 5; bit_index++)
+            if (code[bit_index])
+                trim_mv += code[5] ? step_minus_mv[bit_index] : step_plus_mv[bit_index];
+    endfunction
+
+    function automatic real gaussian();
+        gaussian = $dist_normal(seed, 0, 1000000) / 1.0e6;
+    endfunction
+
+    // HOLD TRAJECTORY
+    // The output moves from where it stood at the start of the hold toward the sampled value at
+    // the slew rate, and turns exponential where the exponential's own slope falls below the slew
+    // rate, so the two pieces meet in value and slope.
+    function automatic real trajectory(input real start, input real target, input real elapsed_ns);
+        real distance, tail, slew_ns, sign;
+        distance = target - start;
+        sign     = distance < 0.0 ? -1.0 : 1.0;
+        tail     = slew_v_per_us * 1.0e-3 * tau_ns;
+        slew_ns  = (sign * distance > tail) ? (sign * distance - tail) / (slew_v_per_us * 1.0e-3) : 0.0;
+        if (elapsed_ns < slew_ns)
+            trajectory = start + sign * slew_v_per_us * 1.0e-3 * elapsed_ns;
+        else if (slew_ns > 0.0)
+            trajectory = target - sign * tail * $exp(-(elapsed_ns - slew_ns) / tau_ns);
+        else
+            trajectory = target - distance * $exp(-elapsed_ns / tau_ns);
+    endfunction
+
+    // INPUT HISTORY
+    // The track RC makes the held value lag the input, which can put the effective sampling
+    // instant ahead of the clock edge. Every input change is kept, so the value at an instant
+    // before the edge can be looked up when the edge arrives.
+    real history_time [HISTORY];
+    real history_value [HISTORY];
+    int  history_count = 0;
+
+    task automatic record_input();
+        history_time[history_count % HISTORY]  = $realtime;
+        history_value[history_count % HISTORY] = inp - inn;
+        history_count++;
+    endtask
+
+    initial #0 record_input();
+    always @(inp, inn) record_input();
+
+    function automatic real input_at(input real instant);
+        int back, index;
+        back = 1;
+        index = (history_count - 1) % HISTORY;
+        while (back < HISTORY && back < history_count && history_time[index] > instant) begin
+            back++;
+            index = (history_count - back) % HISTORY;
+        end
+        if (history_count == 0 || history_time[index] > instant)
+            $fatal(1, "sampler_model: no input value kept for %0.3f ns", instant);
+        input_at = history_value[index];
+    endfunction
+
+    // TRACK AND HOLD
+    // The output short makes the differential output zero in track. A hold leaves the track
+    // value at the sampling instant, or at the edge when the sampling instant lies ahead of it.
+    real start, target, start_time, edge_time;
+
+    initial begin
+        held = 0.0;
+        cmp  = 1'b0;
+    end
+
+    always @(posedge clk) begin
+        edge_time = $realtime;
+        if (aperture_ns > 0.0)
+            #(aperture_ns);
+        if (clk === 1'b1) begin
+            target = (1.0 + gain_error_pct * 1.0e-2) * input_at(edge_time + aperture_ns)
+                   + (offset_mv + trim_mv(trim)) * 1.0e-3
+                   + (noise_on ? noise_uv * 1.0e-6 * gaussian() : 0.0);
+            start      = held;
+            start_time = $realtime;
+            while (clk === 1'b1) begin
+                held = trajectory(start, target, $realtime - start_time);
+                #(UPDATE_NS);
+            end
+        end
+    end
+
+    // COMPARATOR
+    // The swap exchanges the comparator inputs, so its offset stands against the held output with
+    // the opposite sign in the swapped state. It decides on the held value at the end of the hold.
+    always @(negedge clk) begin
+        if (cmp_en)
+            cmp <= ((swap ? -held : held) + comparator_offset_mv * 1.0e-3) > 0.0;
+        else
+            cmp <= 1'b0;
+        held = 0.0;
+    end
+
+endmodule

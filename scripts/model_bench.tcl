@@ -1,0 +1,414 @@
+#!/usr/bin/env tclsh
+
+# CONSTANTS OF THE DECKS
+# Clock edges are taken at the midpoint of the 1 ns source edge, 500.5 ns + k us, in the decks and
+# in the model's record testbench alike, so the fitted aperture is measured from that instant.
+set frequency 484.375e3
+set peak 0.55
+set first_edge 500.5e-9
+set period 1e-6
+set read_delay 479.5e-9
+
+proc fail {message} {
+    puts stderr "model_bench: $message"
+    exit 1
+}
+
+# DECKS
+# Every `.include cells/NAME.spice` is dropped when the netlist that signoff wrote for this corner
+# defines NAME, and otherwise points at the project's copy, so the blocks always come from the
+# corner's netlist and only the levels above them from cells/. A probe into a block of the core
+# (xcore.xcmfb.reference) is renamed to the flat extraction's net (xcore.xcmfb_reference) where
+# the netlist holds that net.
+proc prepare_deck {source target header netlist root} {
+    if {[catch {open $source r} channel]} {
+        fail "cannot read $source"
+    }
+    set lines [split [read $channel] "\n"]
+    close $channel
+
+    set channel [open $netlist r]
+    set defined [read $channel]
+    close $channel
+
+    set deck [list [lindex $lines 0] ".include $header" ".include $netlist"]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+cells/(\w+)\.spice\s*$} $line -> cell]} {
+            if {[regexp -line -nocase "^\\.subckt\\s+$cell\\s" $defined]} {
+                continue
+            }
+            set line ".include [file join $root cells $cell.spice]"
+        }
+        foreach probe [lsort -unique [regexp -all -inline -nocase {\mxcore(?:\.\w+){2,}} $line]] {
+            set flat [string map {. _} [string range $probe 6 end]]
+            if {[regexp -nocase "\\m$flat\\M" $defined]} {
+                set line [string map [list $probe "[string range $probe 0 5]$flat"] $line]
+            }
+        }
+        lappend deck $line
+    }
+    set channel [open $target w]
+    puts $channel [join $deck "\n"]
+    close $channel
+}
+
+# A run fails on a non-zero exit, on any error line in its log, and on an aborted analysis.
+proc run_deck {name directory} {
+    set log [file join $directory $name.log]
+    if {[catch {exec ngspice -b [file join $directory $name.sp] >& $log} message]} {
+        fail "ngspice failed on $name.sp, see $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{(?n)^\s*Error} {(?n)^\s*ERROR} {aborted} {[Tt]imestep too small} {(?n)^\s*Fatal}} {
+        if {[regexp $pattern $text line]} {
+            fail "$name.sp: '$line' in $log"
+        }
+    }
+    return $text
+}
+
+proc figure {text name} {
+    set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+    if {![regexp -line "^\\s*$name\\s*=\\s*($number)\\s*$" $text -> value]} {
+        fail "no figure $name"
+    }
+    return $value
+}
+
+# TABLES
+proc read_columns {path count} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path"
+    }
+    set rows {}
+    set line_number 0
+    while {[gets $channel line] >= 0} {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $count} {
+            close $channel
+            fail "$path line $line_number: $count columns expected"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
+                close $channel
+                fail "$path line $line_number: '$field' is not a number"
+            }
+        }
+        lappend rows $fields
+    }
+    close $channel
+    if {[llength $rows] == 0} {
+        fail "$path holds no data"
+    }
+    return $rows
+}
+
+# Linear interpolation in a table of rising times.
+proc interpolate {times values time} {
+    set count [llength $times]
+    if {$count < 2 || $time < [lindex $times 0] || $time > [lindex $times end]} {
+        fail "time $time is outside the waveform"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# SINE FIT
+# held = (1 + g) A sin(w (t + ta)) + offset is linear in a = (1 + g) A cos(w ta),
+# b = (1 + g) A sin(w ta) and the offset, so three normal equations give all of them.
+proc solve3 {matrix vector} {
+    lassign $matrix row0 row1 row2
+    set determinant [determinant3 $row0 $row1 $row2]
+    if {abs($determinant) < 1e-30} {
+        fail "the sine fit is singular"
+    }
+    set solution {}
+    foreach column {0 1 2} {
+        set rows {}
+        foreach row [list $row0 $row1 $row2] value $vector {
+            lappend rows [lreplace $row $column $column $value]
+        }
+        lappend solution [expr {[determinant3 {*}$rows] / $determinant}]
+    }
+    return $solution
+}
+
+proc determinant3 {a b c} {
+    lassign $a a0 a1 a2
+    lassign $b b0 b1 b2
+    lassign $c c0 c1 c2
+    return [expr {$a0 * ($b1 * $c2 - $b2 * $c1) - $a1 * ($b0 * $c2 - $b2 * $c0) + $a2 * ($b0 * $c1 - $b1 * $c0)}]
+}
+
+proc fit_sine {times values frequency amplitude} {
+    if {[llength $times] != [llength $values] || [llength $times] < 4} {
+        fail "the sine fit needs at least four samples and one time each"
+    }
+    set omega [expr {2.0 * 3.14159265358979323846 * $frequency}]
+    set matrix {{0 0 0} {0 0 0} {0 0 0}}
+    set vector {0 0 0}
+    foreach time $times value $values {
+        set basis [list [expr {sin($omega * $time)}] [expr {cos($omega * $time)}] 1.0]
+        foreach i {0 1 2} {
+            lset vector $i [expr {[lindex $vector $i] + [lindex $basis $i] * $value}]
+            foreach j {0 1 2} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $basis $i] * [lindex $basis $j]}]
+            }
+        }
+    }
+    lassign [solve3 $matrix $vector] a b offset
+    set magnitude [expr {hypot($a, $b)}]
+    set aperture [expr {atan2($b, $a) / $omega}]
+
+    set squares 0.0
+    foreach time $times value $values {
+        set fitted [expr {$a * sin($omega * $time) + $b * cos($omega * $time) + $offset}]
+        set squares [expr {$squares + ($value - $fitted) ** 2}]
+    }
+    return [dict create \
+        gain_error_pct [expr {($magnitude / $amplitude - 1.0) * 100.0}] \
+        aperture_ns [expr {$aperture * 1e9}] \
+        offset_mv [expr {$offset * 1e3}] \
+        residual_mv [expr {sqrt($squares / [llength $times]) * 1e3}]]
+}
+
+# SETTLING
+# The slew rate is read between the first crossings of 10% and 50% of the step, which skips the
+# charge-injection kick at the start of the hold, and the time constant between the first times
+# within 10% and 1% of the step of its final value. The transistors end with a slower part that
+# the model leaves out: an overshoot of about 1% that recovers with 35 ns at typical and 61 ns at
+# slow_hot, and a tail of 50 ns from 2% of the step at slow_cold. Because the gain is fitted at
+# the read time, that part is folded into the gain. A time constant taken from the slow part
+# left 0.37 mV of the model's step unsettled at the read time at slow_hot.
+proc crossing_time {times values level direction} {
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set v0 [expr {$direction * ([lindex $values $i-1] - $level)}]
+        set v1 [expr {$direction * ([lindex $values $i] - $level)}]
+        if {$v0 < 0.0 && $v1 >= 0.0} {
+            set t0 [lindex $times $i-1]
+            set t1 [lindex $times $i]
+            return [expr {$t0 + ($t1 - $t0) * (-$v0) / ($v1 - $v0)}]
+        }
+    }
+    return ""
+}
+
+proc settling {times values start finish} {
+    set window_times {}
+    set window_values {}
+    foreach time $times value $values {
+        if {$time >= $start && $time <= $finish} {
+            lappend window_times $time
+            lappend window_values $value
+        }
+    }
+    if {[llength $window_times] < 20} {
+        fail "too few points in the hold window"
+    }
+    set initial [lindex $window_values 0]
+    set final [lindex $window_values end]
+    set step [expr {abs($final - $initial)}]
+    if {$step < 0.1} {
+        fail "a step of [format %.3f $step] V is too small to read the settling"
+    }
+    set direction [expr {$final > $initial ? 1.0 : -1.0}]
+
+    foreach fraction {0.1 0.5} {
+        set crossing($fraction) [crossing_time $window_times $window_values \
+            [expr {$initial + $direction * $fraction * $step}] $direction]
+        if {$crossing($fraction) eq ""} {
+            fail "the hold never reaches [expr {$fraction * 100}]% of its step"
+        }
+    }
+    set slew [expr {0.4 * $step / ($crossing(0.5) - $crossing(0.1))}]
+
+    set errors {}
+    foreach value $window_values {
+        lappend errors [expr {abs($value - $final)}]
+    }
+    foreach fraction {0.1 0.01} {
+        set crossing($fraction) [crossing_time $window_times $errors [expr {$fraction * $step}] -1.0]
+        if {$crossing($fraction) eq ""} {
+            fail "the hold never comes within [expr {$fraction * 100}]% of its final value"
+        }
+    }
+    return [dict create \
+        slew_v_per_us [expr {$slew * 1e-6}] \
+        tau_ns [expr {($crossing(0.01) - $crossing(0.1)) / log(10.0) * 1e9}]]
+}
+
+proc rms_difference {first second} {
+    if {[llength $first] != [llength $second] || [llength $first] == 0} {
+        fail "records of [llength $first] and [llength $second] samples"
+    }
+    set squares 0.0
+    set largest 0.0
+    foreach a $first b $second {
+        set squares [expr {$squares + ($a - $b) ** 2}]
+        set largest [expr {max($largest, abs($a - $b))}]
+    }
+    return [list [expr {sqrt($squares / [llength $first]) * 1e3}] [expr {$largest * 1e3}]]
+}
+
+proc write_parameters {path parameters} {
+    set channel [open $path w]
+    dict for {name value} $parameters {
+        puts $channel "$name [format %.9g $value]"
+    }
+    close $channel
+}
+
+proc main {} {
+    global frequency peak first_edge period read_delay
+
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            fail "$name is not set"
+        }
+    }
+    set root [pwd]
+    set directory $::env(SIGNOFF_DIR)
+    set header $::env(SIGNOFF_HEADER)
+    set netlist $::env(SIGNOFF_NETLIST)
+    foreach path [list $header $netlist] {
+        if {![file readable $path]} {
+            fail "cannot read $path"
+        }
+    }
+    cd $directory
+
+    # BLOCK RUNS
+    set decks [dict create \
+        trim_steps benches/model/trim_steps.sp \
+        sine benches/model/sine.sp \
+        noise benches/noise.sp \
+        comparator benches/blocks/comparator_offset.sp]
+    dict for {name source} $decks {
+        prepare_deck [file join $root $source] [file join $directory $name.sp] $header $netlist $root
+        set log($name) [run_deck $name $directory]
+    }
+
+    set parameters [dict create]
+
+    # Offset and trim steps, inputs shorted
+    set offset [figure $log(trim_steps) offset_mv]
+    set step_sum 0.0
+    foreach sign {plus minus} {
+        foreach bit {0 1 2 3 4} {
+            set value [figure $log(trim_steps) step_${sign}_mv_$bit]
+            dict set steps step_${sign}_mv_$bit $value
+            set step_sum [expr {$step_sum + ($sign eq "plus" ? $value : -$value)}]
+        }
+    }
+
+    # Aperture and gain from the twelve held samples, settling from the largest hold
+    figure $log(sine) points
+    set rows [read_columns [file join $directory sine_held.txt] 2]
+    set times {}
+    set values {}
+    foreach row $rows {
+        lappend times [lindex $row 0]
+        lappend values [lindex $row 1]
+    }
+    set edges {}
+    set samples {}
+    for {set k 6} {$k < 18} {incr k} {
+        set edge [expr {$first_edge + $k * $period}]
+        lappend edges $edge
+        lappend samples [interpolate $times $values [expr {$edge + $read_delay}]]
+    }
+    set fit [fit_sine $edges $samples $frequency $peak]
+    set largest 0
+    foreach edge $edges sample $samples {
+        if {abs($sample) > $largest} {
+            set largest [expr {abs($sample)}]
+            set settling_edge $edge
+        }
+    }
+    set settle [settling $times $values $settling_edge [expr {$settling_edge + $read_delay}]]
+
+    # Noise estimate and comparator offset
+    # The model carries the comparator offset that the swap reverses. Its trip point with swap low
+    # lies at minus that offset, and the comparator bench prints half the trip points' difference.
+    set noise [figure $log(noise) total_uv]
+    set comparator [expr {-[figure $log(comparator) split_mv]}]
+
+    # PARAMETER FILE
+    dict set parameters aperture_ns [dict get $fit aperture_ns]
+    dict set parameters gain_error_pct [dict get $fit gain_error_pct]
+    dict set parameters offset_mv $offset
+    foreach {name value} $steps {
+        dict set parameters $name $value
+    }
+    dict set parameters slew_v_per_us [dict get $settle slew_v_per_us]
+    dict set parameters tau_ns [dict get $settle tau_ns]
+    dict set parameters noise_uv $noise
+    dict set parameters comparator_offset_mv $comparator
+    set parameter_file [file join $directory model_params.txt]
+    write_parameters $parameter_file $parameters
+
+    # TRANSISTOR RECORD
+    prepare_deck [file join $root benches/sfdr.sp] [file join $directory record.sp] $header $netlist $root
+    set log(record) [run_deck record $directory]
+    if {[figure $log(record) samples] != 64} {
+        fail "the transistor record holds [figure $log(record) samples] samples"
+    }
+    set transistors {}
+    foreach row [read_columns [file join $directory held.txt] 1] {
+        lappend transistors [lindex $row 0]
+    }
+
+    # MODEL RECORD
+    set program [file join $directory record.vvp]
+    set model_file [file join $directory model_held.txt]
+    if {[catch {exec iverilog -g2012 -o $program [file join $root model/sampler_model.sv] \
+                    [file join $root model/tb_model_record.sv] >& [file join $directory iverilog.log]}]} {
+        fail "iverilog failed, see [file join $directory iverilog.log]"
+    }
+    if {[catch {exec vvp -n $program +model_params=$parameter_file +model_noise_off \
+                    +held_file=$model_file >& [file join $directory vvp.log]}]} {
+        fail "the model run failed, see [file join $directory vvp.log]"
+    }
+    set model {}
+    foreach row [read_columns $model_file 1] {
+        lappend model [lindex $row 0]
+    }
+    lassign [rms_difference $model $transistors] rms largest_error
+
+    # FIGURES
+    puts "rms_error_mv = [format %.4f $rms]"
+    puts "max_error_mv = [format %.4f $largest_error]"
+    puts "gain_error_pct = [format %.4f [dict get $fit gain_error_pct]]"
+    puts "aperture_ns = [format %.4f [dict get $fit aperture_ns]]"
+    puts "offset_mv = [format %.4f $offset]"
+    puts "sine_offset_mv = [format %.4f [dict get $fit offset_mv]]"
+    puts "fit_residual_mv = [format %.4f [dict get $fit residual_mv]]"
+    puts "step_mv = [format %.4f [expr {$step_sum / 62.0}]]"
+    puts "slew_v_per_us = [format %.3f [dict get $settle slew_v_per_us]]"
+    puts "tau_ns = [format %.3f [dict get $settle tau_ns]]"
+    puts "noise_uv = [format %.2f $noise]"
+    puts "comparator_offset_mv = [format %.3f $comparator]"
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    main
+}

@@ -116,18 +116,21 @@ the corners beyond the signed-off four in `doc/crossings.rst`.
 | path | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block. `trimdac.spice` is typed out by `scripts/trimdac.tcl` |
-| `benches/` | ngspice decks named as the figures of the specification; `benches/blocks/` holds block runs |
+| `benches/` | ngspice decks named as the figures of the specification; `benches/blocks/` holds block runs, `benches/fast/` the 2 MS/s decks and `benches/model/` the model bench's block runs |
 | `rtl/` | trim search logic, its self-checking testbench, reset test and cosimulation wrapper |
 | `layout/` | `core.tcl` (the drawn core in Magic), `rhigh_layers.py`, `plot_core.py` (the committed plot) |
-| `scripts/` | `spectrum.py` (SFDR of a held record), `stress.py` (device voltages from a raw file), `layout_rules.py` (LU.b and wide-metal spacing on a GDS), `trimdac.tcl` |
+| `scripts/` | `spectrum.py` (SFDR of a held record), `stress.py` (device voltages from a raw file), `layout_rules.py` (LU.b and wide-metal spacing on a GDS), `trimdac.tcl`, `plot_curves.py` (the datasheet's plots) |
+| `flow/` | the trim search through the kit's OpenROAD flow, its constraints and timing script |
+| `model/` | the timed real-number model (`sampler_model.sv`), its own testbench and its record testbench; `scripts/model_bench.tcl` characterises it at each corner and holds it to the transistors |
 | `signoff/` | `sampler.toml` (the macro, with the copy of the locked limits), `core.toml` (the drawn core alone), and the pending list |
 | `tests/` | pytest on the measurement scripts; `tests/faults/` holds the planted faults |
 
 ## Checking it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
-ngspice 45, Magic with the IHP SG13G2 PDK, Icarus Verilog, Tcl and Python 3 with numpy, pytest and
-KLayout's Python module (`klayout`, installed from PyPI by `.ci/run` where it is missing). The
+ngspice 45, Magic with the IHP SG13G2 PDK, Icarus Verilog, OpenROAD with Yosys and the
+OpenROAD flow scripts in `$FLOW_HOME`, Tcl and Python 3 with numpy, pytest and KLayout's Python
+module (`klayout`, installed from PyPI by `.ci/run` where it is missing). The
 sign-off is only what `signoff run` prints: only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, each with its reason.
 
@@ -141,7 +144,25 @@ Pass the tests (pytest on the measurement scripts, the generated netlist check, 
     make check
 
 `make crossings` runs the shortest bench of every block at the four crossings of
-`benches/crossings.toml` (not part of CI).
+`benches/crossings.toml` (not part of CI). `make curves` runs the sfdr, settling, trim and noise
+benches once at the corners that the datasheet's plots name and remakes `doc/curve_*.png` with
+`scripts/plot_curves.py` (not part of CI, needs matplotlib).
+
+## Trim search logic
+
+`rtl/trim_search.sv` has a self-checking testbench (`make search-bench`), a reset test in Icarus
+that fails on any unknown output (`make search-reset`), and one script through the kit's stock
+OpenROAD flow (`make search-flow`, which is `tclsh flow/search_flow.tcl build/flow`). The script
+runs the flow's `make finish` with `flow/config.mk` in its run folder, then times the routed
+design at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty corner of the standard
+cells, one OpenROAD session each. Each session reads the flow's extracted parasitics and
+`flow/constraint.sdc`, whose 500 ns clock is the 2 MS/s mode, applies a 5% derate (0.95 early,
+1.05 late) and prints the worst setup and hold slack. The flow repairs at both corners itself,
+with a 0.1 ns hold margin and at most 8 sinks on each clock buffer. The routing figure is the
+detailed router's final violation count, checked against its DRC report, plus the nets that the
+final antenna check flags. A failed step, a missing report or an unreadable line stops the
+script with an error, and no figure is printed. The outputs must settle within 2 ns of the
+rising clk edge, where the trim array takes its step, and that path sets the setup slack.
 
 ## Run time
 
