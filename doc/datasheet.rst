@@ -191,6 +191,91 @@ The residual after trim is at most one step plus the part of the comparator offs
 swap does not reverse, because the search compares only at whole codes. The trimmed offset
 over the fixed-seed samples at every corner is the row ``offset_trimmed`` (at most 1.5 mV).
 
+Results per corner
+------------------
+
+From the clean-clone CI run of commit b3bdf97 at 1 MS/s. Every figure is from the whole circuit
+with the drawn core extracted, and is the worst over the samples or sweep points of its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - function error, mV
+     - 2
+     - 0.140
+     - 0.287
+     - 0.081
+     - 0.106
+   * - SFDR, dB
+     - 66
+     - 89.4
+     - 86.7
+     - 87.5
+     - 91.3
+   * - settling at 450 ns, mV
+     - 0.3
+     - 0.044
+     - 0.020
+     - 0.077
+     - 0.032
+   * - offset after trim, 8 samples, mV
+     - 1.5
+     - 0.763
+     - 0.390
+     - 0.317
+     - 0.707
+   * - trim step, mV
+     - 0.75 to 1.5
+     - 1.160
+     - 1.273
+     - 1.245
+     - 1.055
+   * - trim range at 1.08 V, mV
+     - 31
+     - 35.1
+     - 39.0
+     - 38.2
+     - 31.7
+   * - noise at 100 C, uV (estimate)
+     - 180
+     - 172.7
+     - 168.7
+     - (as slow_hot)
+     - not specified
+   * - overstress over the supply, sine and square wave, mV
+     - 80
+     - 55.1
+     - 46.1
+     - 66.8
+     - 66.0
+   * - junction forward bias, sine and square wave, mV
+     - 300
+     - 224.4
+     - 221.1
+     - 219.0
+     - 233.0
+   * - phase margin in hold, deg
+     - 55
+     - 85.9
+     - 78.6
+     - 85.5
+     - 82.6
+   * - start-up, us
+     - 20
+     - 6.98
+     - 7.98
+     - 7.98
+     - 5.98
+
+Supply power at 1.2 V and typical is 122.7 uW at 1 MS/s. The same run at 2 MS/s gives 45.3, 29.9,
+33.7 and 63.0 dB of SFDR and 9.6, 45.7, 54.6 and 1.7 mV of settling error at the four corners.
+
 Real-number model
 -----------------
 
@@ -249,4 +334,83 @@ value a line:
 
 The model bench (``scripts/model_bench.tcl``) writes this file at each corner from short runs of
 the blocks at that corner and then holds the model to the transistors on the 64-sample SFDR
-record. The parameter values per corner and the agreement are in the README's results table.
+record. In the clean-clone CI run of commit b3bdf97 it wrote these parameters (extracted core,
+with the other blocks from their netlists):
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - typical
+     - slow_hot
+     - slow_cold
+   * - aperture_ns
+     - -0.544
+     - -0.916
+     - -0.881
+   * - gain_error_pct
+     - -0.028
+     - -0.053
+     - -0.038
+   * - offset_mv
+     - 0.001
+     - -0.026
+     - -0.016
+   * - mean trim step, mV
+     - 1.161
+     - 1.273
+     - 1.246
+   * - slew_v_per_us
+     - 4.40
+     - 3.71
+     - 3.65
+   * - tau_ns
+     - 8.3
+     - 9.6
+     - 29.5
+   * - noise_uv
+     - 158.3
+     - 168.7
+     - 161.1
+   * - rms error against the transistors, mV
+     - 0.023
+     - 0.041
+     - 0.052
+
+The fast corner is not characterised, because the model is held to the transistors at typical
+and the slow corners only. The model carries the 1 MS/s mode.
+
+Curves
+------
+
+The plots below are made by ``make curves`` (``scripts/plot_curves.py``), which runs each bench
+once at the corner in its title on the extracted core and names the commit in the title. The
+committed plots are from commit f2d7ee3, whose circuit is the one described here.
+
+.. image:: curve_spectrum.png
+   :alt: held spectrum at slow_hot
+
+The held spectrum of 64 coherent samples of the full-scale 484.375 kHz input at slow_hot, the
+corner with the lowest SFDR. The largest spur is the third harmonic, aliased to 453 kHz.
+
+.. image:: curve_settling.png
+   :alt: settling of the hold at slow_cold
+
+The hold of +0.55 V from shorted outputs at slow_cold. The output slews for about 170 ns and then
+settles exponentially, and it is inside 0.3 mV from about 380 ns.
+
+.. image:: curve_trim.png
+   :alt: trim transfer at typical
+
+The held output with the inputs shorted at codes 0, +-1 and +-31 (typical).
+
+.. image:: curve_noise.png
+   :alt: output noise density at typical and 100 C
+
+The amplifier's output noise density in hold from ``.noise`` (typical, 100 C). The held-output
+noise is this density integrated, plus the sampled kT/C charge.
+
+.. image:: core_layout.png
+   :alt: drawn sampling core
+
+The drawn sampling core, 197 x 313 um.

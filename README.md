@@ -21,42 +21,42 @@ and a small search engine, removes the amplifier offset.
 
 ## Results
 
-All figures below come from one `.ci/run` in a clean clone of commit 306b961 with an empty HOME
-(2026-12-25), copied from `build/signoff/sampler/spec/values.csv` and
-`build/signoff/core/spec/table.md`. That run failed on one row, `offset_trimmed`, which now
-stands in `signoff/pending`, and on a pending row of `offset_trimmed_low_supply` under which
-nothing failed any longer; the list was corrected after the run, and the run was not repeated.
-The netlist column says what was simulated. "Extracted" means that the deck includes the drawn
-core, which ran as its flat Magic extraction (the run folders' `cells.spice` hold it), while the
-blocks around it ran from their SPICE netlists. Note that `signoff run` labels every transistor
-figure of `sampler.toml` "on the schematic"; that label is listed in `signoff/pending`. "Worst"
-is the worst over the four corners and the samples or sweep points at which the row runs.
+All figures below come from one `.ci/run` in a clean clone of commit b3bdf97 with an empty HOME
+(2026-12-25), copied from `build/signoff/sampler/spec/values.csv`,
+`build/signoff/core/spec/table.md` and the model bench's run logs. It ended in `SIGNOFF PASS`
+for `signoff/core.toml` and `SIGNOFF OPEN` for `signoff/sampler.toml`, where the three 2 MS/s
+rows failed and stand in `signoff/pending`. The netlist column says what was simulated.
+"Extracted" means that the deck includes the drawn core, which ran as its flat Magic extraction
+(the run folders' `cells.spice` hold it), while the blocks around it ran from their SPICE
+netlists. Note that `signoff run` labels every transistor figure of `sampler.toml` "on the
+schematic"; that label is listed in `signoff/pending`. "Worst" is the worst over the corners and
+the samples or sweep points at which the row runs. Per-corner figures are in the datasheet.
 
 | row | limit | worst | at | netlist | status |
 |---|---|---|---|---|---|
 | function error, typical | at most 2 mV | 0.140 mV | typical | extracted | met |
-| function error, every corner | at most 2 mV | 0.285 mV | slow_hot | extracted | met |
-| function error, input common mode VCM +- 50 mV | at most 2 mV | 0.431 mV | slow_hot, +50 mV | extracted | met |
-| SFDR, 484.375 kHz full scale, 64 samples | at least 66 dB | 86.6 dB | slow_hot | extracted | met |
-| SFDR at typical (stretch) | at least 72 dB | 89.3 dB | typical | extracted | met |
-| settling, 0.6 V step, 450 ns | at most 0.3 mV | 0.086 mV | slow_cold | extracted | met |
-| settling at codes +31 and -31 | at most 0.3 mV | 0.133 mV | slow_cold, +31 | extracted | met |
-| offset after trim, 8 mismatch samples | at most 1.5 mV | 1.530 mV | fast_cold, sample 6 | extracted | **missed**, pending |
+| function error, every corner | at most 2 mV | 0.287 mV | slow_hot | extracted | met |
+| function error, input common mode VCM +- 50 mV | at most 2 mV | 0.432 mV | slow_hot, +50 mV | extracted | met |
+| SFDR, 484.375 kHz full scale, 64 samples | at least 66 dB | 86.7 dB | slow_hot | extracted | met |
+| SFDR at typical (stretch) | at least 72 dB | 89.4 dB | typical | extracted | met |
+| settling, 0.6 V step, 450 ns | at most 0.3 mV | 0.077 mV | slow_cold | extracted | met |
+| settling at codes +31 and -31 | at most 0.3 mV | 0.107 mV | slow_cold, +31 | extracted | met |
+| offset after trim, 8 mismatch samples | at most 1.5 mV | 0.763 mV | typical, sample 6 | extracted | met |
 | offset before trim (reported) | none | 1.64 mV largest | slow_hot, sample 8 | extracted | measured |
-| offset trimmed at 1.2 V, held at 1.08 V | at most 1.5 mV | 1.451 mV | typical, sample 7 | extracted | met |
-| offset trimmed at 1.2 V, held at 1.32 V | at most 1.5 mV | 0.708 mV | typical, sample 7 | extracted | met |
+| offset trimmed at 1.2 V, held at 1.08 V | at most 1.5 mV | 1.116 mV | typical, sample 6 | extracted | met |
+| offset trimmed at 1.2 V, held at 1.32 V | at most 1.5 mV | 0.691 mV | typical, sample 3 | extracted | met |
 | trim step | 0.75 to 1.5 mV | 1.055 to 1.272 mV | | extracted | met |
 | trim range at 1.08 V | at least 31 mV | 31.66 mV | fast_cold | extracted | met |
 | VTRH change over the supply range | at most 3 % | 2.41 % | slow_cold | schematic | met |
-| held-output noise at 100 C (estimate) | at most 180 uV | 172.8 uV | typical | extracted | met |
-| overstress over the supply, sine | at most 80 mV | 68.2 mV | slow_cold | extracted | met |
+| held-output noise at 100 C (estimate) | at most 180 uV | 172.7 uV | typical | extracted | met |
+| overstress over the supply, sine | at most 80 mV | 66.8 mV | slow_cold | extracted | met |
 | overstress over the supply, square wave | at most 80 mV | 65.5 mV | fast_cold | extracted | met |
-| junction forward bias, sine | at most 300 mV | 219 mV | fast_cold | extracted | met |
+| junction forward bias, sine | at most 300 mV | 220 mV | fast_cold | extracted | met |
 | junction forward bias, square wave | at most 300 mV | 233 mV | fast_cold | extracted | met |
-| differential phase margin in hold | at least 55 deg | 78.3 deg | slow_hot | extracted | met |
-| ring-down phase margin | at least 55 deg | 72.4 deg | slow_hot | extracted | met |
+| differential phase margin in hold | at least 55 deg | 78.6 deg | slow_hot | extracted | met |
+| ring-down phase margin | at least 55 deg | 72.3 deg | slow_hot | extracted | met |
 | common-mode phase margin in hold | at least 45 deg | 86.6 deg | fast_cold | schematic | met |
-| start-up from a 1 us supply ramp | at most 20 us | 7.98 us | slow_hot | extracted | met |
+| start-up from a 1 us supply ramp | at most 20 us | 7.98 us | slow_hot, slow_cold | extracted | met |
 | supply power at 1.2 V, search idle | at most 140 uW (stretch 80 uW) | 122.7 uW | typical | extracted | met, stretch missed |
 | input switch resistance, 0.2 to 0.88 V | at most 180 ohm | 105 ohm | slow_cold, 0.88 V | schematic | met |
 | input switch resistance in the drawn core | at most 180 ohm | 131 ohm | slow_cold, 0.88 V | extracted | met |
@@ -67,19 +67,27 @@ is the worst over the four corners and the samples or sweep points at which the 
 | phase gaps (track to hold, hold to track) | at least 1 ns | 1.52 ns | fast_cold | schematic | met |
 | strobe ahead of the end of phi2 | at least 5 ns | 7.02 ns | fast_cold | schematic | met |
 | hold width | at least 480 ns | 504 ns | fast_cold | schematic | met |
-| comparator decision for 0.1 mV | at most 5 ns | 3.48 ns | slow_cold | schematic | met |
-| comparator offset reversed by the swap, 8 samples | at most 15 mV | 8.54 mV | typical, sample 7 | schematic | met |
+| comparator decision for 0.1 mV | at most 5 ns | 3.62 ns | slow_cold | schematic | met |
+| comparator offset reversed by the swap, 8 samples | at most 15 mV | 8.51 mV | typical, sample 3 | schematic | met |
+| model against the transistors, 64-sample record, noise off | at most 0.5 mV rms | 0.052 mV | slow_cold | model and extracted | met |
 | trim search bench errors | 0 | 0 | Icarus | behavioural sampler | met |
-| trim search residual | at most 1 LSB | 0.75 LSB | Icarus | behavioural sampler | met |
+| trim search residual, off-grid sweep | at most 1 LSB | 0.990 LSB | Icarus | behavioural sampler | met |
 | trim search reset, unknown outputs | 0 | 0 | Icarus | RTL | met |
+| trim search setup slack, slow / fast Liberty, 5% derate | at least 0 | 0.779 / 1.374 ns | routed | OpenROAD flow | met |
+| trim search hold slack, slow / fast Liberty, 5% derate | at least 0 | 0.392 / 0.136 ns | routed | OpenROAD flow | met |
+| trim search routing violations | 0 | 0 | routed | OpenROAD flow | met |
+| 2 MS/s SFDR, 968.75 kHz, 64 samples | at least 66 dB | 29.9 dB | slow_hot | extracted | **missed**, pending |
+| 2 MS/s settling, 0.6 V step, 225 ns | at most 0.3 mV | 54.6 mV | slow_cold | extracted | **missed**, pending |
+| 2 MS/s function error | at most 2 mV | 9.74 mV | slow_hot | extracted | **missed**, pending |
+| 2 MS/s supply power at 1.2 V (reported) | none | 126.9 uW | typical | extracted | measured |
 | core: DRC (kit deck), LVS, extraction | clean, match | clean, match | | drawn core | met |
 | core: own LU.b and wide-metal spacing | 0 violations | 0 | | drawn core | met |
-| model agreement | at most 0.5 mV | | | | not built, pending |
-| trim search flow, slack and routing | no negative slack, no violation | | | | not built, pending |
 
-`signoff run signoff/core.toml` ended in `SIGNOFF PASS`. Both planted faults (the pass gate's
-PMOS body at VDD, and the bootstrapped switch's follower wired to the wrong plate in the layout
-script) were caught.
+All three planted faults were caught: the pass gate's PMOS body at VDD (by the feedback switch
+resistance), the bootstrapped switch's follower wired to the wrong plate in the layout script (by
+LVS), and a search that reads the comparator without undoing the swap (by the search bench's
+errors). The fault that must move a figure of the model is not built yet and is listed in
+`signoff/pending`.
 
 ## The drawn core
 
@@ -166,34 +174,40 @@ rising clk edge, where the trim array takes its step, and that path sets the set
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 306b961, with an empty HOME, took 12,140 CPU-seconds of user
-time (`/usr/bin/time`) and 33 min 18 s of wall time on the 8 cores of this machine. That is over
-the 9,000 CPU-seconds budgeted for the drawn core, and the overrun is listed in
-`signoff/pending`. On a 2-core machine it would take about 101 of CI's 120 minutes.
+`.ci/run` on a clean clone of commit b3bdf97, with an empty HOME, took 15,038 CPU-seconds of user
+time (`/usr/bin/time`) and 32 min 53 s of wall time on the 8 cores of this machine. That is over
+the 12,000 CPU-seconds budgeted with the model and 2 MS/s, and over the 9,000 budgeted for the
+drawn core alone; the overrun is listed in `signoff/pending`. On a 2-core machine it would take
+about 125 minutes, past CI's 120.
 
 Every ngspice run is one thread, so the time of each bench is the sum of its runs' times. The
-table reads them from the file times of the run folders of the earlier clean-clone run of
-3d4c1c1 (12,812 CPU-s, 12,817 s of runs in all), in which the settling bench still had a 10 ns
-step; at 2 ns it costs more, and the null change made the other benches a little cheaper.
+table reads them from the file times of that run's folders (wall time of each run under the
+full 8-core load, 14,900 s in all), which is why it does not add up to the user time exactly.
 
 | bench | runs | seconds |
 |---|---|---|
-| offset (4 corners, 8 samples, cosimulated search) | 32 | 6,735 |
-| sfdr (70 us of transient) | 4 | 1,524 |
-| stress (sine, cosimulated search) | 4 | 815 |
-| function (3 input common modes) | 12 | 778 |
-| startup | 4 | 657 |
-| settling (codes 0, +31, -31) | 12 | 599 |
-| trim (also at 1.08 V) | 8 | 428 |
-| stress_square | 4 | 421 |
-| switch_drawn | 5 | 249 |
-| comparator_offset (8 samples) | 8 | 164 |
+| offset (4 corners, 8 samples, cosimulated search) | 32 | 4,245 |
+| model (typical, slow_hot, slow_cold; block runs and the 64-sample record) | 3 | 1,862 |
+| sfdr (70 us of transient) | 4 | 1,535 |
+| sfdr_2ms (38 us of transient) | 4 | 1,282 |
+| settling (codes 0, +31, -31) | 12 | 1,022 |
+| stress (sine, cosimulated search) | 4 | 934 |
+| function (3 input common modes) | 12 | 858 |
+| trim (also at 1.08 V) | 8 | 475 |
+| settling_2ms | 4 | 436 |
+| stress_square | 4 | 430 |
+| startup | 4 | 391 |
+| function_2ms | 4 | 334 |
+| switch_drawn | 5 | 314 |
+| comparator_offset (8 samples) | 8 | 228 |
+| search_flow (OpenROAD flow, about 120 CPU-s alone) | 1 | not timed |
 | nocg_timing | 4 | 144 |
-| ringdown | 4 | 126 |
-| power | 1 | 78 |
-| comparator_decide | 4 | 52 |
-| bootswitch_ron, passgate_ron, loop, cmloop, noise, vtrh_supply | 32 | 47 |
+| ringdown | 4 | 109 |
+| power, power_2ms | 2 | 190 |
+| comparator_decide | 4 | 59 |
+| bootswitch_ron, passgate_ron, loop, cmloop, noise, vtrh_supply | 28 | 49 |
 
-The transient decks run with a 10 ns maximum step (5 ns in the stress runs), and the function,
-trim and offset benches with three warm-up conversions in place of six. `doc/failures.rst` has
-the figures with the old and new step.
+The offset, startup and sfdr decks run with a looser solver tolerance than the rest, each where
+it moved no figure by a tenth of its margin; `doc/failures.rst` has the comparison. The 2 MS/s
+decks and the model bench add about 4,000 s, and the benches of the drawn core alone about
+10,900 s of the table, against 15,450 s in the earlier run of 306b961.
