@@ -178,7 +178,9 @@ rising clk edge, where the trim array takes its step, and that path sets the set
 time (`/usr/bin/time`) and 32 min 53 s of wall time on the 8 cores of this machine. That is over
 the 12,000 CPU-seconds budgeted with the model and 2 MS/s, and over the 9,000 budgeted for the
 drawn core alone; the overrun is listed in `signoff/pending`. On a 2-core machine it would take
-about 125 minutes, past CI's 120.
+about 125 minutes, past CI's 120. A second clean-clone run, of commit 4f0daf2 (only the README,
+the docs, a pending reason and a comment changed), gave the same verdicts in 16,343 CPU-seconds
+and 35 min 47 s, so the figure varies by about 9% from run to run on this machine.
 
 Every ngspice run is one thread, so the time of each bench is the sum of its runs' times. The
 table reads them from the file times of that run's folders (wall time of each run under the
