@@ -86,10 +86,10 @@ Interface requirements
   VCM +- 50 mV. Outside that range the amplifier input common mode in hold
   (VTOP + VCM - Vin,cm, with VTOP = VDD/4) leaves the range of the PMOS input pair.
 - Each trim code moves the held differential output by about 1.16 mV (1.055 mV to 1.272 mV over
-  the corners, extracted core, CI run of b3bdf97). The step is the bias current through an on-chip rppd resistor (VTRH, about
-  148 mV at typical) on a 7.95 fF unit against 1 pF, so it does not follow the supply. A code
-  found at one supply therefore holds across 1.08 V to 1.32 V. Code +31 and code -31 reach at
-  least 31 mV at 1.08 V. The trim bench's figures are in the README's results table.
+  the corners, extracted core, CI run of b3bdf97). The step is the bias current through an
+  on-chip rppd resistor (VTRH, about 148 mV at typical) on a 7.95 fF unit against 1 pF, so it
+  does not follow the supply. A code found at one supply therefore holds across 1.08 V to
+  1.32 V. Code +31 and code -31 reach at least 31 mV at 1.08 V. The trim bench's figures are in the README's results table.
 - VTRH and the trim array need about 4 us after the supply is up before the step has its full
   value, which the trim procedure below leaves.
 - ``trim``, ``swap`` and ``cmp_en`` may change only while ``clk`` is low, or within 2 ns of its
