@@ -1,7 +1,9 @@
 // Timed real-number model of the sample-and-hold, its trim array and its comparator.
 `timescale 1ns/1ps
 
-module sampler_model (
+module sampler_model #(
+    parameter real UPDATE_NS = 0.1  // output update step in hold; the comparator does not depend on it
+) (
     input  logic       clk,
     input  real        inp,
     input  real        inn,
@@ -12,7 +14,6 @@ module sampler_model (
     output logic       cmp
 );
 
-    localparam real UPDATE_NS = 0.1;    // output update step in hold
     localparam int  PARAMETER_COUNT = 17;
     localparam int  HISTORY = 1024;     // input changes kept for a sampling instant before the edge
 
@@ -108,6 +109,14 @@ module sampler_model (
             seed = 1;
     end
 
+    // INSTANCE MISMATCH
+    // A bench that sweeps offsets or draws instances replaces the two offsets of the parameter
+    // file after time 0; every other parameter stays the corner's.
+    task automatic set_mismatch(input real offset_value_mv, input real comparator_offset_value_mv);
+        offset_mv            = offset_value_mv;
+        comparator_offset_mv = comparator_offset_value_mv;
+    endtask
+
     // SAMPLED VALUE
     function automatic real trim_mv(input logic [5:0] code);
         trim_mv = 0.0;
@@ -197,10 +206,14 @@ module sampler_model (
 
     // COMPARATOR
     // The swap exchanges the comparator inputs, so its offset stands against the held output with
-    // the opposite sign in the swapped state. It decides on the held value at the end of the hold.
+    // the opposite sign in the swapped state. It decides on the held value at the end of the hold,
+    // taken from the trajectory itself so that the decision does not depend on UPDATE_NS.
+    real decided;
+
     always @(negedge clk) begin
+        decided = trajectory(start, target, $realtime - start_time);
         if (cmp_en)
-            cmp <= ((swap ? -held : held) + comparator_offset_mv * 1.0e-3) > 0.0;
+            cmp <= ((swap ? -decided : decided) + comparator_offset_mv * 1.0e-3) > 0.0;
         else
             cmp <= 1'b0;
         held = 0.0;
