@@ -7,7 +7,7 @@ VVP ?= vvp
 RTL_BUILD = build/rtl
 COSIM = $(RTL_BUILD)/trim_search_cosim.vvp
 
-.PHONY: all rtl layout layout-plot curves cells search-bench search-reset search-flow model-test test check typical crossings signoff clean
+.PHONY: all rtl layout layout-plot curves cells search-bench search-reset search-flow model-test model-search-steps model-search test check typical crossings signoff clean
 
 all: rtl layout cells
 
@@ -18,16 +18,21 @@ $(COSIM): rtl/trim_search_cosim.sv rtl/trim_search.sv
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -o $@ rtl/trim_search_cosim.sv rtl/trim_search.sv
 
-$(RTL_BUILD)/tb_trim_search.vvp: rtl/trim_search.sv rtl/tb_trim_search.sv
+$(RTL_BUILD)/tb_trim_search.vvp: rtl/trim_search.sv model/sampler_model.sv rtl/tb_trim_search.sv
 	mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -o $@ rtl/trim_search.sv rtl/tb_trim_search.sv
+	$(IVERILOG) -g2012 -Wall -o $@ rtl/trim_search.sv model/sampler_model.sv rtl/tb_trim_search.sv
+
+# The model reads no comment lines, so the bench's parameter file is copied without them.
+$(RTL_BUILD)/search_params.txt: tests/cases/search_params.txt
+	mkdir -p $(RTL_BUILD)
+	grep -v '^#' $< > $@
 
 $(RTL_BUILD)/tb_trim_reset.vvp: rtl/trim_search.sv rtl/tb_trim_reset.sv
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ rtl/trim_search.sv rtl/tb_trim_reset.sv
 
-search-bench: $(RTL_BUILD)/tb_trim_search.vvp
-	$(VVP) -n $<
+search-bench: $(RTL_BUILD)/tb_trim_search.vvp $(RTL_BUILD)/search_params.txt
+	$(VVP) -n $< +model_params=$(RTL_BUILD)/search_params.txt +model_noise_off
 
 search-reset: $(RTL_BUILD)/tb_trim_reset.vvp
 	$(VVP) -n $<
@@ -47,6 +52,32 @@ model-test: $(MODEL_TEST)
 	$(VVP) -n $< +model_params=tests/cases/model_params.txt +model_noise_off
 	$(VVP) -n $< +model_params=tests/cases/model_params_early.txt +model_noise_off +early
 	$(VVP) -n $< +model_params=tests/cases/model_params.txt
+
+# MODEL RECORDS
+# Not part of CI, the results are kept in doc/model_records.rst. model-parameters runs the model
+# bench's block runs at the four corners and copies their parameter files to MODEL_PARAMETERS,
+# and model-spectrum runs the long records from any such folder. The exit status of signoff sim
+# is ignored in model-parameters, because without its record the bench prints no rms_error_mv and
+# its row is reported as not measured; collect then fails on any corner without a whole file.
+.PHONY: model-parameters model-spectrum model-2ms
+
+MODEL_RECORDS = build/model_records
+MODEL_PARAMETERS ?= $(MODEL_RECORDS)/parameters
+
+model-parameters: rtl layout
+	rm -rf $(MODEL_RECORDS)/parameters_run
+	-signoff sim signoff/sampler.toml model --corner typical,slow_hot,slow_cold,fast_cold --at record=0 -j 2 --out $(MODEL_RECORDS)/parameters_run
+	tclsh scripts/model_records.tcl collect $(MODEL_RECORDS)/parameters_run $(MODEL_PARAMETERS)
+
+model-spectrum:
+	rm -rf $(MODEL_RECORDS)/spectrum
+	tclsh scripts/model_records.tcl spectrum $(MODEL_PARAMETERS) $(MODEL_RECORDS)/spectrum
+
+# The 2 MS/s mode against the transistors on the record of benches/fast/sfdr.sp. signoff sim
+# prints each corner's rms_error_mv and holds it to the 0.5 mV of the 1 MS/s row.
+model-2ms: rtl layout
+	rm -rf $(MODEL_RECORDS)/2ms
+	signoff sim signoff/sampler.toml model --corner typical,slow_hot,slow_cold --at rate=2 -j 2 --out $(MODEL_RECORDS)/2ms
 
 # DRAWN CORE
 # Magic draws the core from the kit's generators. The rhigh marking layers that Magic leaves out
@@ -71,6 +102,19 @@ layout-plot: build/layout/core.gds
 cells:
 	tclsh scripts/trimdac.tcl
 	git diff --exit-code -- cells/trimdac.spice
+
+# LONG MODEL SEARCH
+# Not part of CI. model-search-steps runs the search_model bench at the four corners into
+# SEARCH_STEPS, and model-search runs the trim search around the model over SEARCH_INSTANCES drawn
+# instances at each corner's steps from that folder. The results are kept in doc/model_search.rst.
+SEARCH_STEPS ?= build/model_search
+SEARCH_INSTANCES ?= 10000
+
+model-search-steps: rtl layout
+	signoff sim signoff/sampler.toml search_model --corner typical,slow_hot,slow_cold,fast_cold -j 2 --out $(SEARCH_STEPS)
+
+model-search:
+	tclsh scripts/search_model.tcl instances $(SEARCH_STEPS) $(SEARCH_INSTANCES)
 
 # CROSSINGS
 # The shortest bench of every block at the corners that the supply, temperature and passive

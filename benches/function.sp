@@ -5,6 +5,11 @@ function: held error over eight DC levels across full scale
 .param cm={vdd/2+vcm_shift}
 .param step={1.1/7}
 
+* SOLVER
+* This deck runs at reltol 1e-3. Over the 12 runs the error moved by 0.003 mV at most against
+* 1e-4 (0.284 against 0.286 mV at slow_hot), in about 40% of the time.
+.options reltol=1e-3
+
 * SUPPLY AND BIAS
 * The run starts from empty capacitors and a 100 ns supply ramp (uic): the operating point in
 * track fails to converge at slow_cold, with the CMFB node and the latches undetermined.

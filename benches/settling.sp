@@ -5,6 +5,12 @@ settling: full-scale step held 450 ns, against the end of a 2 us hold
 .param code=0 curves=0
 .csparam curves={curves}
 
+* SOLVER
+* This deck runs at reltol 3e-4. Over the 12 runs the error moved by 0.0002 mV at most against
+* 1e-4, in about 60% of the time. At 1e-3 the figure at code +31 moved by more than a tenth of
+* its margin.
+.options reltol=3e-4
+
 * SUPPLY AND BIAS
 * The run starts from empty capacitors and a 100 ns supply ramp (uic): the operating point in
 * track fails to converge at slow_cold, with the CMFB node and the latches undetermined.

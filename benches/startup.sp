@@ -44,19 +44,20 @@ XCcmp cmp 0 cparasitic c=20f
 .control
 set num_threads=1
 save outp outn
-tran 1n 30u 0 10n uic
+tran 1n 21u 0 10n uic
 let held = v(outp) - v(outn)
 let common = (v(outp) + v(outn)) / 2
 linearize held common
 
 * SETTLED HOLD
 * Each hold is read 480 ns in. The start-up time is the end of the last hold that is still
-* outside 1 mV (differential) or 10 mV (common mode) of the final hold.
-let final_held = held[29980]
-let final_common = common[29980]
+* outside 1 mV (differential) or 10 mV (common mode) of the final hold, the first one past the
+* 20 us row. A final hold at 29.98 us read the same times.
+let final_held = held[20980]
+let final_common = common[20980]
 let settled = 0.98
 let k = 0
-while k < 29
+while k < 20
   let index = 980 + k*1000
   let held_error = abs(held[index] - final_held)
   let common_error = abs(common[index] - final_common)

@@ -3,6 +3,11 @@ trim: held output at codes 0, +1, -1, +31 and -31 with the inputs shorted
 .include cells/sampler.spice
 .param cm={vdd/2}
 
+* SOLVER
+* This deck runs at reltol 1e-3. Over the 8 runs the step moved by 1e-5 mV and the range by
+* 0.006 mV at most against 1e-4, in about 40% of the time.
+.options reltol=1e-3
+
 * SUPPLY AND BIAS
 * The run starts from empty capacitors and a 100 ns supply ramp (uic): the operating point in
 * track fails to converge at slow_cold, with the CMFB node and the latches undetermined.

@@ -285,8 +285,10 @@ tracks while ``clk`` is low, and at each rising edge it takes
     held = (1 + gain error) (inp - inn)(t_edge + aperture) + offset + trim + noise
 
 where the trim is the sum of the steps of the set magnitude bits, each with its own step for
-either sign. The output slews at the slew rate toward that value, then settles exponentially with
-the time constant tau, and it is zero in track because the macro shorts its outputs there.
+either sign. The code is read 2 ns after the edge, so a search that updates it on that edge is
+taken as the trim array takes it. The output slews at the slew rate toward that value, then settles exponentially with
+the time constant tau, and it is zero in track, where the macro's differential output falls only
+to 2 to 23% of the held value at 1 MS/s (``doc/model_records.rst``).
 ``cmp`` is decided at the falling edge of ``clk`` from the held value, the comparator offset
 reversed by ``swap``, and stays low while ``cmp_en`` is low.
 
@@ -377,8 +379,13 @@ with the other blocks from their netlists):
      - 0.041
      - 0.052
 
-The fast corner is not characterised, because the model is held to the transistors at typical
-and the slow corners only. The model carries the 1 MS/s mode.
+Outside CI the model bench also runs at fast_cold (``make model-parameters``,
+``doc/model_records.rst``), where it is not held to the transistors. The model carries the 1 MS/s
+mode only. At a 2 MHz clock it runs, but its held output is 4.6 mV rms from the transistors at
+typical and 13 to 16 mV rms at the slow corners, and it shows none of their distortion. At 2 MS/s
+it serves the function and timing of digital benches only, with the 1 MS/s parameter file. It
+carries no amplifier distortion, so its long spectra show only the noise floor (SNDR 67.4 to
+67.9 dB with noise on).
 
 Curves
 ------

@@ -450,3 +450,13 @@ The model leaves out that slow overshoot recovery, the slow_cold tail and the de
 30 ns before the held output starts to move. A try at reltol 1e-3 in every deck of the model
 bench, to save CI time, took 423 CPU-s at slow_cold against 660, but the sine fit's residual
 rose from 0.016 to 0.057 mV and the rms error from 0.052 to 0.198 mV, so the decks stay at 3e-4.
+
+Model read the trim code before the search updated it
+-----------------------------------------------------
+The search bench was moved onto the real-number model. The search updates the trim code on the
+rising edge that starts a hold, and the model took the code at that same edge whenever its
+aperture was zero or negative. It then held each trial at the previous code, and the sweep
+counted 20,740 errors. In the macro the code is taken by the trim array with φ2, several
+nanoseconds after the edge, and the interface lets it change within 2 ns of the edge. The model
+now reads the code 2 ns after the edge, keeps the trajectory timed from the sampling instant, and
+the same sweep counts no error.

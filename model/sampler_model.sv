@@ -187,16 +187,20 @@ module sampler_model #(
         cmp  = 1'b0;
     end
 
+    // The trim code is taken TRIM_READ_NS after the edge, where the interface lets it still change
+    // (the search updates it on this same edge). The trajectory is timed from the sampling instant
+    // or the edge all the same.
+    localparam real TRIM_READ_NS = 2.0;
+
     always @(posedge clk) begin
         edge_time = $realtime;
-        if (aperture_ns > 0.0)
-            #(aperture_ns);
+        #(aperture_ns > TRIM_READ_NS ? aperture_ns : TRIM_READ_NS);
         if (clk === 1'b1) begin
             target = (1.0 + gain_error_pct * 1.0e-2) * input_at(edge_time + aperture_ns)
                    + (offset_mv + trim_mv(trim)) * 1.0e-3
                    + (noise_on ? noise_uv * 1.0e-6 * gaussian() : 0.0);
             start      = held;
-            start_time = $realtime;
+            start_time = edge_time + (aperture_ns > 0.0 ? aperture_ns : 0.0);
             while (clk === 1'b1) begin
                 held = trajectory(start, target, $realtime - start_time);
                 #(UPDATE_NS);

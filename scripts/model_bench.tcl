@@ -9,6 +9,9 @@ set first_edge 500.5e-9
 set period 1e-6
 set read_delay 479.5e-9
 
+# The 2 MS/s decks of benches/fast/ have twelve warm-up conversions and read 229.5 ns into each hold.
+set fast_rate {frequency 968.75e3 first_edge 250.5e-9 period 500e-9 read_delay 229.5e-9 first 12}
+
 proc fail {message} {
     puts stderr "model_bench: $message"
     exit 1
@@ -277,8 +280,84 @@ proc write_parameters {path parameters} {
     close $channel
 }
 
+# HOLD PARAMETERS
+# Aperture and gain from twelve held samples, settling from the largest of their holds.
+proc hold_parameters {path frequency first_edge period read_delay first} {
+    global peak
+    set rows [read_columns $path 2]
+    set times {}
+    set values {}
+    foreach row $rows {
+        lappend times [lindex $row 0]
+        lappend values [lindex $row 1]
+    }
+    set edges {}
+    set samples {}
+    for {set k $first} {$k < $first + 12} {incr k} {
+        set edge [expr {$first_edge + $k * $period}]
+        lappend edges $edge
+        lappend samples [interpolate $times $values [expr {$edge + $read_delay}]]
+    }
+    set fit [fit_sine $edges $samples $frequency $peak]
+    set largest 0
+    foreach edge $edges sample $samples {
+        if {abs($sample) > $largest} {
+            set largest [expr {abs($sample)}]
+            set settling_edge $edge
+        }
+    }
+    set settle [settling $times $values $settling_edge [expr {$settling_edge + $read_delay}]]
+    return [list $fit $settle]
+}
+
+proc parameter_set {fit settle offset steps noise comparator} {
+    set parameters [dict create]
+    dict set parameters aperture_ns [dict get $fit aperture_ns]
+    dict set parameters gain_error_pct [dict get $fit gain_error_pct]
+    dict set parameters offset_mv $offset
+    foreach {name value} $steps {
+        dict set parameters $name $value
+    }
+    dict set parameters slew_v_per_us [dict get $settle slew_v_per_us]
+    dict set parameters tau_ns [dict get $settle tau_ns]
+    dict set parameters noise_uv $noise
+    dict set parameters comparator_offset_mv $comparator
+    return $parameters
+}
+
+# MODEL RECORD
+proc model_record {program parameter_file model_file log settings} {
+    if {[catch {exec vvp -n $program +model_params=$parameter_file +model_noise_off \
+                    +held_file=$model_file {*}$settings >& $log}]} {
+        fail "the model run failed, see $log"
+    }
+    set model {}
+    foreach row [read_columns $model_file 1] {
+        lappend model [lindex $row 0]
+    }
+    return $model
+}
+
+# OPTIONS
+# Outside CI, `--at record=0` stops after the parameter file, and `--at rate=2` characterises the
+# 2 MS/s mode and holds the model to the record of benches/fast/sfdr.sp. CI sets neither.
+proc option {name default allowed} {
+    set variable SIGNOFF_[string toupper $name]
+    if {![info exists ::env($variable)] || $::env($variable) eq ""} {
+        return $default
+    }
+    set value $::env($variable)
+    if {[string is double -strict $value] && $value == round($value)} {
+        set value [expr {round($value)}]
+    }
+    if {$value ni $allowed} {
+        fail "$name=$::env($variable) is not one of [join $allowed {, }]"
+    }
+    return $value
+}
+
 proc main {} {
-    global frequency peak first_edge period read_delay
+    global frequency peak first_edge period read_delay fast_rate
 
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -294,6 +373,8 @@ proc main {} {
             fail "cannot read $path"
         }
     }
+    set record [option record 1 {0 1}]
+    set rate [option rate 1 {1 2}]
     cd $directory
 
     # BLOCK RUNS
@@ -302,12 +383,13 @@ proc main {} {
         sine benches/model/sine.sp \
         noise benches/noise.sp \
         comparator benches/blocks/comparator_offset.sp]
+    if {$rate == 2} {
+        dict set decks sine_2ms benches/model/sine_2ms.sp
+    }
     dict for {name source} $decks {
         prepare_deck [file join $root $source] [file join $directory $name.sp] $header $netlist $root
         set log($name) [run_deck $name $directory]
     }
-
-    set parameters [dict create]
 
     # Offset and trim steps, inputs shorted
     set offset [figure $log(trim_steps) offset_mv]
@@ -322,29 +404,8 @@ proc main {} {
 
     # Aperture and gain from the twelve held samples, settling from the largest hold
     figure $log(sine) points
-    set rows [read_columns [file join $directory sine_held.txt] 2]
-    set times {}
-    set values {}
-    foreach row $rows {
-        lappend times [lindex $row 0]
-        lappend values [lindex $row 1]
-    }
-    set edges {}
-    set samples {}
-    for {set k 6} {$k < 18} {incr k} {
-        set edge [expr {$first_edge + $k * $period}]
-        lappend edges $edge
-        lappend samples [interpolate $times $values [expr {$edge + $read_delay}]]
-    }
-    set fit [fit_sine $edges $samples $frequency $peak]
-    set largest 0
-    foreach edge $edges sample $samples {
-        if {abs($sample) > $largest} {
-            set largest [expr {abs($sample)}]
-            set settling_edge $edge
-        }
-    }
-    set settle [settling $times $values $settling_edge [expr {$settling_edge + $read_delay}]]
+    lassign [hold_parameters [file join $directory sine_held.txt] \
+                 $frequency $first_edge $period $read_delay 6] fit settle
 
     # Noise estimate and comparator offset
     # The model carries the comparator offset that the swap reverses. Its trip point with swap low
@@ -353,21 +414,29 @@ proc main {} {
     set comparator [expr {-[figure $log(comparator) split_mv]}]
 
     # PARAMETER FILE
-    dict set parameters aperture_ns [dict get $fit aperture_ns]
-    dict set parameters gain_error_pct [dict get $fit gain_error_pct]
-    dict set parameters offset_mv $offset
-    foreach {name value} $steps {
-        dict set parameters $name $value
-    }
-    dict set parameters slew_v_per_us [dict get $settle slew_v_per_us]
-    dict set parameters tau_ns [dict get $settle tau_ns]
-    dict set parameters noise_uv $noise
-    dict set parameters comparator_offset_mv $comparator
+    # At 2 MS/s the aperture, gain, slew and tau come from the 2 MS/s sine run, read 229.5 ns into
+    # its holds, and the 1 MS/s file is kept beside it. Bias, trim array, noise and comparator are
+    # the same at both rates.
     set parameter_file [file join $directory model_params.txt]
+    set parameters [parameter_set $fit $settle $offset $steps $noise $comparator]
+    if {$rate == 2} {
+        set slow_file [file join $directory model_params_1ms.txt]
+        write_parameters $slow_file $parameters
+        figure $log(sine_2ms) points
+        lassign [hold_parameters [file join $directory sine_2ms_held.txt] \
+                     {*}[lmap name {frequency first_edge period read_delay first} {
+                         dict get $fast_rate $name}]] fit settle
+        set parameters [parameter_set $fit $settle $offset $steps $noise $comparator]
+    }
     write_parameters $parameter_file $parameters
+    if {!$record} {
+        print_parameters $fit $offset $step_sum $settle $noise $comparator
+        return
+    }
 
     # TRANSISTOR RECORD
-    prepare_deck [file join $root benches/sfdr.sp] [file join $directory record.sp] $header $netlist $root
+    set record_deck [expr {$rate == 2 ? "benches/fast/sfdr.sp" : "benches/sfdr.sp"}]
+    prepare_deck [file join $root $record_deck] [file join $directory record.sp] $header $netlist $root
     set log(record) [run_deck record $directory]
     if {[figure $log(record) samples] != 64} {
         fail "the transistor record holds [figure $log(record) samples] samples"
@@ -379,24 +448,35 @@ proc main {} {
 
     # MODEL RECORD
     set program [file join $directory record.vvp]
-    set model_file [file join $directory model_held.txt]
+    set testbench [expr {$rate == 2 ? "model/tb_model_coherent.sv" : "model/tb_model_record.sv"}]
     if {[catch {exec iverilog -g2012 -o $program [file join $root model/sampler_model.sv] \
-                    [file join $root model/tb_model_record.sv] >& [file join $directory iverilog.log]}]} {
+                    [file join $root $testbench] >& [file join $directory iverilog.log]}]} {
         fail "iverilog failed, see [file join $directory iverilog.log]"
     }
-    if {[catch {exec vvp -n $program +model_params=$parameter_file +model_noise_off \
-                    +held_file=$model_file >& [file join $directory vvp.log]}]} {
-        fail "the model run failed, see [file join $directory vvp.log]"
+    set settings {}
+    if {$rate == 2} {
+        set settings [list +period_ns=[expr {[dict get $fast_rate period] * 1e9}] \
+                          +read_ns=[expr {[dict get $fast_rate read_delay] * 1e9}] \
+                          +samples=64 +cycles=31 +warmup=[dict get $fast_rate first]]
+        set slow_model [model_record $program $slow_file [file join $directory model_held_1ms.txt] \
+                            [file join $directory vvp_1ms.log] $settings]
     }
-    set model {}
-    foreach row [read_columns $model_file 1] {
-        lappend model [lindex $row 0]
-    }
+    set model [model_record $program $parameter_file [file join $directory model_held.txt] \
+                   [file join $directory vvp.log] $settings]
     lassign [rms_difference $model $transistors] rms largest_error
 
     # FIGURES
     puts "rms_error_mv = [format %.4f $rms]"
     puts "max_error_mv = [format %.4f $largest_error]"
+    if {$rate == 2} {
+        lassign [rms_difference $slow_model $transistors] slow_rms slow_largest
+        puts "rms_error_1ms_parameters_mv = [format %.4f $slow_rms]"
+        puts "max_error_1ms_parameters_mv = [format %.4f $slow_largest]"
+    }
+    print_parameters $fit $offset $step_sum $settle $noise $comparator
+}
+
+proc print_parameters {fit offset step_sum settle noise comparator} {
     puts "gain_error_pct = [format %.4f [dict get $fit gain_error_pct]]"
     puts "aperture_ns = [format %.4f [dict get $fit aperture_ns]]"
     puts "offset_mv = [format %.4f $offset]"

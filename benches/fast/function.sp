@@ -6,6 +6,12 @@ function: held error over eight DC levels across full scale at 2 MS/s
 .param step={1.1/7}
 .param bias_current=2u
 
+* SOLVER
+* This deck runs at reltol 1e-3. Over the 4 corners the error moved by 0.05 mV at most against
+* 1e-4 (9.69 against 9.74 mV at slow_hot, 1.13 against 1.10 mV at typical), in about 30% of
+* the time.
+.options reltol=1e-3
+
 * SUPPLY AND BIAS
 * The run starts from empty capacitors and a 100 ns supply ramp (uic): the operating point in
 * track fails to converge at slow_cold, with the CMFB node and the latches undetermined.

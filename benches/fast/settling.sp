@@ -5,6 +5,11 @@ settling: full-scale step held 225 ns at 2 MS/s, against the end of a 2 us hold
 .param code=0
 .param bias_current=2u
 
+* SOLVER
+* This deck runs at reltol 3e-4. Over the 4 corners the error moved by 0.13 mV at most against
+* 1e-4 (54.44 against 54.56 mV at slow_cold), in about half the time.
+.options reltol=3e-4
+
 * SUPPLY AND BIAS
 * The run starts from empty capacitors and a 100 ns supply ramp (uic): the operating point in
 * track fails to converge at slow_cold, with the CMFB node and the latches undetermined.

@@ -1,0 +1,57 @@
+model sine at 2 MS/s: twelve held samples of a full-scale 968.75 kHz input and their hold waveforms
+* The model bench puts the corner's models and block netlists ahead of this deck.
+.include cells/sampler.spice
+.param cm={vdd/2}
+.param bias_current=2u
+
+* SOLVER
+* reltol 3e-4, as in the 2 MS/s SFDR record that the model is held to.
+.options reltol=3e-4
+
+* SUPPLY AND BIAS
+* Same start as the 2 MS/s SFDR record: empty capacitors, a 100 ns supply ramp and twelve
+* warm-up conversions.
+Vdd vdd 0 PWL(0 0 100n {vdd})
+Ibias vdd ibias {bias_current}
+
+* CLOCK
+Vclk clk_source 0 PULSE(0 {vdd} 250n 1n 1n 249n 500n)
+Rclk clk_source clk 50
+
+* INPUT
+Vinp inp_source 0 SIN({cm} 0.275 968.75k)
+Vinn inn_source 0 SIN({cm} -0.275 968.75k)
+Rinp inp_source inp 200
+Rinn inn_source inn 200
+
+* TRIM AND SEARCH PINS
+Vtrim5 trim5 0 0
+Vtrim4 trim4 0 0
+Vtrim3 trim3 0 0
+Vtrim2 trim2 0 0
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
+Vswap swap 0 0
+Vcmpen cmp_en 0 0
+
+* SAMPLER AND LOAD
+Xsampler vdd 0 inp inn outp outn clk ibias trim5 trim4 trim3 trim2 trim1 trim0 swap cmp_en cmp sampler
+XCloadp outp 0 cap_cmim w=25.8u l=25.8u
+XCloadn outn 0 cap_cmim w=25.8u l=25.8u
+XCcmp cmp 0 cparasitic c=20f
+
+.control
+set num_threads=1
+save outp outn
+tran 0.5n 12u 0 2n uic
+let held = v(outp) - v(outn)
+linearize held
+
+* WAVEFORM
+* Holds 12 to 23 and the tracks between them on a 0.5 ns grid.
+set wr_singlescale
+wrdata sine_2ms_held.txt held
+let points = length(held)
+echo "points = $&points"
+.endc
+.end
