@@ -437,7 +437,7 @@ decks). Two faults of the characterisation were found on the way, neither past t
 
 - The first trim deck read the steps after five warm-up conversions, and bit 0 came out at
   +1.26 and -0.93 mV. Code 0 still moved 0.10 mV a conversion there, decaying with about 1.9 us.
-  The deck now reads the codes after ten conversions against a code-0 baseline interpolated
+  That deck then read the codes after ten conversions against a code-0 baseline interpolated
   between the conversions before and after them (+1.166 and -1.158 mV).
 - Tau was first taken from the last crossings of 3% and 0.3% of the step, which lie on a slow
   recovery from a 1% overshoot (35 ns at typical, 61 ns at slow_hot). The model then left 0.37 mV
@@ -460,3 +460,77 @@ counted 20,740 errors. In the macro the code is taken by the trim array with φ2
 nanoseconds after the edge, and the interface lets it change within 2 ns of the edge. The model
 now reads the code 2 ns after the edge, keeps the trajectory timed from the sampling instant, and
 the same sweep counts no error.
+
+CI time with the model and 2 MS/s
+---------------------------------
+The clean-clone CI run of 4f0daf2 took 16,343 CPU-s, against the 12,000 budgeted with the model
+and 2 MS/s. Each deck below was run at every corner and sample of its rows with the change, on
+the same extracted netlists (``signoff sim`` on copies of the tree, under a load of five to eight
+runs), and compared with that CI run. A change was kept where no figure moved by a tenth of its
+margin. The times are the sums of the run folders' times, the CI run's under a full 8-core load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench (runs)
+     - change
+     - seconds, CI / change
+     - largest figure move
+   * - function (12)
+     - reltol 1e-4 to 1e-3
+     - 989 / 356
+     - 0.003 mV (0.286 to 0.284 mV at slow_hot)
+   * - trim (8)
+     - reltol 1e-4 to 1e-3
+     - 454 / 185
+     - step 1e-5 mV, range 0.006 mV
+   * - settling (12)
+     - reltol 1e-4 to 3e-4
+     - 1,101 / 636
+     - 0.0002 mV
+   * - function_2ms (4)
+     - reltol 1e-4 to 1e-3
+     - 472 / 137
+     - 0.05 mV (9.74 to 9.69 mV at slow_hot), 0.03 mV at typical
+   * - settling_2ms (4)
+     - reltol 1e-4 to 3e-4
+     - 569 / 263
+     - 0.13 mV (54.56 to 54.44 mV at slow_cold)
+   * - sfdr_2ms (4)
+     - reltol 3e-4 to 5e-4
+     - 1,698 / 988
+     - 0.07 dB (62.95 to 62.88 dB at fast_cold)
+   * - startup (4)
+     - 21 us in place of 30 us
+     - 416 / 218
+     - none
+   * - switch_drawn (5)
+     - largest step 0.1 ns to 1 ns
+     - 278 / 63
+     - 0.01 ohm, 3e-5 of the boost ratio
+   * - comparator_offset (8)
+     - largest step 0.5 ns to 2 ns
+     - 265 / 172
+     - 1e-5 mV
+
+The model bench now takes its trim steps and offset from the short deck of the search model bench
+(14 us at reltol 1e-3, about 40 s a corner against 110), whose steps came within 0.014 mV of the
+earlier deck.
+
+Tried and not kept:
+
+- reltol 1e-3 on sfdr_2ms moved fast_cold by 0.37 dB, and 5e-4 on the 1 MS/s sfdr moved slow_hot
+  by 1.5 dB without a clear saving. reltol 3e-4 on stress_square moved the peaks by up to 2.5 mV
+  (within a tenth of their margins) for 7% of its time.
+- The KLU solver (``.options klu``) took 63 against 57 CPU-s on function at typical, and 114
+  against 126 on an offset run.
+- Trapezoidal integration took 46 against 57 CPU-s on function at typical, with the same error,
+  but in the offset bench the search trimmed typical sample 5 to code -26 and left 30.4 mV, and
+  two runs stopped on "timestep too small". Every deck stays on gear.
+- The cosimulated decks (offset and stress) run with trtol 1, because ngspice lowers it for any
+  XSPICE device, and cost twice as much per microsecond as the others. ``set xtrtol=7`` halved an
+  offset run (61 against 126 CPU-s at fast_cold, sample 6, every figure within 6 uV), but typical
+  sample 4 stopped on "timestep too small" at 14.01 us. A filter on the comparator output ahead
+  of the bridge made it worse (three of nine runs), and ``xtrtol=5`` stopped fast_cold samples 1
+  and 5, each at a clock edge. The same deck with fixed codes in place of the search ran at trtol
+  7 without a stop, so the stops come from the bridges' events. Both decks keep the default.

@@ -50,8 +50,9 @@ as its extraction. The deck holds code 0 in conversions 1, 2 and 13 and one magn
 either sign in each of conversions 3 to 12. After the supply ramp the code-0 output still decays
 by a ratio of about 0.58 a conversion, from 1.24 mV at conversion 1, so the script takes the
 baseline under each code from a geometric fit of the three code-0 conversions. At typical and
-slow_cold every step came within 0.008 and 0.014 mV of ``benches/model/trim_steps.sp``, which
-waits ten conversions, in 40 CPU-s against 105.
+slow_cold every step came within 0.008 and 0.014 mV of the model bench's earlier trim deck, which
+waited ten conversions, in 40 CPU-s against 105. The model bench now takes its steps and offset
+from this deck as well.
 
 The script writes the steps into ``model_params.txt`` in the run folder, with neutral values for
 the parameters that no decision depends on. It then runs the search in Icarus

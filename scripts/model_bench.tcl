@@ -338,6 +338,57 @@ proc model_record {program parameter_file model_file log settings} {
     return $model
 }
 
+# STEPS FROM THE HELD OUTPUTS
+# benches/model/hold_steps.sp holds code 0 in conversions 1, 2 and 13 and one bit in each of 3 to
+# 12. After the supply ramp the code-0 output decays toward its final value by a near constant
+# ratio a conversion (0.58 at typical and slow_cold, from 1.24 mV at conversion 1), so the
+# baseline under conversion n is b13 + (b2 - b13) r^(n - 2) with r = (b2 - b13) / (b1 - b13).
+# Where conversion 1 lies within 0.02 mV of conversion 13 the drift is left out.
+proc hold_steps {held} {
+    for {set conversion 1} {$conversion <= 13} {incr conversion} {
+        if {![dict exists $held $conversion]} {
+            fail "no held output of conversion $conversion"
+        }
+        set value [dict get $held $conversion]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || abs($value) >= 1e5} {
+            fail "held output of conversion $conversion is '$value'"
+        }
+    }
+    set final [dict get $held 13]
+    set first [expr {[dict get $held 1] - $final}]
+    set second [expr {[dict get $held 2] - $final}]
+    if {abs($first) < 0.02} {
+        set ratio 0.0
+    } else {
+        set ratio [expr {$second / $first}]
+        if {$ratio < 0.0 || $ratio >= 0.9} {
+            fail "the code-0 drift does not decay: [format %.4f $first] then [format %.4f $second] mV"
+        }
+    }
+
+    set steps [dict create]
+    set conversion 3
+    foreach bit {0 1 2 3 4} {
+        foreach sign {plus minus} {
+            set baseline [expr {$final + $second * $ratio ** ($conversion - 2)}]
+            dict set steps step_${sign}_mv_$bit [expr {[dict get $held $conversion] - $baseline}]
+            incr conversion
+        }
+    }
+    return [list $steps $ratio]
+}
+
+proc read_held {text} {
+    set held [dict create]
+    foreach {line conversion value} [regexp -all -inline -line {^\s*held_mv_(\d+)\s*=\s*(\S+)\s*$} $text] {
+        if {[dict exists $held $conversion]} {
+            fail "held output of conversion $conversion printed twice"
+        }
+        dict set held $conversion $value
+    }
+    return $held
+}
+
 # OPTIONS
 # Outside CI, `--at record=0` stops after the parameter file, and `--at rate=2` characterises the
 # 2 MS/s mode and holds the model to the record of benches/fast/sfdr.sp. CI sets neither.
@@ -379,7 +430,7 @@ proc main {} {
 
     # BLOCK RUNS
     set decks [dict create \
-        trim_steps benches/model/trim_steps.sp \
+        hold_steps benches/model/hold_steps.sp \
         sine benches/model/sine.sp \
         noise benches/noise.sp \
         comparator benches/blocks/comparator_offset.sp]
@@ -392,14 +443,16 @@ proc main {} {
     }
 
     # Offset and trim steps, inputs shorted
-    set offset [figure $log(trim_steps) offset_mv]
+    # The offset is the code-0 output of the last conversion, where the start-up drift has gone.
+    if {[regexp -line {^.*failed.*$} $log(hold_steps) line]} {
+        fail "hold_steps.sp: '$line'"
+    }
+    set held [read_held $log(hold_steps)]
+    lassign [hold_steps $held] steps ratio
+    set offset [dict get $held 13]
     set step_sum 0.0
-    foreach sign {plus minus} {
-        foreach bit {0 1 2 3 4} {
-            set value [figure $log(trim_steps) step_${sign}_mv_$bit]
-            dict set steps step_${sign}_mv_$bit $value
-            set step_sum [expr {$step_sum + ($sign eq "plus" ? $value : -$value)}]
-        }
+    dict for {name value} $steps {
+        set step_sum [expr {$step_sum + ([string match step_plus* $name] ? $value : -$value)}]
     }
 
     # Aperture and gain from the twelve held samples, settling from the largest hold

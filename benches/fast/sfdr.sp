@@ -5,8 +5,9 @@ sfdr: 64 coherent held samples of a full-scale 968.75 kHz input at 2 MS/s
 .param bias_current=2u
 
 * SOLVER
-* Looser than the project's 1e-4, as the 1 MS/s deck runs.
-.options reltol=3e-4
+* This deck runs at reltol 5e-4. Against 3e-4 the four corners moved by 0.07 dB at most (62.88
+* against 62.95 dB at fast_cold) in about 60% of the time. At 1e-3 fast_cold moved 0.37 dB.
+.options reltol=5e-4
 
 * SUPPLY AND BIAS
 * The run starts from empty capacitors and a 100 ns supply ramp (uic): the operating point in

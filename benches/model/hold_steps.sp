@@ -1,11 +1,12 @@
 model trim steps, short: held output at code 0 and at each magnitude bit of either sign, inputs shorted
-* The search model bench puts the corner's models and block netlists ahead of this deck.
+* The model bench and the search model bench put the corner's models and block netlists ahead of
+* this deck.
 .include cells/sampler.spice
 .param cm={vdd/2}
 
 * SOLVER
-* reltol 1e-3 and a 50 ns largest step. Against benches/model/trim_steps.sp (reltol 3e-4, ten
-* warm-up conversions) on the same extracted core, every step came within 0.008 mV at typical
+* reltol 1e-3 and a 50 ns largest step. Against the model bench's earlier trim deck (reltol 3e-4,
+* ten warm-up conversions, 22 us) on the same extracted core, every step came within 0.008 mV at typical
 * and 0.014 mV at slow_cold, in 40 CPU-s against 105 at typical.
 .options reltol=1e-3
 
