@@ -190,6 +190,10 @@ Trim procedure
 The residual after trim is at most one step plus the part of the comparator offset that the
 swap does not reverse, because the search compares only at whole codes. The trimmed offset
 over the fixed-seed samples at every corner is the row ``offset_trimmed`` (at most 1.5 mV).
+Around the real-number model at each corner's extracted trim steps, the search leaves every
+offset inside the trim range within 1.294 mV (slow_hot, ``search_model`` bench, ``signoff sim``
+at 0c9081f), and 10,000 instances drawn from the measured spread at each corner within 1.251 mV
+(``doc/model_search.rst``).
 
 Results per corner
 ------------------

@@ -83,11 +83,11 @@ the samples or sweep points at which the row runs. Per-corner figures are in the
 | core: DRC (kit deck), LVS, extraction | clean, match | clean, match | | drawn core | met |
 | core: own LU.b and wide-metal spacing | 0 violations | 0 | | drawn core | met |
 
-All three planted faults were caught: the pass gate's PMOS body at VDD (by the feedback switch
+All four planted faults were caught: the pass gate's PMOS body at VDD (by the feedback switch
 resistance), the bootstrapped switch's follower wired to the wrong plate in the layout script (by
-LVS), and a search that reads the comparator without undoing the swap (by the search bench's
-errors). The fault that must move a figure of the model is not built yet and is listed in
-`signoff/pending`.
+LVS), a search that reads the comparator without undoing the swap (by the search bench's
+errors), and one unit capacitor left out of bit 2 of the trim array (by the search around the
+model at the extracted steps).
 
 ## The drawn core
 
@@ -125,11 +125,11 @@ the corners beyond the signed-off four in `doc/crossings.rst`.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block. `trimdac.spice` is typed out by `scripts/trimdac.tcl` |
 | `benches/` | ngspice decks named as the figures of the specification; `benches/blocks/` holds block runs, `benches/fast/` the 2 MS/s decks and `benches/model/` the model bench's block runs |
-| `rtl/` | trim search logic, its self-checking testbench, reset test and cosimulation wrapper |
+| `rtl/` | trim search logic, its self-checking testbench around the model, reset test and cosimulation wrapper |
 | `layout/` | `core.tcl` (the drawn core in Magic), `rhigh_layers.py`, `plot_core.py` (the committed plot) |
-| `scripts/` | `spectrum.py` (SFDR of a held record), `stress.py` (device voltages from a raw file), `layout_rules.py` (LU.b and wide-metal spacing on a GDS), `trimdac.tcl`, `plot_curves.py` (the datasheet's plots) |
+| `scripts/` | `spectrum.py` (SFDR of a held record), `stress.py` (device voltages from a raw file), `layout_rules.py` (LU.b and wide-metal spacing on a GDS), `trimdac.tcl`, `plot_curves.py` (the datasheet's plots), `model_bench.tcl` and `search_model.tcl` (the model's command benches), `model_records.tcl` and `record_spectrum.py` (the long model records) |
 | `flow/` | the trim search through the kit's OpenROAD flow, its constraints and timing script |
-| `model/` | the timed real-number model (`sampler_model.sv`), its own testbench and its record testbench; `scripts/model_bench.tcl` characterises it at each corner and holds it to the transistors |
+| `model/` | the timed real-number model (`sampler_model.sv`), its own testbench, its record testbenches (`tb_model_record.sv`, `tb_model_coherent.sv`) and the search over offsets (`tb_search_offsets.sv`); `scripts/model_bench.tcl` characterises it at each corner and holds it to the transistors |
 | `signoff/` | `sampler.toml` (the macro, with the copy of the locked limits), `core.toml` (the drawn core alone), and the pending list |
 | `tests/` | pytest on the measurement scripts; `tests/faults/` holds the planted faults |
 
@@ -154,11 +154,16 @@ Pass the tests (pytest on the measurement scripts, the generated netlist check, 
 `make crossings` runs the shortest bench of every block at the four crossings of
 `benches/crossings.toml` (not part of CI). `make curves` runs the sfdr, settling, trim and noise
 benches once at the corners that the datasheet's plots name and remakes `doc/curve_*.png` with
-`scripts/plot_curves.py` (not part of CI, needs matplotlib).
+`scripts/plot_curves.py` (not part of CI, needs matplotlib). `make model-parameters`,
+`make model-spectrum` and `make model-2ms` run the model's long records, and
+`make model-search-steps` and `make model-search` the trim search over 10,000 drawn model
+instances a corner (not part of CI, recorded in `doc/model_records.rst` and
+`doc/model_search.rst`).
 
 ## Trim search logic
 
-`rtl/trim_search.sv` has a self-checking testbench (`make search-bench`), a reset test in Icarus
+`rtl/trim_search.sv` has a self-checking testbench around the real-number model, with the
+typical parameters of `tests/cases/search_params.txt` (`make search-bench`), a reset test in Icarus
 that fails on any unknown output (`make search-reset`), and one script through the kit's stock
 OpenROAD flow (`make search-flow`, which is `tclsh flow/search_flow.tcl build/flow`). The script
 runs the flow's `make finish` with `flow/config.mk` in its run folder, then times the routed
