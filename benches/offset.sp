@@ -4,9 +4,10 @@ offset: held output with the inputs shorted, before and after the trim search
 .param cm={vdd/2}
 
 * SOLVER
-* This deck alone runs at reltol 1e-3. At fast_cold, sample 6, it took 92 CPU-s against 197 at
-* 1e-4, with the same decisions and every held value within 0.2 uV.
-.options reltol=1e-3
+* This deck runs at reltol 3e-3. Over the 32 runs every code was the same as at 1e-3 and every
+* figure within 1.3 uV, in about 60% of the time (1e-3 had taken 92 CPU-s against 197 at 1e-4
+* at fast_cold, sample 6).
+.options reltol=3e-3
 
 * SUPPLY STEPS
 * A part trimmed at 1.2 V is then held at 1.08 V and at 1.32 V, three conversions each, so the

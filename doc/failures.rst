@@ -512,6 +512,10 @@ margin. The times are the sums of the run folders' times, the CI run's under a f
      - largest step 0.5 ns to 2 ns
      - 265 / 172
      - 1e-5 mV
+   * - offset (32)
+     - reltol 1e-3 to 3e-3
+     - 4,132 / 2,616
+     - same codes, 1.3 uV
 
 The model bench now takes its trim steps and offset from the short deck of the search model bench
 (14 us at reltol 1e-3, about 40 s a corner against 110), whose steps came within 0.014 mV of the
