@@ -290,9 +290,19 @@ tracks while ``clk`` is low, and at each rising edge it takes
 
 where the trim is the sum of the steps of the set magnitude bits, each with its own step for
 either sign. The code is read 2 ns after the edge, so a search that updates it on that edge is
-taken as the trim array takes it. The output slews at the slew rate toward that value, then settles exponentially with
-the time constant tau, and it is zero in track, where the macro's differential output falls only
-to 2 to 23% of the held value at 1 MS/s (``doc/model_records.rst``).
+taken as the trim array takes it.
+
+The hold starts from the track value. The output stays there for the dead time, then slews at the
+slew rate toward the held value and settles exponentially with the time constant tau. Slewing for
+a time T_s leaves charge on the amplifier's compensation, which returns as a slow term
+
+    slow(t) = sign(step) overshoot T_s (exp(-t / slow_tau) - exp(-t / tau))
+
+with t counted from the end of the slew. It is an overshoot where ``overshoot_mv_per_ns`` is
+positive and a shortfall where it is negative. In track the output falls to ``track_residue``
+times its value at the end of the hold, because the output short does not pull the differential
+output to zero, and the next hold starts from there.
+
 ``cmp`` is decided at the falling edge of ``clk`` from the held value, the comparator offset
 reversed by ``swap``, and stays low while ``cmp_en`` is low.
 
@@ -331,6 +341,15 @@ value a line:
    * - slew_v_per_us, tau_ns
      - V/us, ns
      - slew rate and settling time constant of the hold
+   * - delay_ns
+     - ns
+     - dead time from the start of the hold to the start of the slew
+   * - overshoot_mv_per_ns, slow_tau_ns
+     - mV/ns, ns
+     - slow term per ns of slew and its time constant
+   * - track_residue
+     - 1
+     - fraction of the held value left at the end of the track
    * - noise_uv
      - uV
      - held-output noise, rms, the noise bench's estimate at the corner's temperature
@@ -374,6 +393,18 @@ with the other blocks from their netlists):
      - 8.3
      - 9.6
      - 29.5
+   * - delay_ns (later run)
+     - 38.3
+     - 62.1
+     - 48.3
+   * - slow_tau_ns (later run)
+     - 47.5
+     - 68.5
+     - 123.0
+   * - track_residue (later run)
+     - 0.048
+     - 0.099
+     - 0.234
    * - noise_uv
      - 158.3
      - 168.7
@@ -383,13 +414,24 @@ with the other blocks from their netlists):
      - 0.041
      - 0.052
 
+The rows marked as a later run are from the model bench at 1 MS/s on the tree that added the dead
+time, slow term and track residue (parent commit 25b3c3c, ``signoff sim ... model`` at the three
+corners). Every 1 MS/s file carries ``overshoot_mv_per_ns`` 0. That run read the slew rate from
+the 10% and 90% crossings as 4.28, 3.57 and 3.79 V/us, and gave rms errors of 0.026, 0.045 and
+0.054 mV. The earlier equations give 0.045 mV at slow_hot and 0.051 mV at slow_cold on the
+parameters and transistor record of the same run.
+
 Outside CI the model bench also runs at fast_cold (``make model-parameters``,
-``doc/model_records.rst``), where it is not held to the transistors. The model carries the 1 MS/s
-mode only. At a 2 MHz clock it runs, but its held output is 4.6 mV rms from the transistors at
-typical and 13 to 16 mV rms at the slow corners, and it shows none of their distortion. At 2 MS/s
-it serves the function and timing of digital benches only, with the 1 MS/s parameter file. It
-carries no amplifier distortion, so its long spectra show only the noise floor (SNDR 67.4 to
-67.9 dB with noise on).
+``doc/model_records.rst``), where it is not held to the transistors. At 1 MS/s every hold settles
+before the read, so the model carries no amplifier distortion there, and its long spectra show
+only the noise floor (SNDR 67.4 to 67.9 dB with noise on).
+
+At 2 MS/s the model bench takes the dead time, slew, tau and track residue from a 2 MS/s sine run
+and the slow term from the 1 MS/s one (``make model-2ms``). The held output is then 2.4 mV rms
+from the transistors at typical, 6.0 mV at slow_hot and 3.9 mV at slow_cold on the 64-sample
+2 MS/s record, and the model shows their third harmonic (29.1 against 29.9 dB of SFDR at
+slow_hot). It is held to the 0.5 mV of the model row at 1 MS/s only, so at 2 MS/s it serves
+digital benches for function and timing, and held values to a few millivolts.
 
 Curves
 ------

@@ -179,7 +179,11 @@ specification, and runs were made at the crossings. The findings and their repai
      - high
      - Maximum step 10 ns in the transient benches and 5 ns in the stress runs, the sfdr record
        still on a 2 ns grid; three warm-up conversions in the function, trim and offset benches.
-       Each change was compared before and after (``doc/failures.rst``).
+       Then a looser solver tolerance in each deck where no figure moved by a tenth of its
+       margin (offset 3e-3, function and trim 1e-3, settling and sfdr 3e-4), a 21 us start-up
+       run and a short trim deck for the model. Trapezoidal integration, KLU and a higher trtol
+       in the cosimulated decks were tried and dropped. Each change was compared before and
+       after (``doc/failures.rst``).
      - CPU per bench in the README, from ``/usr/bin/time`` on a clean-clone ``.ci/run``.
    * - V7
      - The clock generator and comparator benches were committed but never run.

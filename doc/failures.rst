@@ -451,6 +451,38 @@ The model leaves out that slow overshoot recovery, the slow_cold tail and the de
 bench, to save CI time, took 423 CPU-s at slow_cold against 660, but the sine fit's residual
 rose from 0.016 to 0.057 mV and the rms error from 0.052 to 0.198 mV, so the decks stay at 3e-4.
 
+Real-number model at 2 MS/s
+---------------------------
+At 2 MS/s the model was 4.6 mV rms from the transistors at typical, 16.0 mV at slow_hot and
+12.9 mV at slow_cold at best (``make model-2ms`` before the change). It gained a dead time, a
+slow term after the slew and a track residue. Each attempt below took its parameters from the
+block runs of that ``make model-2ms`` run and was held to the transistor record of the same run,
+so no deck was rerun between attempts. The first two were scored in a numpy copy of the model's
+equations, which agreed with the Icarus model within 0.03 mV on the earlier equations:
+
+- Attempt 1, track residue and dead time only. The residue came from the tracks of the 2 MS/s
+  sine run, slew and dead time from the 10% and 50% crossings of its largest hold, and gain and
+  aperture from the 2 MS/s sine fit as before. The error was 4.63, 9.01 and 4.44 mV at typical,
+  slow_hot and slow_cold. Typical did not move, because its error comes from an overshoot that
+  the largest holds reach just at the read.
+- Attempt 2, a slow term as well, fitted through two points of the largest 2 MS/s hold (the read
+  and half way from the end of the slew to it), with gain and aperture from the 1 MS/s fit. The
+  error was 3.02, 11.53 and 4.32 mV. At slow_hot that hold is still rising toward its overshoot
+  at the read, so the fit ran to the end of its range of time constants.
+- Attempt 3, kept. Slew and dead time put the model's own 10% and 90% crossings on those of the
+  largest 2 MS/s hold, and the slow term is fitted on the largest 1 MS/s hold, where it runs its
+  course. The error is 2.43, 6.00 and 3.87 mV in ``make model-2ms``.
+
+Two findings bound what equations of this kind can do. A least-squares fit of all nine hold
+parameters of the model to the 2 MS/s transistor record itself, in a numpy copy of the model's
+equations, reached 0.60, 1.14 and 1.28 mV at best. The sine run (``benches/model/sine_2ms.sp``,
+reltol 3e-4 and 2 ns steps) and the record (``benches/fast/sfdr.sp``, reltol 5e-4 and 10 ns
+steps) share their first twelve samples, and these differ by up to 1.24 mV at slow_hot (0.52 mV
+rms), so the solver settings alone move the record by more than 0.5 mV at that corner. The
+remaining error lies in the holds of 0.5 to 0.7 V, which end their slew near the read. The sine
+run's holds reach 0.42 V only, and the transistors slow down over a large step more than one
+slew rate can follow. The model therefore stays within its 0.5 mV at 1 MS/s only.
+
 Model read the trim code before the search updated it
 -----------------------------------------------------
 The search bench was moved onto the real-number model. The search updates the trim code on the

@@ -4,10 +4,11 @@ Model records
 The real-number model (``model/sampler_model.sv``) takes its parameters from the model bench's
 block runs at a corner and is held to the transistors on the 64-sample SFDR record in CI. We use
 it for two records that CI does not run: a long spectrum at the four corners, and the 2 MS/s mode
-against its own transistor record. Both are make targets. The figures below are from runs of
-2026-12-25 on the tree that added this note (parent commit f64d5ef). Every deck that includes the
-core ran its flat extraction, and the other blocks ran from their SPICE netlists. Note that
-``signoff sim`` labels these runs "on the schematic" (the ``extracted_label`` item of
+against its own transistor record. Both are make targets. The parameters at four corners and the
+long spectra below are from runs of 2026-12-25 on the tree that added this note (parent commit
+f64d5ef), before the model had its dead time, slow term and track residue. Every deck that
+includes the core ran its flat extraction, and the other blocks ran from their SPICE netlists.
+Note that ``signoff sim`` labels these runs "on the schematic" (the ``extracted_label`` item of
 ``signoff/pending``).
 
 Model bench options
@@ -87,6 +88,8 @@ or one with a missing, repeated, unknown or unreadable entry.
      - 159.9
 
 The values at typical and the slow corners are those of the CI run in the datasheet.
+These files have none of the four later parameters, so the model refuses them, and
+``make model-spectrum`` needs a new ``make model-parameters`` run first.
 
 Long spectrum
 -------------
@@ -166,15 +169,32 @@ The 2 MS/s mode
 ---------------
 
 The 2 MS/s mode is the same core at a 2 MHz clock and the 2 uA bias, with about 225 ns of hold.
+Three parts of the hold that settle out in 480 ns are still present 229.5 ns into a 2 MS/s hold,
+and the model carries each of them:
+
+- A dead time. The held output first moves away from its target and passes 5% of its step only
+  25 to 67 ns after the edge. The model holds the track value for ``delay_ns`` and then slews.
+- A slow term. After the slew the transistors overshoot and recover slowly at typical and
+  slow_hot, and fall short with a slow tail at slow_cold, by an amount that grows with the slew
+  time. The model adds ``overshoot_mv_per_ns`` times the slew time times
+  exp(-t / ``slow_tau_ns``) - exp(-t / ``tau_ns``) from the end of the slew.
+- A track residue. The output is not zero at the end of the track, and the next hold starts from
+  ``track_residue`` times the last held value, which on this record lies on the other side of
+  zero.
+
 With ``rate=2`` the model bench keeps the offset, the trim steps, the noise and the comparator
-offset of its 1 MS/s block runs, because they depend on the bias and not on the clock. The
-aperture, gain, slew and time constant come from ``benches/model/sine_2ms.sp``, twelve holds of
-the full-scale 968.75 kHz input at 2 MHz, read 229.5 ns into each hold as in
-``benches/fast/sfdr.sp``. The bench writes these to ``model_params.txt`` and the 1 MS/s set to
-``model_params_1ms.txt``, runs the model with each on the 64-sample 2 MS/s record (noise off) and
-prints rms_error_mv and rms_error_1ms_parameters_mv. ``make model-2ms`` runs it at typical,
-slow_hot and slow_cold. The target ends in an error, because ``signoff sim`` holds rms_error_mv
-to the 0.5 mV of the 1 MS/s row and every corner misses it.
+offset of its 1 MS/s block runs, because they depend on the bias and not on the clock. The dead
+time, slew rate, tau and track residue come from ``benches/model/sine_2ms.sp``, twelve holds of
+the full-scale 968.75 kHz input at 2 MHz read 229.5 ns into each hold as in
+``benches/fast/sfdr.sp``. The largest of those holds ends before its overshoot has peaked at
+slow_hot, so the slow term is fitted on the largest hold of the 1 MS/s sine run, and gain and
+aperture come from the 1 MS/s sine fit, where every hold has settled. The 1 MS/s file carries the
+slow term with no amplitude, because the 1 MS/s sine fit has already taken its remainder at the
+read into the gain. The bench writes the 2 MS/s set to ``model_params.txt`` and the 1 MS/s set
+to ``model_params_1ms.txt``, runs the model with each on the 64-sample 2 MS/s record (noise
+off) and prints rms_error_mv and rms_error_1ms_parameters_mv. ``make model-2ms`` runs it at
+typical, slow_hot and slow_cold. The target ends in an error, because ``signoff sim`` holds
+rms_error_mv to the 0.5 mV of the 1 MS/s row and every corner misses it.
 
 .. list-table::
    :header-rows: 1
@@ -182,52 +202,73 @@ to the 0.5 mV of the 1 MS/s row and every corner misses it.
    * - corner
      - rms error, mV, 2 MS/s set (largest)
      - rms error, mV, 1 MS/s set (largest)
+     - rms error, mV, before
      - SFDR, dB, transistors
-     - SFDR, dB, model, 1 MS/s set
+     - SFDR, dB, model
    * - typical
-     - 4.62 (10.39)
-     - 4.59 (10.33)
-     - 45.3
-     - 152.1
+     - 2.43 (6.12)
+     - 4.63 (10.38)
+     - 4.59
+     - 45.2
+     - 53.8
    * - slow_hot
-     - 19.78 (47.32)
-     - 15.99 (38.02)
+     - 6.00 (15.99)
+     - 11.20 (23.21)
+     - 15.99
      - 29.9
-     - 116.7
+     - 29.1
    * - slow_cold
-     - 12.87 (35.36)
-     - 16.61 (42.27)
+     - 3.87 (9.71)
+     - 4.68 (11.88)
+     - 12.87
      - 33.7
-     - 57.0
+     - 33.7
 
-The SFDR columns are ``scripts/record_spectrum.py`` on the run folders' ``held.txt`` and
-``model_held_1ms.txt``. The transistor figures equal those of the sfdr_2ms row in
-``signoff/pending``. The best agreement that the present equations reach is 4.6 mV at typical,
-16.0 mV at slow_hot and 12.9 mV at slow_cold, against 0.023 to 0.052 mV at 1 MS/s.
+The rms errors are those of ``make model-2ms`` on the tree that added the three terms (parent
+commit 25b3c3c). "Before" is the better of the two sets in the run before them. The SFDR columns
+are ``scripts/record_spectrum.py`` on the run folders' ``held.txt`` and ``model_held.txt``. The
+model now shows the third harmonic of the transistors, within 0.8 dB at the slow corners and
+8.6 dB high at typical, where the 1 MS/s set gives 102 dB. The 2 MS/s set of that run:
 
-The model cannot follow the transistors here, because three parts of the hold that settle out in
-480 ns are still present 229.5 ns into a 2 MS/s hold, and the model has none of them:
+.. list-table::
+   :header-rows: 1
 
-- The output is not zero at the end of the track. A fraction of the held value remains (0.065 at
-  typical, 0.13 at slow_hot and 0.29 at slow_cold, fitted over eleven tracks of the 2 MS/s sine
-  run). Each hold therefore starts from part of the previous sample, which on this record lies on
-  the other side of zero, and its step depends on that sample. The model starts every hold from
-  zero. At 1 MS/s the fraction left after 500 ns of track is 0.023 to 0.23 over the four corners
-  (the sine runs of ``make model-parameters``), which the 480 ns hold settles out.
-- The held output first moves away from its target and passes 5% of its step only 25 to 67 ns
-  after the edge (the three largest holds of the same runs). The model slews from the edge.
-- After the slew, the transistors overshoot and recover slowly at typical and slow_hot, and keep a
-  tail of about 1.3% of the step at slow_cold. Full-scale samples are therefore read 1.9% beyond
-  the input at typical and cut to about 0.51 V at the slow corners, and at slow_hot samples near
-  0.41 V come out 3.5% above the model while full-scale ones come out 7% below it.
+   * - parameter
+     - typical
+     - slow_hot
+     - slow_cold
+   * - delay_ns
+     - 40.4
+     - 60.1
+     - 33.2
+   * - slew_v_per_us
+     - 4.08
+     - 3.35
+     - 3.52
+   * - tau_ns
+     - 9.0
+     - 13.0
+     - 21.3
+   * - overshoot_mv_per_ns
+     - 0.103
+     - 0.187
+     - -0.020
+   * - slow_tau_ns
+     - 47.5
+     - 68.5
+     - 122.9
+   * - track_residue
+     - 0.065
+     - 0.126
+     - 0.294
 
-All three depend on the size of the step, so no choice of gain, slew rate and time constant fits
-them, and the two parameter sets above trade one corner against another. The parts that the
-model would need are a track residue carried from one hold to the next, a delay before the slew
-and a second, slower settling term.
+The remaining error lies in the holds of 0.5 to 0.7 V, which end their slew near the read, where
+an error of 1 ns in the end of the slew is 3 to 4 mV. The sine run's holds reach 0.42 V only, and
+the transistors slow down over a large step more than one slew rate follows. A least-squares fit
+of all nine hold parameters to the record itself reaches 0.60, 1.14 and 1.28 mV. The sine run and
+the record, with their different solver settings, differ by up to 1.24 mV on the twelve samples
+that they share at slow_hot. The attempts are in ``doc/failures.rst``.
 
-The model therefore carries the 1 MS/s mode only. Instantiated at a 2 MHz clock it runs, but
-its held output is 4.6 mV rms from the transistors at typical and 13 to 16 mV rms at the slow
-corners, and it shows none of their distortion (more than 57 dB of SFDR against 30 to 45 dB). At
-2 MS/s it may serve a digital bench for function and timing, with the 1 MS/s parameter file, and
-not for held values, settling, SFDR or trim results.
+At 2 MS/s the model therefore serves digital benches for function and timing, and for held
+values and spectra to a few millivolts, with the 2 MS/s parameter file. It is not held to the
+0.5 mV of the 1 MS/s row there.

@@ -14,7 +14,7 @@ module sampler_model #(
     output logic       cmp
 );
 
-    localparam int  PARAMETER_COUNT = 17;
+    localparam int  PARAMETER_COUNT = 21;
     localparam int  HISTORY = 1024;     // input changes kept for a sampling instant before the edge
 
     // PARAMETERS
@@ -25,6 +25,10 @@ module sampler_model #(
     real step_minus_mv [5];         // held change of each magnitude bit, negative codes
     real slew_v_per_us;
     real tau_ns;
+    real delay_ns;                  // dead time from the start of the hold to the start of the slew
+    real overshoot_mv_per_ns;       // slow term per ns of slew, negative for a shortfall
+    real slow_tau_ns;
+    real track_residue;             // fraction of the held value left at the end of the track
     real noise_uv;                  // held-output noise, rms
     real comparator_offset_mv;      // reversed by the swap
 
@@ -52,6 +56,10 @@ module sampler_model #(
             "tau_ns":               parameter_index = 14;
             "noise_uv":             parameter_index = 15;
             "comparator_offset_mv": parameter_index = 16;
+            "delay_ns":             parameter_index = 17;
+            "overshoot_mv_per_ns":  parameter_index = 18;
+            "slow_tau_ns":          parameter_index = 19;
+            "track_residue":        parameter_index = 20;
             default:                parameter_index = -1;
         endcase
     endfunction
@@ -101,8 +109,14 @@ module sampler_model #(
         tau_ns               = values[14];
         noise_uv             = values[15];
         comparator_offset_mv = values[16];
-        if (slew_v_per_us <= 0.0 || tau_ns <= 0.0 || noise_uv < 0.0)
-            $fatal(1, "sampler_model: slew, tau or noise out of range in %s", path);
+        delay_ns             = values[17];
+        overshoot_mv_per_ns  = values[18];
+        slow_tau_ns          = values[19];
+        track_residue        = values[20];
+        if (slew_v_per_us <= 0.0 || tau_ns <= 0.0 || slow_tau_ns <= 0.0 || noise_uv < 0.0)
+            $fatal(1, "sampler_model: slew, tau, slow tau or noise out of range in %s", path);
+        if (delay_ns < 0.0 || track_residue <= -1.0 || track_residue >= 1.0)
+            $fatal(1, "sampler_model: delay or track residue out of range in %s", path);
 
         noise_on = !$test$plusargs("model_noise_off");
         if (!$value$plusargs("model_seed=%d", seed))
@@ -130,21 +144,29 @@ module sampler_model #(
     endfunction
 
     // HOLD TRAJECTORY
-    // The output moves from where it stood at the start of the hold toward the sampled value at
-    // the slew rate, and turns exponential where the exponential's own slope falls below the slew
-    // rate, so the two pieces meet in value and slope.
+    // The output stays where the track left it for the dead time, then moves toward the sampled
+    // value at the slew rate and turns exponential where the exponential's own slope falls below
+    // the slew rate, so the two pieces meet in value and slope. Slewing leaves charge on the
+    // amplifier's compensation, which returns as a slow term in proportion to the slew time: it
+    // rises with tau and decays with the slow time constant.
     function automatic real trajectory(input real start, input real target, input real elapsed_ns);
-        real distance, tail, slew_ns, sign;
-        distance = target - start;
-        sign     = distance < 0.0 ? -1.0 : 1.0;
-        tail     = slew_v_per_us * 1.0e-3 * tau_ns;
-        slew_ns  = (sign * distance > tail) ? (sign * distance - tail) / (slew_v_per_us * 1.0e-3) : 0.0;
-        if (elapsed_ns < slew_ns)
-            trajectory = start + sign * slew_v_per_us * 1.0e-3 * elapsed_ns;
-        else if (slew_ns > 0.0)
-            trajectory = target - sign * tail * $exp(-(elapsed_ns - slew_ns) / tau_ns);
-        else
-            trajectory = target - distance * $exp(-elapsed_ns / tau_ns);
+        real distance, tail, slew_ns, sign, moving_ns, late_ns, slow;
+        moving_ns = elapsed_ns - delay_ns;
+        distance  = target - start;
+        sign      = distance < 0.0 ? -1.0 : 1.0;
+        tail      = slew_v_per_us * 1.0e-3 * tau_ns;
+        slew_ns   = (sign * distance > tail) ? (sign * distance - tail) / (slew_v_per_us * 1.0e-3) : 0.0;
+        if (moving_ns <= 0.0)
+            trajectory = start;
+        else if (moving_ns < slew_ns)
+            trajectory = start + sign * slew_v_per_us * 1.0e-3 * moving_ns;
+        else if (slew_ns > 0.0) begin
+            late_ns    = moving_ns - slew_ns;
+            slow       = sign * overshoot_mv_per_ns * 1.0e-3 * slew_ns
+                       * ($exp(-late_ns / slow_tau_ns) - $exp(-late_ns / tau_ns));
+            trajectory = target - sign * tail * $exp(-late_ns / tau_ns) + slow;
+        end else
+            trajectory = target - distance * $exp(-moving_ns / tau_ns);
     endfunction
 
     // INPUT HISTORY
@@ -178,8 +200,9 @@ module sampler_model #(
     endfunction
 
     // TRACK AND HOLD
-    // The output short makes the differential output zero in track. A hold leaves the track
-    // value at the sampling instant, or at the edge when the sampling instant lies ahead of it.
+    // The output short leaves a fraction of the held value in track, and the next hold starts
+    // from it. A hold takes the input at the sampling instant and is timed from that instant, or
+    // from the edge when the sampling instant lies ahead of it.
     real start, target, start_time, edge_time;
 
     initial begin
@@ -220,7 +243,7 @@ module sampler_model #(
             cmp <= ((swap ? -decided : decided) + comparator_offset_mv * 1.0e-3) > 0.0;
         else
             cmp <= 1'b0;
-        held = 0.0;
+        held = track_residue * decided;
     end
 
 endmodule

@@ -8,6 +8,10 @@ module tb_sampler_model;
     localparam real OFFSET      = 3.0e-3;
     localparam real SLEW        = 2.0e-3;       // V/ns
     localparam real TAU_NS      = 20.0;
+    localparam real DELAY_NS    = 15.0;
+    localparam real OVERSHOOT   = 0.1e-3;       // V per ns of slew
+    localparam real SLOW_TAU_NS = 25.0;
+    localparam real RESIDUE     = 0.1;
     localparam real NOISE       = 150.0e-6;
 
     logic       clk = 1'b0;
@@ -69,7 +73,7 @@ module tb_sampler_model;
     endtask
 
     initial begin : checks
-        real value, expected, tail, slew_ns, sum, sum_squares, sigma;
+        real value, expected, previous, start, tail, slew_ns, late, sum, sum_squares, sigma;
         logic decision;
 
         if (!$test$plusargs("model_noise_off")) begin
@@ -121,25 +125,41 @@ module tb_sampler_model;
             convert(0.0, 6'b100000, value);
             check("code -0", value, OFFSET, 1.0e-6);
 
-            // SLEW AND SETTLING
-            // A 0.5 V input from the zero of the track: the slew ends where 40 mV (slew times tau)
-            // is left, then the rest decays with tau.
+            // TRACK RESIDUE
+            convert(0.3, 6'd0, value);
+            previous = GAIN * 0.3 + OFFSET;
+            @(negedge clk);
+            #1;
+            check("track residue", held, RESIDUE * previous, 1.0e-6);
+
+            // DEAD TIME, SLEW AND SETTLING
+            // A 0.5 V input from that residue: the output waits for the dead time, slews until
+            // 40 mV (slew times tau) is left, and the rest decays with tau. The slow term adds
+            // OVERSHOOT times the slew time times (exp(-t / SLOW_TAU_NS) - exp(-t / TAU_NS)).
+            start    = RESIDUE * previous;
             expected = GAIN * 0.5 + OFFSET;
             tail     = SLEW * TAU_NS;
-            slew_ns  = (expected - tail) / SLEW;
-            @(negedge clk);
+            slew_ns  = (expected - start - tail) / SLEW;
             set_input(0.5);
             trim = 6'd0;
             @(posedge clk);
-            #(start_ns + 100.05);
-            check("slewing, 100 ns after sampling", held, SLEW * 100.0, 1.0e-6);
+            #(start_ns + 14.05);
+            check("dead time, 14 ns after sampling", held, start, 1.0e-6);
+            #(51.0);
+            check("slewing, 65 ns after sampling", held, start + SLEW * (65.0 - DELAY_NS), 1.0e-6);
             #(100.0);
-            check("slewing, 200 ns after sampling", held, SLEW * 200.0, 1.0e-6);
-            #(67.7);
-            check("tail, 40 ns after the slew", held, expected - tail * $exp(-(267.7 - slew_ns) / TAU_NS), 1.0e-6);
+            check("slewing, 165 ns after sampling", held, start + SLEW * (165.0 - DELAY_NS), 1.0e-6);
+            #(85.0);
+            late = 250.0 - DELAY_NS - slew_ns;
+            check("overshoot, 250 ns after sampling", held, expected - tail * $exp(-late / TAU_NS)
+                  + OVERSHOOT * slew_ns * ($exp(-late / SLOW_TAU_NS) - $exp(-late / TAU_NS)), 1.0e-6);
+            #(150.0);
+            late = 400.0 - DELAY_NS - slew_ns;
+            check("slow decay, 400 ns after sampling", held, expected - tail * $exp(-late / TAU_NS)
+                  + OVERSHOOT * slew_ns * ($exp(-late / SLOW_TAU_NS) - $exp(-late / TAU_NS)), 1.0e-6);
             @(negedge clk);
             #1;
-            check("track output", held, 0.0, 1.0e-9);
+            check("track output", held, RESIDUE * expected, 1.0e-6);
 
             // COMPARATOR
             // Held outputs of +7.4, -0.6 and -11.4 mV against a 2 mV comparator offset.

@@ -195,13 +195,13 @@ proc fit_sine {times values frequency amplitude} {
 }
 
 # SETTLING
-# The slew rate is read between the first crossings of 10% and 50% of the step, which skips the
-# charge-injection kick at the start of the hold, and the time constant between the first times
-# within 10% and 1% of the step of its final value. The transistors end with a slower part that
-# the model leaves out: an overshoot of about 1% that recovers with 35 ns at typical and 61 ns at
-# slow_hot, and a tail of 50 ns from 2% of the step at slow_cold. Because the gain is fitted at
-# the read time, that part is folded into the gain. A time constant taken from the slow part
-# left 0.37 mV of the model's step unsettled at the read time at slow_hot.
+# The time constant is read between the first times within 10% and 1% of the step of its final
+# value. The slew rate and the dead time are those that put the model's own 10% and 90% crossings
+# where the hold's are, so a slew that ends in the exponential is not read as a slower one. Both
+# crossings are taken because the transistors slow down over a large step (3.35 V/us against 3.59
+# from 10% to 50% on the 2 MS/s sine run at slow_hot), and the 2 MS/s record reads full-scale holds
+# near the end of their slew. The transistors first move the wrong way after the edge, which the
+# dead time holds.
 proc crossing_time {times values level direction} {
     for {set i 1} {$i < [llength $times]} {incr i} {
         set v0 [expr {$direction * ([lindex $values $i-1] - $level)}]
@@ -215,18 +215,33 @@ proc crossing_time {times values level direction} {
     return ""
 }
 
-proc settling {times values start finish} {
+# Time after the dead time at which the model's hold passes a fraction of its step, in s.
+proc model_crossing {fraction step slew tau} {
+    set tail [expr {$slew * $tau}]
+    if {$fraction * $step <= $step - $tail} {
+        return [expr {$fraction * $step / $slew}]
+    }
+    set slewing [expr {max($step - $tail, 0.0) / $slew}]
+    return [expr {$slewing + $tau * log(min($tail, $step) / ((1.0 - $fraction) * $step))}]
+}
+
+proc hold_window {times values start finish} {
     set window_times {}
     set window_values {}
     foreach time $times value $values {
         if {$time >= $start && $time <= $finish} {
-            lappend window_times $time
+            lappend window_times [expr {$time - $start}]
             lappend window_values $value
         }
     }
     if {[llength $window_times] < 20} {
         fail "too few points in the hold window"
     }
+    return [list $window_times $window_values]
+}
+
+proc settling {times values start finish} {
+    lassign [hold_window $times $values $start $finish] window_times window_values
     set initial [lindex $window_values 0]
     set final [lindex $window_values end]
     set step [expr {abs($final - $initial)}]
@@ -235,28 +250,129 @@ proc settling {times values start finish} {
     }
     set direction [expr {$final > $initial ? 1.0 : -1.0}]
 
-    foreach fraction {0.1 0.5} {
+    set errors {}
+    foreach value $window_values {
+        lappend errors [expr {abs($value - $final)}]
+    }
+    foreach fraction {0.1 0.01} {
+        set within($fraction) [crossing_time $window_times $errors [expr {$fraction * $step}] -1.0]
+        if {$within($fraction) eq ""} {
+            fail "the hold never comes within [expr {$fraction * 100}]% of its final value"
+        }
+    }
+    set tau [expr {($within(0.01) - $within(0.1)) / log(10.0)}]
+
+    foreach fraction {0.1 0.9} {
         set crossing($fraction) [crossing_time $window_times $window_values \
             [expr {$initial + $direction * $fraction * $step}] $direction]
         if {$crossing($fraction) eq ""} {
             fail "the hold never reaches [expr {$fraction * 100}]% of its step"
         }
     }
-    set slew [expr {0.4 * $step / ($crossing(0.5) - $crossing(0.1))}]
-
-    set errors {}
-    foreach value $window_values {
-        lappend errors [expr {abs($value - $final)}]
+    set interval [expr {$crossing(0.9) - $crossing(0.1)}]
+    set low [expr {0.01 * $step / $interval}]
+    set high [expr {100.0 * $step / $interval}]
+    for {set i 0} {$i < 100} {incr i} {
+        set slew [expr {sqrt($low * $high)}]
+        if {[model_crossing 0.9 $step $slew $tau] - [model_crossing 0.1 $step $slew $tau] > $interval} {
+            set low $slew
+        } else {
+            set high $slew
+        }
     }
-    foreach fraction {0.1 0.01} {
-        set crossing($fraction) [crossing_time $window_times $errors [expr {$fraction * $step}] -1.0]
-        if {$crossing($fraction) eq ""} {
-            fail "the hold never comes within [expr {$fraction * 100}]% of its final value"
+    set delay [expr {$crossing(0.1) - [model_crossing 0.1 $step $slew $tau]}]
+    if {$delay < -1e-9} {
+        fail "the hold passes 10% of its step ahead of a slew from the edge"
+    }
+    set delay [expr {max($delay, 0.0)}]
+    return [dict create \
+        slew_v_per_us [expr {$slew * 1e-6}] \
+        tau_ns [expr {$tau * 1e9}] \
+        delay_ns [expr {$delay * 1e9}]]
+}
+
+# SLOW TERM
+# After the slew the transistors overshoot (typical, slow_hot) or fall short (slow_cold) by an
+# amount that grows with the slew time and settles far more slowly than tau. The model's term
+# a (exp(-t / slow_tau) - exp(-t / tau)), with t from the end of the slew, is fitted to what the
+# hold leaves beyond the model's exponential from three tau after the slew to the read: the
+# amplitude by least squares for each slow time constant on a 0.5 ns grid up to 300 ns.
+proc slow_term {times values start finish settle} {
+    lassign [hold_window $times $values $start $finish] window_times window_values
+    set initial [lindex $window_values 0]
+    set final [lindex $window_values end]
+    set step [expr {abs($final - $initial)}]
+    set direction [expr {$final > $initial ? 1.0 : -1.0}]
+    set slew [expr {[dict get $settle slew_v_per_us] * 1e6}]
+    set tau [expr {[dict get $settle tau_ns] * 1e-9}]
+    set tail [expr {$slew * $tau}]
+    if {$step <= $tail} {
+        fail "the largest hold does not slew"
+    }
+    set slew_time [expr {($step - $tail) / $slew}]
+    set slew_end [expr {[dict get $settle delay_ns] * 1e-9 + $slew_time}]
+
+    set late_times {}
+    set remainders {}
+    foreach time $window_times value $window_values {
+        set late [expr {$time - $slew_end}]
+        if {$late >= 3.0 * $tau} {
+            lappend late_times $late
+            lappend remainders [expr {$value - ($final - $direction * $tail * exp(-$late / $tau))}]
+        }
+    }
+    if {[llength $late_times] < 20} {
+        fail "too few points after the slew of the largest hold"
+    }
+    set best ""
+    for {set slow [expr {1.2 * $tau}]} {$slow <= 300e-9} {set slow [expr {$slow + 0.5e-9}]} {
+        set products 0.0
+        set squares 0.0
+        foreach late $late_times remainder $remainders {
+            set shape [expr {exp(-$late / $slow) - exp(-$late / $tau)}]
+            set products [expr {$products + $shape * $remainder}]
+            set squares [expr {$squares + $shape * $shape}]
+        }
+        set amplitude [expr {$products / $squares}]
+        set residual 0.0
+        foreach late $late_times remainder $remainders {
+            set shape [expr {exp(-$late / $slow) - exp(-$late / $tau)}]
+            set residual [expr {$residual + ($remainder - $amplitude * $shape) ** 2}]
+        }
+        if {$best eq "" || $residual < $best} {
+            set best $residual
+            set slow_tau $slow
+            set slow_amplitude $amplitude
         }
     }
     return [dict create \
-        slew_v_per_us [expr {$slew * 1e-6}] \
-        tau_ns [expr {($crossing(0.01) - $crossing(0.1)) / log(10.0) * 1e9}]]
+        overshoot_mv_per_ns [expr {$direction * $slow_amplitude * 1e3 / ($slew_time * 1e9)}] \
+        slow_tau_ns [expr {$slow_tau * 1e9}]]
+}
+
+# TRACK RESIDUE
+# The output short leaves part of the held value in track. The residue is the least-squares
+# ratio of the value 0.5 ns before each rising edge to the held value 0.5 ns before the falling
+# edge ahead of it, over every track that the waveform covers.
+proc track_residue {times values edges period} {
+    set products 0.0
+    set squares 0.0
+    set count 0
+    foreach edge $edges {
+        set track_end [expr {$edge + $period - 0.5e-9}]
+        if {$track_end > [lindex $times end]} {
+            continue
+        }
+        set held [interpolate $times $values [expr {$edge + $period / 2.0 - 0.5e-9}]]
+        set residue [interpolate $times $values $track_end]
+        set products [expr {$products + $held * $residue}]
+        set squares [expr {$squares + $held * $held}]
+        incr count
+    }
+    if {$count < 4 || $squares <= 0.0} {
+        fail "$count tracks in the waveform, at least four are needed"
+    }
+    return [expr {$products / $squares}]
 }
 
 proc rms_difference {first second} {
@@ -281,8 +397,9 @@ proc write_parameters {path parameters} {
 }
 
 # HOLD PARAMETERS
-# Aperture and gain from twelve held samples, settling from the largest of their holds.
-proc hold_parameters {path frequency first_edge period read_delay first} {
+# Aperture and gain from twelve held samples, settling and the slow term from the largest of
+# their holds, the track residue from the tracks between them.
+proc hold_parameters {path frequency first_edge period read_delay first with_slow} {
     global peak
     set rows [read_columns $path 2]
     set times {}
@@ -306,11 +423,17 @@ proc hold_parameters {path frequency first_edge period read_delay first} {
             set settling_edge $edge
         }
     }
-    set settle [settling $times $values $settling_edge [expr {$settling_edge + $read_delay}]]
-    return [list $fit $settle]
+    set finish [expr {$settling_edge + $read_delay}]
+    set settle [settling $times $values $settling_edge $finish]
+    dict set settle track_residue [track_residue $times $values $edges $period]
+    set slow [dict create]
+    if {$with_slow} {
+        set slow [slow_term $times $values $settling_edge $finish $settle]
+    }
+    return [list $fit $settle $slow]
 }
 
-proc parameter_set {fit settle offset steps noise comparator} {
+proc parameter_set {fit settle slow offset steps noise comparator} {
     set parameters [dict create]
     dict set parameters aperture_ns [dict get $fit aperture_ns]
     dict set parameters gain_error_pct [dict get $fit gain_error_pct]
@@ -318,8 +441,12 @@ proc parameter_set {fit settle offset steps noise comparator} {
     foreach {name value} $steps {
         dict set parameters $name $value
     }
-    dict set parameters slew_v_per_us [dict get $settle slew_v_per_us]
-    dict set parameters tau_ns [dict get $settle tau_ns]
+    foreach name {slew_v_per_us tau_ns delay_ns} {
+        dict set parameters $name [dict get $settle $name]
+    }
+    dict set parameters overshoot_mv_per_ns [dict get $slow overshoot_mv_per_ns]
+    dict set parameters slow_tau_ns [dict get $slow slow_tau_ns]
+    dict set parameters track_residue [dict get $settle track_residue]
     dict set parameters noise_uv $noise
     dict set parameters comparator_offset_mv $comparator
     return $parameters
@@ -458,7 +585,7 @@ proc main {} {
     # Aperture and gain from the twelve held samples, settling from the largest hold
     figure $log(sine) points
     lassign [hold_parameters [file join $directory sine_held.txt] \
-                 $frequency $first_edge $period $read_delay 6] fit settle
+                 $frequency $first_edge $period $read_delay 6 1] fit settle slow
 
     # Noise estimate and comparator offset
     # The model carries the comparator offset that the swap reverses. Its trip point with swap low
@@ -467,23 +594,28 @@ proc main {} {
     set comparator [expr {-[figure $log(comparator) split_mv]}]
 
     # PARAMETER FILE
-    # At 2 MS/s the aperture, gain, slew and tau come from the 2 MS/s sine run, read 229.5 ns into
-    # its holds, and the 1 MS/s file is kept beside it. Bias, trim array, noise and comparator are
-    # the same at both rates.
+    # At 1 MS/s the slow term has fallen to a few tenths of a millivolt at the read, where the sine
+    # fit has already taken it into the gain, so the 1 MS/s file carries it with no amplitude.
+    # At 2 MS/s the dead time, slew, tau and track residue come from the 2 MS/s sine run. Its
+    # largest hold ends before its overshoot has peaked at slow_hot, so the slow term comes from
+    # the largest 1 MS/s hold, where it has run its course, and gain and aperture from the 1 MS/s
+    # fit, where every hold has settled. Bias, trim array, noise and comparator are the same at
+    # both rates.
     set parameter_file [file join $directory model_params.txt]
-    set parameters [parameter_set $fit $settle $offset $steps $noise $comparator]
+    set parameters [parameter_set $fit $settle [dict replace $slow overshoot_mv_per_ns 0.0] \
+                        $offset $steps $noise $comparator]
     if {$rate == 2} {
         set slow_file [file join $directory model_params_1ms.txt]
         write_parameters $slow_file $parameters
         figure $log(sine_2ms) points
-        lassign [hold_parameters [file join $directory sine_2ms_held.txt] \
-                     {*}[lmap name {frequency first_edge period read_delay first} {
-                         dict get $fast_rate $name}]] fit settle
-        set parameters [parameter_set $fit $settle $offset $steps $noise $comparator]
+        set settle [lindex [hold_parameters [file join $directory sine_2ms_held.txt] \
+                                {*}[lmap name {frequency first_edge period read_delay first} {
+                                    dict get $fast_rate $name}] 0] 1]
+        set parameters [parameter_set $fit $settle $slow $offset $steps $noise $comparator]
     }
     write_parameters $parameter_file $parameters
     if {!$record} {
-        print_parameters $fit $offset $step_sum $settle $noise $comparator
+        print_parameters $parameters $fit $step_sum
         return
     }
 
@@ -526,20 +658,24 @@ proc main {} {
         puts "rms_error_1ms_parameters_mv = [format %.4f $slow_rms]"
         puts "max_error_1ms_parameters_mv = [format %.4f $slow_largest]"
     }
-    print_parameters $fit $offset $step_sum $settle $noise $comparator
+    print_parameters $parameters $fit $step_sum
 }
 
-proc print_parameters {fit offset step_sum settle noise comparator} {
-    puts "gain_error_pct = [format %.4f [dict get $fit gain_error_pct]]"
-    puts "aperture_ns = [format %.4f [dict get $fit aperture_ns]]"
-    puts "offset_mv = [format %.4f $offset]"
+proc print_parameters {parameters fit step_sum} {
+    puts "gain_error_pct = [format %.4f [dict get $parameters gain_error_pct]]"
+    puts "aperture_ns = [format %.4f [dict get $parameters aperture_ns]]"
+    puts "offset_mv = [format %.4f [dict get $parameters offset_mv]]"
     puts "sine_offset_mv = [format %.4f [dict get $fit offset_mv]]"
     puts "fit_residual_mv = [format %.4f [dict get $fit residual_mv]]"
     puts "step_mv = [format %.4f [expr {$step_sum / 62.0}]]"
-    puts "slew_v_per_us = [format %.3f [dict get $settle slew_v_per_us]]"
-    puts "tau_ns = [format %.3f [dict get $settle tau_ns]]"
-    puts "noise_uv = [format %.2f $noise]"
-    puts "comparator_offset_mv = [format %.3f $comparator]"
+    puts "slew_v_per_us = [format %.3f [dict get $parameters slew_v_per_us]]"
+    puts "tau_ns = [format %.3f [dict get $parameters tau_ns]]"
+    puts "delay_ns = [format %.3f [dict get $parameters delay_ns]]"
+    puts "overshoot_mv_per_ns = [format %.4f [dict get $parameters overshoot_mv_per_ns]]"
+    puts "slow_tau_ns = [format %.2f [dict get $parameters slow_tau_ns]]"
+    puts "track_residue = [format %.4f [dict get $parameters track_residue]]"
+    puts "noise_uv = [format %.2f [dict get $parameters noise_uv]]"
+    puts "comparator_offset_mv = [format %.3f [dict get $parameters comparator_offset_mv]]"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -28,8 +28,8 @@ set comparator_split_mv {6.49552 0.494635 8.5059 3.00572 2.49561 1.50523 0.00426
 # The step run gives the steps and the code-0 offset. The rest are set to neutral values that no
 # decision depends on: the inputs stay shorted, so aperture and gain multiply a zero input, and the
 # comparator decides 500 ns into the hold, where the transistors have settled (the settling row)
-# and the model has too at the fast slew and short tau set here. The search runs with the noise
-# off, and the sweep replaces both offsets.
+# and the model has too at the fast slew, short tau, no dead time, no slow term and no track
+# residue set here. The search runs with the noise off, and the sweep replaces both offsets.
 proc search_parameters {steps offset_mv} {
     set parameters [dict create aperture_ns 0.0 gain_error_pct 0.0 offset_mv $offset_mv]
     foreach sign {plus minus} {
@@ -39,6 +39,10 @@ proc search_parameters {steps offset_mv} {
     }
     dict set parameters slew_v_per_us 1000.0
     dict set parameters tau_ns 1.0
+    dict set parameters delay_ns 0.0
+    dict set parameters overshoot_mv_per_ns 0.0
+    dict set parameters slow_tau_ns 1.0
+    dict set parameters track_residue 0.0
     dict set parameters noise_uv 0.0
     dict set parameters comparator_offset_mv 0.0
     return $parameters

@@ -57,7 +57,7 @@ def test_missing_parameter_file_fails(testbench, tmp_path):
 def test_missing_parameter_fails(testbench):
     result = simulate(testbench, CASES / "model_params_missing.txt", "+model_noise_off")
     assert result.returncode != 0
-    assert "16 of 17" in result.stdout + result.stderr
+    assert "20 of 21" in result.stdout + result.stderr
 
 
 def test_garbled_parameter_fails(testbench):
@@ -101,33 +101,131 @@ def test_sine_fit_known_answer(gain_pct, aperture_ns, offset_mv):
     assert fit["residual_mv"] < 1e-6
 
 
-def trajectory(target, slew_v_per_us, tau_ns, elapsed_ns):
+def trajectory(target, slew_v_per_us, tau_ns, elapsed_ns, delay_ns=0.0, overshoot_mv_per_ns=0.0,
+               slow_tau_ns=1.0):
+    moving = elapsed_ns - delay_ns
+    if moving <= 0.0:
+        return 0.0
     tail = slew_v_per_us * 1e-3 * tau_ns
     slew_ns = max(abs(target) - tail, 0.0) / (slew_v_per_us * 1e-3)
     sign = math.copysign(1.0, target)
-    if elapsed_ns < slew_ns:
-        return sign * slew_v_per_us * 1e-3 * elapsed_ns
-    return target - sign * tail * math.exp(-(elapsed_ns - slew_ns) / tau_ns)
+    if moving < slew_ns:
+        return sign * slew_v_per_us * 1e-3 * moving
+    late = moving - slew_ns
+    shape = math.exp(-late / slow_tau_ns) - math.exp(-late / tau_ns)
+    slow = sign * overshoot_mv_per_ns * 1e-3 * slew_ns * shape
+    return target - sign * tail * math.exp(-late / tau_ns) + slow
 
 
-@pytest.mark.parametrize("target, slew_v_per_us, tau_ns",
-                         [(0.5, 5.0, 25.0), (-0.45, 12.0, 12.0)])
-def test_settling_known_answer(tmp_path, target, slew_v_per_us, tau_ns):
-    waveform = tmp_path / "hold.txt"
+def hold_waveform(path, length_ns, start, *arguments):
+    with path.open("w") as handle:
+        for index in range(int(length_ns / 0.5) + 1):
+            value = trajectory(*arguments[:3], index * 0.5, *arguments[3:])
+            handle.write(f"{start + index * 0.5e-9:.12e} {value:.12e}\n")
+    return path
+
+
+READ_WAVEFORM = ("set rows [read_columns {{{path}}} 2]\n"
+                 "set times {{}}; set values {{}}\n"
+                 "foreach row $rows {{lappend times [lindex $row 0]; lappend values [lindex $row 1]}}\n")
+
+
+# Two slews that end in the exponential before 90% of the step and one that does not. In the last
+# the exponential starts within 10% of the final value, so the 10% to 1% reading of tau takes in
+# the end of the slew and comes out 6.5% long.
+@pytest.mark.parametrize("target, slew_v_per_us, tau_ns, delay_ns, tau_tolerance",
+                         [(0.5, 5.0, 25.0, 0.0, 0.02), (-0.45, 12.0, 12.0, 30.0, 0.02),
+                          (0.52, 3.5, 9.0, 45.0, 0.08)])
+def test_settling_known_answer(tmp_path, target, slew_v_per_us, tau_ns, delay_ns, tau_tolerance):
     start = 6.5005e-6
-    with waveform.open("w") as handle:
-        for index in range(int(480 / 0.5) + 1):
-            handle.write(f"{start + index * 0.5e-9:.12e} "
-                         f"{trajectory(target, slew_v_per_us, tau_ns, index * 0.5):.12e}\n")
-    result = tcl(f"set rows [read_columns {{{waveform}}} 2]\n"
-                 "set times {}; set values {}\n"
-                 "foreach row $rows {lappend times [lindex $row 0]; lappend values [lindex $row 1]}\n"
-                 f"set settle [settling $times $values {start} {start + 479.5e-9}]\n"
+    waveform = hold_waveform(tmp_path / "hold.txt", 480, start, target, slew_v_per_us, tau_ns, delay_ns)
+    result = tcl(READ_WAVEFORM.format(path=waveform)
+                 + f"set settle [settling $times $values {start} {start + 479.5e-9}]\n"
                  "dict for {name value} $settle {puts \"$name = $value\"}")
     assert result.returncode == 0, result.stderr
     settle = figures(result.stdout)
     assert settle["slew_v_per_us"] == pytest.approx(slew_v_per_us, rel=0.01)
-    assert settle["tau_ns"] == pytest.approx(tau_ns, rel=0.02)
+    assert settle["tau_ns"] == pytest.approx(tau_ns, rel=tau_tolerance)
+    assert settle["delay_ns"] == pytest.approx(delay_ns, abs=0.3)
+
+
+def test_hold_that_jumps_at_the_edge_fails(tmp_path):
+    # A fifth of the step at once, then a slew: the 10% crossing comes before any slew could
+    # reach it, which no dead time can give.
+    start = 6.5005e-6
+    waveform = tmp_path / "hold.txt"
+    with waveform.open("w") as handle:
+        for index in range(int(480 / 0.5) + 1):
+            value = 0.0 if index == 0 else 0.1 + trajectory(0.4, 3.5, 9.0, index * 0.5)
+            handle.write(f"{start + index * 0.5e-9:.12e} {value:.12e}\n")
+    result = tcl(READ_WAVEFORM.format(path=waveform)
+                 + f"settling $times $values {start} {start + 479.5e-9}")
+    assert result.returncode != 0
+    assert "ahead of a slew from the edge" in result.stderr
+
+
+# An overshoot as at slow_hot and a shortfall as at slow_cold. The waveform runs for 1 us, so the
+# slow term has gone by its end.
+@pytest.mark.parametrize("overshoot_mv_per_ns, slow_tau_ns", [(0.15, 60.0), (-0.02, 120.0)])
+def test_slow_term_known_answer(tmp_path, overshoot_mv_per_ns, slow_tau_ns):
+    start = 6.5005e-6
+    waveform = hold_waveform(tmp_path / "hold.txt", 1000, start, 0.45, 3.5, 10.0, 30.0,
+                             overshoot_mv_per_ns, slow_tau_ns)
+    result = tcl(READ_WAVEFORM.format(path=waveform)
+                 + "set settle [dict create slew_v_per_us 3.5 tau_ns 10.0 delay_ns 30.0]\n"
+                 f"set slow [slow_term $times $values {start} {start + 999.5e-9} $settle]\n"
+                 "dict for {name value} $slow {puts \"$name = $value\"}")
+    assert result.returncode == 0, result.stderr
+    slow = figures(result.stdout)
+    assert slow["overshoot_mv_per_ns"] == pytest.approx(overshoot_mv_per_ns, rel=0.02)
+    assert slow["slow_tau_ns"] == pytest.approx(slow_tau_ns, rel=0.02)
+
+
+def test_slow_term_of_a_hold_that_does_not_slew_fails(tmp_path):
+    start = 6.5005e-6
+    waveform = hold_waveform(tmp_path / "hold.txt", 480, start, 0.02, 3.5, 10.0, 30.0)
+    result = tcl(READ_WAVEFORM.format(path=waveform)
+                 + "set settle [dict create slew_v_per_us 3.5 tau_ns 10.0 delay_ns 30.0]\n"
+                 f"slow_term $times $values {start} {start + 479.5e-9} $settle")
+    assert result.returncode != 0
+    assert "does not slew" in result.stderr
+
+
+def track_waveform(path, held, residue, first_edge=500.5e-9, period=1e-6):
+    # Each hold sits at its value and each track at the residue of the hold ahead of it.
+    with path.open("w") as handle:
+        for index in range(int((first_edge + len(held) * period) / 0.5e-9) + 1):
+            time = index * 0.5e-9
+            cycle = math.floor((time - first_edge) / period)
+            if cycle >= len(held):
+                break
+            if cycle < 0:
+                value = 0.0
+            elif time - first_edge - cycle * period < period / 2:
+                value = held[cycle]
+            else:
+                value = residue * held[cycle]
+            handle.write(f"{time:.12e} {value:.12e}\n")
+    return path
+
+
+def test_track_residue_known_answer(tmp_path):
+    held = [0.3, -0.25, 0.12, -0.4, 0.05, 0.33, -0.18]
+    waveform = track_waveform(tmp_path / "track.txt", held, 0.13)
+    edges = " ".join(repr(500.5e-9 + k * 1e-6) for k in range(len(held)))
+    result = tcl(READ_WAVEFORM.format(path=waveform)
+                 + f"puts \"residue = [track_residue $times $values {{{edges}}} 1e-6]\"")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["residue"] == pytest.approx(0.13, rel=1e-6)
+
+
+def test_track_residue_of_too_few_tracks_fails(tmp_path):
+    held = [0.3, -0.25, 0.12]
+    waveform = track_waveform(tmp_path / "track.txt", held, 0.13)
+    edges = " ".join(repr(500.5e-9 + k * 1e-6) for k in range(len(held)))
+    result = tcl(READ_WAVEFORM.format(path=waveform) + f"track_residue $times $values {{{edges}}} 1e-6")
+    assert result.returncode != 0
+    assert "at least four are needed" in result.stderr
 
 
 def test_settling_ignores_a_slow_overshoot(tmp_path):

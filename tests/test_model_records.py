@@ -131,18 +131,29 @@ def coherent(tmp_path_factory):
     return program
 
 
-def trajectory(target, slew_v_per_us, tau_ns, elapsed_ns):
+def trajectory(start, target, elapsed_ns, slew_v_per_us=2.0, tau_ns=20.0, delay_ns=15.0,
+               overshoot_mv_per_ns=0.1, slow_tau_ns=25.0):
+    moving = elapsed_ns - delay_ns
+    if moving <= 0.0:
+        return start
+    distance = target - start
     tail = slew_v_per_us * 1e-3 * tau_ns
-    slew_ns = max(abs(target) - tail, 0.0) / (slew_v_per_us * 1e-3)
-    sign = math.copysign(1.0, target)
-    if elapsed_ns < slew_ns:
-        return sign * slew_v_per_us * 1e-3 * elapsed_ns
-    return target - sign * tail * math.exp(-(elapsed_ns - slew_ns) / tau_ns)
+    slew_ns = max(abs(distance) - tail, 0.0) / (slew_v_per_us * 1e-3)
+    sign = math.copysign(1.0, distance)
+    if moving < slew_ns:
+        return start + sign * slew_v_per_us * 1e-3 * moving
+    if slew_ns == 0.0:
+        return target - distance * math.exp(-moving / tau_ns)
+    late = moving - slew_ns
+    shape = math.exp(-late / slow_tau_ns) - math.exp(-late / tau_ns)
+    slow = sign * overshoot_mv_per_ns * 1e-3 * slew_ns * shape
+    return target - sign * tail * math.exp(-late / tau_ns) + slow
 
 
 def test_record_at_2ms_known_answer(coherent, tmp_path):
-    # tests/cases/model_params.txt: aperture 2 ns, gain -1.5 %, offset 3 mV, 2 V/us, tau 20 ns.
-    # Full-scale holds are still slewing 227.5 ns after the sampling instant.
+    # tests/cases/model_params.txt: aperture 2 ns, gain -1.5 %, offset 3 mV, 2 V/us, tau 20 ns,
+    # 15 ns of dead time, 0.1 mV of slow term per ns of slew with 25 ns, 10% of the held value
+    # left in track. Full-scale holds are still slewing 227.5 ns after the sampling instant.
     held = tmp_path / "held.txt"
     result = subprocess.run(
         ["vvp", "-n", str(coherent), f"+model_params={CASES / 'model_params.txt'}", "+model_noise_off",
@@ -153,10 +164,13 @@ def test_record_at_2ms_known_answer(coherent, tmp_path):
     got = [float(line) for line in held.read_text().split()]
     assert len(got) == 64
     expected = []
-    for k in range(64):
-        instant = 250.5 + (12 + k) * 500.0 + 2.0
+    start = 0.0
+    for k in range(12 + 64):
+        instant = 250.5 + k * 500.0 + 2.0
         target = (1 - 0.015) * 0.55 * math.sin(2 * math.pi * frequency_ghz * instant) + 3e-3
-        expected.append(trajectory(target, 2.0, 20.0, 229.5 - 2.0))
+        if k >= 12:
+            expected.append(trajectory(start, target, 229.5 - 2.0))
+        start = 0.1 * trajectory(start, target, 250.0 - 2.0)
     assert max(abs(a - b) for a, b in zip(got, expected)) < 50e-6
     assert max(abs(value) for value in got) < 0.46
 
@@ -233,7 +247,7 @@ def test_missing_parameter_fails(parameters, tmp_path):
     shutil.copy(CASES / "model_params_missing.txt", parameters / "slow_hot.txt")
     result = runner("spectrum", parameters, tmp_path / "out")
     assert result.returncode != 0
-    assert "no step_minus_mv_3 (16 of 17 parameters)" in result.stderr
+    assert "no step_minus_mv_3 (20 of 21 parameters)" in result.stderr
 
 
 def test_garbled_parameter_fails(parameters, tmp_path):
@@ -302,7 +316,7 @@ def test_collect_of_a_short_file_fails(tmp_path):
     run = model_run(tmp_path / "run", source=CASES / "model_params_missing.txt")
     result = runner("collect", run, tmp_path / "parameters")
     assert result.returncode != 0
-    assert "16 of 17 parameters" in result.stderr
+    assert "20 of 21 parameters" in result.stderr
 
 
 def test_unknown_command_fails():

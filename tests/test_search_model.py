@@ -164,7 +164,8 @@ def parameter_file(path, plus, minus):
     lines = ["aperture_ns 0.0", "gain_error_pct 0.0", "offset_mv 0.0"]
     lines += [f"step_plus_mv_{bit} {value}" for bit, value in enumerate(plus)]
     lines += [f"step_minus_mv_{bit} {value}" for bit, value in enumerate(minus)]
-    lines += ["slew_v_per_us 1000.0", "tau_ns 1.0", "noise_uv 0.0", "comparator_offset_mv 0.0"]
+    lines += ["slew_v_per_us 1000.0", "tau_ns 1.0", "delay_ns 0.0", "overshoot_mv_per_ns 0.0",
+              "slow_tau_ns 1.0", "track_residue 0.0", "noise_uv 0.0", "comparator_offset_mv 0.0"]
     path.write_text("\n".join(lines) + "\n")
     return path
 
