@@ -86,7 +86,7 @@ Interface requirements
   VCM +- 50 mV. Outside that range the amplifier input common mode in hold
   (VTOP + VCM - Vin,cm, with VTOP = VDD/4) leaves the range of the PMOS input pair.
 - Each trim code moves the held differential output by about 1.16 mV (1.055 mV to 1.272 mV over
-  the corners, extracted core, CI run of b3bdf97). The step is the bias current through an
+  the corners, extracted core, CI run of 19387a3). The step is the bias current through an
   on-chip rppd resistor (VTRH, about 148 mV at typical) on a 7.95 fF unit against 1 pF, so it
   does not follow the supply. A code found at one supply therefore holds across 1.08 V to
   1.32 V. Code +31 and code -31 reach at least 31 mV at 1.08 V. The trim bench's figures are in the README's results table.
@@ -191,14 +191,14 @@ The residual after trim is at most one step plus the part of the comparator offs
 swap does not reverse, because the search compares only at whole codes. The trimmed offset
 over the fixed-seed samples at every corner is the row ``offset_trimmed`` (at most 1.5 mV).
 Around the real-number model at each corner's extracted trim steps, the search leaves every
-offset inside the trim range within 1.294 mV (slow_hot, ``search_model`` bench, ``signoff sim``
-at 0c9081f), and 10,000 instances drawn from the measured spread at each corner within 1.251 mV
+offset inside the trim range within 1.294 mV (slow_hot, ``search_model`` bench, CI run of
+19387a3), and 10,000 instances drawn from the measured spread at each corner within 1.251 mV
 (``doc/model_search.rst``).
 
 Results per corner
 ------------------
 
-From the clean-clone CI run of commit b3bdf97 at 1 MS/s. Every figure is from the whole circuit
+From the clean-clone CI run of commit 19387a3 at 1 MS/s. Every figure is from the whole circuit
 with the drawn core extracted, and is the worst over the samples or sweep points of its row.
 
 .. list-table::
@@ -212,8 +212,8 @@ with the drawn core extracted, and is the worst over the samples or sweep points
      - fast_cold
    * - function error, mV
      - 2
-     - 0.140
-     - 0.287
+     - 0.141
+     - 0.284
      - 0.081
      - 0.106
    * - SFDR, dB
@@ -277,8 +277,8 @@ with the drawn core extracted, and is the worst over the samples or sweep points
      - 7.98
      - 5.98
 
-Supply power at 1.2 V and typical is 122.7 uW at 1 MS/s. The same run at 2 MS/s gives 45.3, 29.9,
-33.7 and 63.0 dB of SFDR and 9.6, 45.7, 54.6 and 1.7 mV of settling error at the four corners.
+Supply power at 1.2 V and typical is 122.7 uW at 1 MS/s. The same run at 2 MS/s gives 45.2, 29.9,
+33.7 and 62.9 dB of SFDR and 9.6, 45.6, 54.4 and 1.7 mV of settling error at the four corners.
 
 Real-number model
 -----------------
@@ -359,7 +359,7 @@ value a line:
 
 The model bench (``scripts/model_bench.tcl``) writes this file at each corner from short runs of
 the blocks at that corner and then holds the model to the transistors on the 64-sample SFDR
-record. In the clean-clone CI run of commit b3bdf97 it wrote these parameters (extracted core,
+record. In the clean-clone CI run of commit 19387a3 it wrote these parameters (extracted core,
 with the other blocks from their netlists):
 
 .. list-table::
@@ -378,30 +378,30 @@ with the other blocks from their netlists):
      - -0.053
      - -0.038
    * - offset_mv
-     - 0.001
-     - -0.026
-     - -0.016
+     - -0.003
+     - -0.033
+     - -0.014
    * - mean trim step, mV
      - 1.161
-     - 1.273
+     - 1.272
      - 1.246
    * - slew_v_per_us
-     - 4.40
-     - 3.71
-     - 3.65
+     - 4.28
+     - 3.57
+     - 3.79
    * - tau_ns
      - 8.3
      - 9.6
      - 29.5
-   * - delay_ns (later run)
+   * - delay_ns
      - 38.3
      - 62.1
      - 48.3
-   * - slow_tau_ns (later run)
-     - 47.5
+   * - slow_tau_ns
+     - 47.4
      - 68.5
-     - 123.0
-   * - track_residue (later run)
+     - 122.9
+   * - track_residue
      - 0.048
      - 0.099
      - 0.234
@@ -409,17 +409,17 @@ with the other blocks from their netlists):
      - 158.3
      - 168.7
      - 161.1
+   * - comparator_offset_mv
+     - -0.005
+     - -0.005
+     - -0.005
    * - rms error against the transistors, mV
-     - 0.023
-     - 0.041
-     - 0.052
+     - 0.026
+     - 0.045
+     - 0.054
 
-The rows marked as a later run are from the model bench at 1 MS/s on the tree that added the dead
-time, slow term and track residue (parent commit 25b3c3c, ``signoff sim ... model`` at the three
-corners). Every 1 MS/s file carries ``overshoot_mv_per_ns`` 0. That run read the slew rate from
-the 10% and 90% crossings as 4.28, 3.57 and 3.79 V/us, and gave rms errors of 0.026, 0.045 and
-0.054 mV. The earlier equations give 0.045 mV at slow_hot and 0.051 mV at slow_cold on the
-parameters and transistor record of the same run.
+Every 1 MS/s file carries ``overshoot_mv_per_ns`` 0, because the gain fit already takes in the
+slow term where every hold has settled.
 
 Outside CI the model bench also runs at fast_cold (``make model-parameters``,
 ``doc/model_records.rst``), where it is not held to the transistors. At 1 MS/s every hold settles

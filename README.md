@@ -21,7 +21,7 @@ and a small search engine, removes the amplifier offset.
 
 ## Results
 
-All figures below come from one `.ci/run` in a clean clone of commit b3bdf97 with an empty HOME
+All figures below come from one `.ci/run` in a clean clone of commit 19387a3 with an empty HOME
 (2026-12-25), copied from `build/signoff/sampler/spec/values.csv`,
 `build/signoff/core/spec/table.md` and the model bench's run logs. It ended in `SIGNOFF PASS`
 for `signoff/core.toml` and `SIGNOFF OPEN` for `signoff/sampler.toml`, where the three 2 MS/s
@@ -34,9 +34,9 @@ the samples or sweep points at which the row runs. Per-corner figures are in the
 
 | row | limit | worst | at | netlist | status |
 |---|---|---|---|---|---|
-| function error, typical | at most 2 mV | 0.140 mV | typical | extracted | met |
-| function error, every corner | at most 2 mV | 0.287 mV | slow_hot | extracted | met |
-| function error, input common mode VCM +- 50 mV | at most 2 mV | 0.432 mV | slow_hot, +50 mV | extracted | met |
+| function error, typical | at most 2 mV | 0.141 mV | typical | extracted | met |
+| function error, every corner | at most 2 mV | 0.284 mV | slow_hot | extracted | met |
+| function error, input common mode VCM +- 50 mV | at most 2 mV | 0.431 mV | slow_hot, +50 mV | extracted | met |
 | SFDR, 484.375 kHz full scale, 64 samples | at least 66 dB | 86.7 dB | slow_hot | extracted | met |
 | SFDR at typical (stretch) | at least 72 dB | 89.4 dB | typical | extracted | met |
 | settling, 0.6 V step, 450 ns | at most 0.3 mV | 0.077 mV | slow_cold | extracted | met |
@@ -69,16 +69,17 @@ the samples or sweep points at which the row runs. Per-corner figures are in the
 | hold width | at least 480 ns | 504 ns | fast_cold | schematic | met |
 | comparator decision for 0.1 mV | at most 5 ns | 3.62 ns | slow_cold | schematic | met |
 | comparator offset reversed by the swap, 8 samples | at most 15 mV | 8.51 mV | typical, sample 3 | schematic | met |
-| model against the transistors, 64-sample record, noise off | at most 0.5 mV rms | 0.052 mV | slow_cold | model and extracted | met |
-| trim search bench errors | 0 | 0 | Icarus | behavioural sampler | met |
-| trim search residual, off-grid sweep | at most 1 LSB | 0.990 LSB | Icarus | behavioural sampler | met |
+| model against the transistors, 64-sample record, noise off | at most 0.5 mV rms | 0.054 mV | slow_cold | model and extracted | met |
+| trim search bench errors | 0 | 0 | Icarus | model, typical parameters | met |
+| trim search residual, off-grid sweep | at most 1 LSB | 1.000 LSB | Icarus | model, typical parameters | met |
+| trim search around the model at each corner's extracted steps (project row) | at most 1.5 mV | 1.294 mV | slow_hot | model at extracted steps | met |
 | trim search reset, unknown outputs | 0 | 0 | Icarus | RTL | met |
 | trim search setup slack, slow / fast Liberty, 5% derate | at least 0 | 0.779 / 1.374 ns | routed | OpenROAD flow | met |
 | trim search hold slack, slow / fast Liberty, 5% derate | at least 0 | 0.392 / 0.136 ns | routed | OpenROAD flow | met |
 | trim search routing violations | 0 | 0 | routed | OpenROAD flow | met |
 | 2 MS/s SFDR, 968.75 kHz, 64 samples | at least 66 dB | 29.9 dB | slow_hot | extracted | **missed**, pending |
-| 2 MS/s settling, 0.6 V step, 225 ns | at most 0.3 mV | 54.6 mV | slow_cold | extracted | **missed**, pending |
-| 2 MS/s function error | at most 2 mV | 9.74 mV | slow_hot | extracted | **missed**, pending |
+| 2 MS/s settling, 0.6 V step, 225 ns | at most 0.3 mV | 54.4 mV | slow_cold | extracted | **missed**, pending |
+| 2 MS/s function error | at most 2 mV | 9.69 mV | slow_hot | extracted | **missed**, pending |
 | 2 MS/s supply power at 1.2 V (reported) | none | 126.9 uW | typical | extracted | measured |
 | core: DRC (kit deck), LVS, extraction | clean, match | clean, match | | drawn core | met |
 | core: own LU.b and wide-metal spacing | 0 violations | 0 | | drawn core | met |
@@ -179,42 +180,41 @@ rising clk edge, where the trim array takes its step, and that path sets the set
 
 ## Run time
 
-`.ci/run` on a clean clone of commit b3bdf97, with an empty HOME, took 15,038 CPU-seconds of user
-time (`/usr/bin/time`) and 32 min 53 s of wall time on the 8 cores of this machine. That is over
-the 12,000 CPU-seconds budgeted with the model and 2 MS/s, and over the 9,000 budgeted for the
-drawn core alone; the overrun is listed in `signoff/pending`. On a 2-core machine it would take
-about 125 minutes, past CI's 120. A second clean-clone run, of commit 4f0daf2 (only the README,
-the docs, a pending reason and a comment changed), gave the same verdicts in 16,343 CPU-seconds
-and 35 min 47 s, so the figure varies by about 9% from run to run on this machine.
+`.ci/run` on a clean clone of commit 19387a3, with an empty HOME, took 10,549 CPU-seconds of user
+time (`/usr/bin/time`) and 24 min 51 s of wall time on the 8 cores of this machine, within the
+12,000 CPU-seconds budgeted with the model and 2 MS/s. On a 2-core machine that is about 90
+minutes. A run of 3660829 an hour earlier (the same benches before the model's 2 MS/s terms),
+with another job on two cores, took 10,970 CPU-seconds. Earlier clean-clone runs on the same
+core took 15,038 (b3bdf97) and 16,343 CPU-seconds (4f0daf2); the solver settings and shorter
+runs that close the gap are compared figure by figure in `doc/failures.rst`.
 
 Every ngspice run is one thread, so the time of each bench is the sum of its runs' times. The
-table reads them from the file times of that run's folders (wall time of each run under the
-full 8-core load, 14,900 s in all), which is why it does not add up to the user time exactly.
+table reads them from the file times of the run folders of the 19387a3 run (wall time of each run
+under the full 8-core load, 10,298 s in all), which is why it does not add up to the user time
+exactly. The benches of the drawn core alone (every row but the model, the model search, the
+flow and 2 MS/s) take about 6,950 s of it, within the 9,000 budgeted for them.
 
 | bench | runs | seconds |
 |---|---|---|
-| offset (4 corners, 8 samples, cosimulated search) | 32 | 4,245 |
-| model (typical, slow_hot, slow_cold; block runs and the 64-sample record) | 3 | 1,862 |
-| sfdr (70 us of transient) | 4 | 1,535 |
-| sfdr_2ms (38 us of transient) | 4 | 1,282 |
-| settling (codes 0, +31, -31) | 12 | 1,022 |
-| stress (sine, cosimulated search) | 4 | 934 |
-| function (3 input common modes) | 12 | 858 |
-| trim (also at 1.08 V) | 8 | 475 |
-| settling_2ms | 4 | 436 |
-| stress_square | 4 | 430 |
-| startup | 4 | 391 |
-| function_2ms | 4 | 334 |
-| switch_drawn | 5 | 314 |
-| comparator_offset (8 samples) | 8 | 228 |
-| search_flow (OpenROAD flow, about 120 CPU-s alone) | 1 | not timed |
-| nocg_timing | 4 | 144 |
-| ringdown | 4 | 109 |
-| power, power_2ms | 2 | 190 |
+| offset (4 corners, 8 samples, cosimulated search) | 32 | 2,599 |
+| model (typical, slow_hot, slow_cold; block runs and the 64-sample record) | 3 | 1,378 |
+| sfdr (70 us of transient) | 4 | 1,169 |
+| sfdr_2ms (38 us of transient) | 4 | 1,055 |
+| stress (sine, cosimulated search) | 4 | 760 |
+| settling (codes 0, +31, -31) | 12 | 673 |
+| function (3 input common modes) | 12 | 393 |
+| stress_square | 4 | 366 |
+| settling_2ms | 4 | 351 |
+| startup | 4 | 218 |
+| function_2ms | 4 | 187 |
+| trim (also at 1.08 V) | 8 | 168 |
+| comparator_offset (8 samples) | 8 | 167 |
+| search_model (trim steps and the search around the model) | 4 | 159 |
+| nocg_timing | 4 | 132 |
+| search_flow (OpenROAD flow) | 1 | 122 |
+| power, power_2ms | 2 | 176 |
+| ringdown | 4 | 87 |
 | comparator_decide | 4 | 59 |
-| bootswitch_ron, passgate_ron, loop, cmloop, noise, vtrh_supply | 28 | 49 |
-
-The offset, startup and sfdr decks run with a looser solver tolerance than the rest, each where
-it moved no figure by a tenth of its margin; `doc/failures.rst` has the comparison. The 2 MS/s
-decks and the model bench add about 4,000 s, and the benches of the drawn core alone about
-10,900 s of the table, against 15,450 s in the earlier run of 306b961.
+| switch_drawn | 5 | 30 |
+| bootswitch_ron, passgate_ron, loop, cmloop, noise, vtrh_supply, search_bench, search_reset | 30 | 49 |
+| planted faults (the search_model rerun at four corners, the others) | 3 | 106 |
