@@ -5,8 +5,8 @@ The real-number model (``model/sampler_model.sv``) takes its parameters from the
 block runs at a corner and is held to the transistors on the 64-sample SFDR record in CI. We use
 it for two records that CI does not run: a long spectrum at the four corners, and the 2 MS/s mode
 against its own transistor record. Both are make targets. The parameters at four corners and the
-long spectra below are from runs of 2026-12-25 on the tree that added this note (parent commit
-f64d5ef), before the model had its dead time, slow term and track residue. Every deck that
+long spectra below are from ``make model-parameters`` and ``make model-spectrum`` at commit
+98d1d9b, with the model's dead time, slow term and track residue. Every deck that
 includes the core ran its flat extraction, and the other blocks ran from their SPICE netlists.
 Note that ``signoff sim`` labels these runs "on the schematic" (the ``extracted_label`` item of
 ``signoff/pending``).
@@ -62,34 +62,49 @@ or one with a missing, repeated, unknown or unreadable entry.
      - -0.038
      - -0.022
    * - offset_mv
-     - 0.001
-     - -0.026
-     - -0.016
-     - 0.022
+     - -0.003
+     - -0.033
+     - -0.014
+     - 0.020
    * - mean trim step, mV
      - 1.161
-     - 1.273
+     - 1.272
      - 1.246
      - 1.055
    * - slew_v_per_us
-     - 4.40
-     - 3.71
-     - 3.65
-     - 5.33
+     - 4.28
+     - 3.57
+     - 3.79
+     - 5.24
    * - tau_ns
      - 8.3
      - 9.6
      - 29.5
      - 5.5
+   * - delay_ns
+     - 38.3
+     - 62.1
+     - 48.3
+     - 25.8
+   * - slow_tau_ns
+     - 47.4
+     - 68.5
+     - 122.9
+     - 35.6
+   * - track_residue
+     - 0.048
+     - 0.099
+     - 0.234
+     - 0.023
    * - noise_uv
      - 158.3
      - 168.7
      - 161.1
      - 159.9
 
-The values at typical and the slow corners are those of the CI run in the datasheet.
-These files have none of the four later parameters, so the model refuses them, and
-``make model-spectrum`` needs a new ``make model-parameters`` run first.
+These are from ``make model-parameters`` at commit 98d1d9b. The values at typical and the slow
+corners equal those of the CI run in the datasheet, and every file carries
+``overshoot_mv_per_ns`` 0 (the 1 MS/s set).
 
 Long spectrum
 -------------
@@ -114,9 +129,9 @@ the eight records takes about 70 s.
      - largest spur
    * - typical
      - off
-     - 221.5
+     - 223.1
      - 203.2
-     - 391.6 kHz
+     - 454.1 kHz
    * - typical
      - on
      - 86.3
@@ -134,8 +149,8 @@ the eight records takes about 70 s.
      - 172.9 kHz
    * - slow_cold
      - off
-     - 130.6
-     - 130.4
+     - 107.2
+     - 106.9
      - 456.1 kHz, third harmonic
    * - slow_cold
      - on
@@ -156,7 +171,8 @@ the eight records takes about 70 s.
 With the noise off, the model's held value is linear in the input wherever its hold has settled by
 the read time. The records at typical, slow_hot and fast_cold are then limited by the ten digits
 in which the samples are written. At slow_cold the 29.5 ns time constant leaves a part of the
-step that depends on its size, which gives a third harmonic at 130.6 dB. With the noise on, the
+step that depends on its size, and with the track residue and dead time the next hold starts from
+a part of the last one, which gives a third harmonic at 107.2 dB. With the noise on, the
 SNDR follows the noise parameter: the full-scale sine is 0.389 V rms, which gives 67.8 dB at
 typical for 158.3 uV against the 67.9 dB read here, and every corner agrees within 0.15 dB.
 The largest spur is then a noise bin, the same one at every corner because the seed is the same.
