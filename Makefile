@@ -73,8 +73,9 @@ model-spectrum:
 	rm -rf $(MODEL_RECORDS)/spectrum
 	tclsh scripts/model_records.tcl spectrum $(MODEL_PARAMETERS) $(MODEL_RECORDS)/spectrum
 
-# The 2 MS/s mode against the transistors on the record of benches/fast/sfdr.sp. signoff sim
-# prints each corner's rms_error_mv and holds it to the 0.5 mV of the 1 MS/s row.
+# The 2 MS/s mode, characterised with benches/model/sine_2ms.sp, against the transistors on the
+# record of benches/fast/sfdr.sp. signoff sim prints each corner's rms_error_mv and holds it to
+# the 0.5 mV of the 1 MS/s row.
 model-2ms: rtl layout
 	rm -rf $(MODEL_RECORDS)/2ms
 	signoff sim signoff/sampler.toml model --corner typical,slow_hot,slow_cold --at rate=2 -j 2 --out $(MODEL_RECORDS)/2ms
