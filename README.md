@@ -183,7 +183,9 @@ rising clk edge, where the trim array takes its step, and that path sets the set
 `.ci/run` on a clean clone of commit 19387a3, with an empty HOME, took 10,549 CPU-seconds of user
 time (`/usr/bin/time`) and 24 min 51 s of wall time on the 8 cores of this machine, within the
 12,000 CPU-seconds budgeted with the model and 2 MS/s. On a 2-core machine that is about 90
-minutes. A run of 3660829 an hour earlier (the same benches before the model's 2 MS/s terms),
+minutes. A second clean-clone run, of commit d493524 (only docs, the pending reasons and a
+Makefile comment changed), gave the same figures and verdicts in 10,336 CPU-seconds and 24 min
+9 s. A run of 3660829 an hour earlier (the same benches before the model's 2 MS/s terms),
 with another job on two cores, took 10,970 CPU-seconds. Earlier clean-clone runs on the same
 core took 15,038 (b3bdf97) and 16,343 CPU-seconds (4f0daf2); the solver settings and shorter
 runs that close the gap are compared figure by figure in `doc/failures.rst`.
