@@ -35,12 +35,10 @@ of every block once at the crossings that the specification's ranges allow:
      - bcs
 
 The corners are in ``benches/crossings.toml``, which adds them to the sign-off configuration,
-and ``make crossings`` runs the benches. CI does not. The figures below are from one such run
-(``signoff sim benches/crossings.toml`` with the benches of the Makefile's list but noise, on
-commit d687000, 2026-12-25). Decks that include the core ran
-on its extraction. The well switches of the boost well were widened after this run, which none
-of these benches reads, and the amplifier's null went from 10 to 9.2 kohm (design review A1),
-which moves the loop and ring-down figures below. They have not been run again at the crossings.
+and ``make crossings`` runs the benches. CI does not. The figures below are from one such run on
+commit 74d8f1b (2026-12-25), with the comparator decision bench run again at the crossings after
+its inputs were moved ahead of the strobes (see below). Decks that include the core ran on its
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -53,19 +51,19 @@ which moves the loop and ring-down figures below. They have not been run again a
      - slow_fast_passives
    * - function error, mV
      - 2
-     - 0.067
-     - 0.480
-     - 0.155
-     - 0.273
+     - 0.078
+     - 0.500
+     - 0.144
+     - 0.291
    * - function error at VCM +- 50 mV, mV
      - 2
-     - 0.078
-     - 0.948
-     - 0.182
-     - 0.446
+     - 0.087
+     - 0.979
+     - 0.159
+     - 0.448
    * - trim step, mV
      - 0.75 to 1.5
-     - 1.275
+     - 1.276
      - 1.063
      - 1.299
      - 1.042
@@ -74,7 +72,7 @@ which moves the loop and ring-down figures below. They have not been run again a
      - 38.16
      - 32.47
      - 39.19
-     - 31.73
+     - 31.72
    * - VTRH change over the supply range, %
      - 3
      - 2.35
@@ -83,40 +81,46 @@ which moves the loop and ring-down figures below. They have not been run again a
      - 1.82
    * - loop phase margin, deg
      - 55
-     - 80.9
-     - 64.9
-     - 76.0
-     - 61.7
+     - 85.5
+     - 62.2
+     - 81.4
+     - 59.2
    * - ring-down phase margin, deg
      - 55
      - 76.3 (no overshoot)
-     - 62.0
+     - 59.8
      - 76.3 (no overshoot)
-     - 59.3
+     - 57.0
    * - common-mode phase margin, deg
      - 45
-     - 94.3
-     - 83.8
-     - 94.7
-     - 83.2
+     - 93.4
+     - 83.5
+     - 93.9
+     - 82.9
    * - amplifier gain, dB
      - 66 (aim)
      - 72.9
      - **64.8**
      - 71.3
      - 67.1
+   * - held-output noise at 100 C, uV (estimate)
+     - 180
+     - 167.2
+     - **189.0**
+     - 179.6
+     - 177.4
    * - input switch resistance, drawn, ohm
      - 180
-     - 76.6
-     - 119.9
-     - 70.4
-     - 147.8
+     - 76.8
+     - 121.3
+     - 70.6
+     - 149.1
    * - input switch boost ratio, drawn
      - 0.8
-     - 0.908
-     - 0.872
-     - 0.904
-     - 0.881
+     - 0.906
+     - 0.867
+     - 0.903
+     - 0.879
    * - feedback switch resistance, ohm
      - 8000
      - 875
@@ -137,25 +141,36 @@ which moves the loop and ring-down figures below. They have not been run again a
      - 16.7
    * - comparator decision for 0.1 mV, ns
      - 5
-     - 1.96
-     - 1.99
-     - 1.32
-     - 3.20
+     - 1.85
+     - 1.91
+     - 1.28
+     - 2.98
    * - comparator inner node past the rails, mV
      - none
-     - 40.8
-     - 35.8
-     - 39.9
-     - 37.5
+     - 72.1
+     - 49.3
+     - 69.2
+     - 51.0
 
-Every row of the specification and of the project holds at the crossings. Two figures are thin
-or short of an aim:
+Every row holds at the crossings except the noise at fast_hot_low. Three figures are short of a
+limit or an aim, or thin:
 
+- The held-output noise is 189.0 uV at fast_hot_low (ff, 1.08 V, 100 C), against the 180 uV that
+  the specification sets at typical and slow_hot. The estimate is at its highest where the
+  amplifier gain is lowest, and fast_slow_passives reads 179.6 uV. It is listed in
+  ``signoff/pending``, because mending it means more input-pair current or a larger sampling
+  capacitor, against the power and the amplifier changes that 2 MS/s needs as well.
 - The amplifier gain is 64.8 dB at fast_hot_low, against the 66 dB we aim at. The first-stage
   outputs sit 0.29 V above ground there and the loads are near triode. The function row, which
-  the gain serves, reads 0.48 mV against 2 mV, so we list the aim in ``signoff/pending`` rather
+  the gain serves, reads 0.50 mV against 2 mV, so we list the aim in ``signoff/pending`` rather
   than trade noise or power for it now.
-- The trim range at slow_fast_passives is 31.73 mV against 31 mV, because the bcs rppd gives the
+- The trim range at slow_fast_passives is 31.72 mV against 31 mV, because the bcs rppd gives the
   smallest VTRH and the slow devices the largest sampled parasitic.
 
-The noise bench was left out of this run. Its figures at 100 C are in the README.
+In the first run of the comparator decision bench at the crossings, fast_slow_passives made 8
+errors in 9 decisions on 0.1 mV, each decision giving the input of the strobe before. The bench
+changed its inputs 19 ns ahead of each strobe, and since the comparator was given its 200 kohm
+input resistors its inputs follow with about 20 ns at typical and more with wcs passives. In the
+macro the held output is steady for most of the hold before the strobe. The bench now changes its
+inputs just after each strobe ends, 37 ns ahead of the next, and reads no error at the four
+corners and the four crossings. The decision times are the ones above.

@@ -6,15 +6,18 @@ Vss vss 0 0
 Vcm cm 0 {vdd/2}
 
 * INPUTS, 0.1 mV DIFFERENTIAL
-Vplus plussource cm PWL(0 -50u 50n -50u 51n 50u 100n 50u 101n -50u 150n -50u 151n -50u 200n -50u 201n 50u 250n 50u 251n 50u 300n 50u 301n -50u 350n -50u 351n -50u 400n -50u 401n 50u)
-Vminus minussource cm PWL(0 50u 50n 50u 51n -50u 100n -50u 101n 50u 150n 50u 151n 50u 200n 50u 201n -50u 250n -50u 251n -50u 300n -50u 301n 50u 350n 50u 351n 50u 400n 50u 401n -50u)
+* The inputs and swap change just after each strobe ends, so they are steady for 37 ns before the
+* next one. The comparator's inputs follow through its 200 kohm resistors (about 20 ns at typical,
+* longer with wcs passives), and in the macro the held output is steady for most of the hold.
+Vplus plussource cm PWL(0 -50u 32n -50u 33n 50u 82n 50u 83n -50u 132n -50u 133n -50u 182n -50u 183n 50u 232n 50u 233n 50u 282n 50u 283n -50u 332n -50u 333n -50u 382n -50u 383n 50u)
+Vminus minussource cm PWL(0 50u 32n 50u 33n -50u 82n -50u 83n 50u 132n 50u 133n 50u 182n 50u 183n -50u 232n -50u 233n -50u 282n -50u 283n 50u 332n 50u 333n 50u 382n 50u 383n -50u)
 Rinp plussource inp 200
 Rinn minussource inn 200
 XCinp inp 0 cparasitic c=1p
 XCinn inn 0 cparasitic c=1p
 
 * CONTROLS
-Vswap swap 0 PWL(0 0 50n 0 51n 0 100n 0 101n 0 150n 0 151n {vdd} 200n {vdd} 201n {vdd} 250n {vdd} 251n 0 300n 0 301n 0 350n 0 351n {vdd} 400n {vdd} 401n {vdd})
+Vswap swap 0 PWL(0 0 32n 0 33n 0 82n 0 83n 0 132n 0 133n {vdd} 182n {vdd} 183n {vdd} 232n {vdd} 233n 0 282n 0 283n 0 332n 0 333n {vdd} 382n {vdd} 383n {vdd})
 Ven en 0 {vdd}
 Vstrobe strobesource 0 PULSE(0 {vdd} 20n 1n 1n 10n 50n)
 Rstrobe strobesource strobe 50
