@@ -156,9 +156,8 @@ Every row holds at the crossings except the noise at fast_hot_low. Three figures
 limit or an aim, or thin:
 
 - The held-output noise is 189.0 uV at fast_hot_low (ff, 1.08 V, 100 C), against the 180 uV that
-  the specification sets at typical and slow_hot. The estimate is at its highest where the
-  amplifier gain is lowest, and fast_slow_passives reads 179.6 uV. It is listed in
-  ``signoff/pending``, because mending it means more input-pair current or a larger sampling
+  the specification sets at typical and slow_hot, and fast_slow_passives reads 179.6 uV. It is
+  listed in ``signoff/pending``, because mending it means more input-pair current or a larger sampling
   capacitor, against the power and the amplifier changes that 2 MS/s needs as well.
 - The amplifier gain is 64.8 dB at fast_hot_low, against the 66 dB we aim at. The first-stage
   outputs sit 0.29 V above ground there and the loads are near triode. The function row, which

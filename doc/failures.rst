@@ -570,3 +570,15 @@ Tried and not kept:
   of the bridge made it worse (three of nine runs), and ``xtrtol=5`` stopped fast_cold samples 1
   and 5, each at a clock edge. The same deck with fixed codes in place of the search ran at trtol
   7 without a stop, so the stops come from the bridges' events. Both decks keep the default.
+
+Comparator decision bench ahead of its inputs
+---------------------------------------------
+At the crossing fast_slow_passives (``make crossings`` on 74d8f1b) the comparator decision bench
+made 8 errors in 9 decisions on 0.1 mV: each decision gave the input of the strobe before. The
+bench changed its inputs 19 ns ahead of each strobe. Since the comparator's inputs pass through
+its 200 kohm resistors into 100 fF, they follow with about 20 ns at typical and more with wcs
+passives, so the input had not crossed zero by the strobe. In the macro the held output is steady
+for most of the hold before the strobe. The bench now changes its inputs and swap just after each
+strobe ends, 37 ns ahead of the next, and reads no error at the four corners and the four
+crossings. The decision time for 0.1 mV now reads 3.42 ns at slow_cold, against 3.62 ns when the
+input had not settled.
