@@ -21,7 +21,7 @@ and a small search engine, removes the amplifier offset.
 
 ## Results
 
-All figures below come from one `.ci/run` in a clean clone of commit 19387a3 with an empty HOME
+All figures below come from one `.ci/run` in a clean clone of commit 9d9a4dc with an empty HOME
 (2026-12-25), copied from `build/signoff/sampler/spec/values.csv`,
 `build/signoff/core/spec/table.md` and the model bench's run logs. It ended in `SIGNOFF PASS`
 for `signoff/core.toml` and `SIGNOFF OPEN` for `signoff/sampler.toml`, where the three 2 MS/s
@@ -67,7 +67,7 @@ the samples or sweep points at which the row runs. Per-corner figures are in the
 | phase gaps (track to hold, hold to track) | at least 1 ns | 1.52 ns | fast_cold | schematic | met |
 | strobe ahead of the end of phi2 | at least 5 ns | 7.02 ns | fast_cold | schematic | met |
 | hold width | at least 480 ns | 504 ns | fast_cold | schematic | met |
-| comparator decision for 0.1 mV | at most 5 ns | 3.62 ns | slow_cold | schematic | met |
+| comparator decision for 0.1 mV | at most 5 ns | 3.42 ns | slow_cold | schematic | met |
 | comparator offset reversed by the swap, 8 samples | at most 15 mV | 8.51 mV | typical, sample 3 | schematic | met |
 | model against the transistors, 64-sample record, noise off | at most 0.5 mV rms | 0.054 mV | slow_cold | model and extracted | met |
 | trim search bench errors | 0 | 0 | Icarus | model, typical parameters | met |
@@ -180,43 +180,42 @@ rising clk edge, where the trim array takes its step, and that path sets the set
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 19387a3, with an empty HOME, took 10,549 CPU-seconds of user
-time (`/usr/bin/time`) and 24 min 51 s of wall time on the 8 cores of this machine, within the
-12,000 CPU-seconds budgeted with the model and 2 MS/s. On a 2-core machine that is about 90
-minutes. A second clean-clone run, of commit d493524 (only docs, the pending reasons and a
-Makefile comment changed), gave the same figures and verdicts in 10,336 CPU-seconds and 24 min
-9 s. A run of 3660829 an hour earlier (the same benches before the model's 2 MS/s terms),
-with another job on two cores, took 10,970 CPU-seconds. Earlier clean-clone runs on the same
-core took 15,038 (b3bdf97) and 16,343 CPU-seconds (4f0daf2); the solver settings and shorter
-runs that close the gap are compared figure by figure in `doc/failures.rst`.
+`.ci/run` on a clean clone of commit 9d9a4dc, with an empty HOME, took 10,336 CPU-seconds of user
+time (`/usr/bin/time`) and 24 min 10 s of wall time on the 8 cores of this machine, within the
+12,000 CPU-seconds budgeted with the model and 2 MS/s. On a 2-core machine that is about 86
+minutes. Earlier clean-clone runs took 10,549 (19387a3, the same benches before the comparator
+decision bench's stimulus was mended), 10,336 (d493524) and 10,970 CPU-seconds (3660829, with
+another job on two cores). The last runs of the previous state took 15,038 (b3bdf97) and 16,343
+CPU-seconds (4f0daf2); the solver settings and shorter runs that close the gap are compared
+figure by figure in `doc/failures.rst`.
 
 Every ngspice run is one thread, so the time of each bench is the sum of its runs' times. The
-table reads them from the file times of the run folders of the 19387a3 run (wall time of each run
-under the full 8-core load, 10,298 s in all), which is why it does not add up to the user time
+table reads them from the file times of the run folders of the 9d9a4dc run (wall time of each run
+under the full 8-core load, 10,133 s in all), which is why it does not add up to the user time
 exactly. The benches of the drawn core alone (every row but the model, the model search, the
-flow and 2 MS/s) take about 6,950 s of it, within the 9,000 budgeted for them.
+flow and 2 MS/s) take about 6,940 s of it, within the 9,000 budgeted for them.
 
 | bench | runs | seconds |
 |---|---|---|
-| offset (4 corners, 8 samples, cosimulated search) | 32 | 2,599 |
-| model (typical, slow_hot, slow_cold; block runs and the 64-sample record) | 3 | 1,378 |
-| sfdr (70 us of transient) | 4 | 1,169 |
-| sfdr_2ms (38 us of transient) | 4 | 1,055 |
-| stress (sine, cosimulated search) | 4 | 760 |
-| settling (codes 0, +31, -31) | 12 | 673 |
-| function (3 input common modes) | 12 | 393 |
-| stress_square | 4 | 366 |
-| settling_2ms | 4 | 351 |
-| startup | 4 | 218 |
-| function_2ms | 4 | 187 |
-| trim (also at 1.08 V) | 8 | 168 |
-| comparator_offset (8 samples) | 8 | 167 |
-| search_model (trim steps and the search around the model) | 4 | 159 |
-| nocg_timing | 4 | 132 |
-| search_flow (OpenROAD flow) | 1 | 122 |
-| power, power_2ms | 2 | 176 |
-| ringdown | 4 | 87 |
-| comparator_decide | 4 | 59 |
-| switch_drawn | 5 | 30 |
+| offset (4 corners, 8 samples, cosimulated search) | 32 | 2,546 |
+| model (typical, slow_hot, slow_cold; block runs and the 64-sample record) | 3 | 1,406 |
+| sfdr (70 us of transient) | 4 | 1,118 |
+| sfdr_2ms (38 us of transient) | 4 | 956 |
+| stress (sine, cosimulated search) | 4 | 786 |
+| settling (codes 0, +31, -31) | 12 | 693 |
+| stress_square | 4 | 386 |
+| function (3 input common modes) | 12 | 356 |
+| settling_2ms | 4 | 295 |
+| startup | 4 | 230 |
+| trim (also at 1.08 V) | 8 | 197 |
+| search_model (trim steps and the search around the model) | 4 | 192 |
+| comparator_offset (8 samples) | 8 | 171 |
+| function_2ms | 4 | 144 |
+| nocg_timing | 4 | 131 |
+| search_flow (OpenROAD flow) | 1 | 114 |
+| power, power_2ms | 2 | 167 |
+| ringdown | 4 | 99 |
+| comparator_decide | 4 | 54 |
+| switch_drawn | 5 | 43 |
 | bootswitch_ron, passgate_ron, loop, cmloop, noise, vtrh_supply, search_bench, search_reset | 30 | 49 |
-| planted faults (the search_model rerun at four corners, the others) | 3 | 106 |
+| planted faults (the search_model rerun at four corners, the others) | 3 | 89 |
