@@ -534,9 +534,9 @@ proc option {name default allowed} {
     return $value
 }
 
-proc main {} {
-    global frequency peak first_edge period read_delay fast_rate
-
+# RUN FOLDER
+# The project root, the run folder, and the corner's header and netlist that signoff hands over.
+proc run_environment {} {
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             fail "$name is not set"
@@ -551,6 +551,13 @@ proc main {} {
             fail "cannot read $path"
         }
     }
+    return [list $root $directory $header $netlist]
+}
+
+proc main {} {
+    global frequency peak first_edge period read_delay fast_rate
+
+    lassign [run_environment] root directory header netlist
     set record [option record 1 {0 1}]
     set rate [option rate 1 {1 2}]
     cd $directory

@@ -105,20 +105,7 @@ proc trimmed_offsets {path} {
 # Runs at one corner under signoff: the steps from the transistors, then the search around the
 # model over a grid of offsets across the trim range.
 proc bench {} {
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            fail "$name is not set"
-        }
-    }
-    set root [pwd]
-    set directory $::env(SIGNOFF_DIR)
-    set header $::env(SIGNOFF_HEADER)
-    set netlist $::env(SIGNOFF_NETLIST)
-    foreach path [list $header $netlist] {
-        if {![file readable $path]} {
-            fail "cannot read $path"
-        }
-    }
+    lassign [run_environment] root directory header netlist
     cd $directory
 
     prepare_deck [file join $root benches/model/hold_steps.sp] [file join $directory hold_steps.sp] \
