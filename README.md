@@ -183,7 +183,9 @@ rising clk edge, where the trim array takes its step, and that path sets the set
 `.ci/run` on a clean clone of commit 9d9a4dc, with an empty HOME, took 10,336 CPU-seconds of user
 time (`/usr/bin/time`) and 24 min 10 s of wall time on the 8 cores of this machine, within the
 12,000 CPU-seconds budgeted with the model and 2 MS/s. On a 2-core machine that is about 86
-minutes. Earlier clean-clone runs took 10,549 (19387a3, the same benches before the comparator
+minutes. A run of a785c82 (the model and search model benches share one run-folder check, no
+figure changed) gave the same figures and verdicts in 10,671 CPU-seconds and 25 min 13 s.
+Earlier clean-clone runs took 10,549 (19387a3, the same benches before the comparator
 decision bench's stimulus was mended), 10,336 (d493524) and 10,970 CPU-seconds (3660829, with
 another job on two cores). The last runs of the previous state took 15,038 (b3bdf97) and 16,343
 CPU-seconds (4f0daf2); the solver settings and shorter runs that close the gap are compared
