@@ -1,11 +1,11 @@
 loop: differential loop gain of the amplifier in hold by Tian's method
 .include cells/core.spice
-.param cm={vdd/2} vac=1 iac=0
+.param cm={vdd/2} vac=1 iac=0 fast=0
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 2u
-Xbias vdd 0 ibias ibp ibn vtop vcm vtrh vbcm bias
+Xbias vdd 0 ibias ibp ibn vtop vcm vtrh bias
 
 * STATIC HOLD
 Vphi1 phi1 0 0
@@ -15,6 +15,9 @@ Vphi1eb phi1eb 0 {vdd}
 Vphi2 phi2 0 {vdd}
 Vphi2b phi2b 0 0
 Vstrobe strobe 0 0
+
+* RATE
+Vrate rate 0 {fast*vdd}
 
 * INPUT
 Vin in_source 0 {cm}
@@ -30,7 +33,7 @@ Iprobep 0 returnp AC {iac}
 Iproben 0 returnn AC {-iac}
 
 * CORE WITH ITS LOADS
-Xcore vdd 0 inp inn outp outn returnp returnn vgp vgn vtop vcm vbcm cmfb phi1 phi1b phi1e phi1eb phi2 phi2b ibp core
+Xcore vdd 0 inp inn outp outn returnp returnn vgp vgn vtop vcm rate loadgate pgatep pgaten phi1 phi1b phi1e phi1eb phi2 phi2b ibp core
 Xtrim vdd 0 vgp vgn phi2 0 0 0 0 0 0 vtrh trimdac
 Xcomparator vdd 0 outp outn 0 strobe 0 cmp comparator
 XCloadp outp 0 cap_cmim w=25.8u l=25.8u
@@ -46,8 +49,24 @@ Bclosep closep 0 V = v(grounds) + v(returnp) - v(vcm)
 Bclosen closen 0 V = v(grounds) + v(returnn) - v(vcm)
 Rclosep closep vgp 100G noisy=0
 Rclosen closen vgn 100G noisy=0
-Bcharge charge 0 V = v(xcore.xcmfb.reference) + (v(outp) + v(outn))/2 - v(vcm)
-Rcharge charge cmfb 1meg noisy=0
+
+* The load gates and the PMOS output gates are set in track, so in a static hold they rest on
+* leakage. The load gates close to the first-stage common mode, as the diode ties leave them,
+* through 1 Mohm. Through 10 Mohm the leakage at ff, 1.08 V, 100 C held them 39 mV above it, and
+* the outputs 33 mV above VCM, where each track resets them.
+* Each PMOS gate closes to a copy of its refresh charge that follows the output common mode and
+* its own differential part, so the closure carries no signal current.
+Bdiode diode 0 V = (v(xcore.firstp) + v(xcore.firstn))/2
+Rdiode diode loadgate 1meg noisy=0
+Bchargep chargep 0 V = v(xcore.reference) + (v(outp) + v(outn))/2 - v(vcm) + (v(pgatep) - v(pgaten))/2
+Bchargen chargen 0 V = v(xcore.reference) + (v(outp) + v(outn))/2 - v(vcm) - (v(pgatep) - v(pgaten))/2
+Rchargep chargep pgatep 10meg noisy=0
+Rchargen chargen pgaten 10meg noisy=0
+
+* STARTING POINT
+* The operating point is sought from the hold point. Without it, one extraction at fast_cold
+* fell back to a transient that settled with the outputs 295 mV above VCM.
+.nodeset v(outp)={cm} v(outn)={cm} v(vgp)={vdd/4} v(vgn)={vdd/4}
 
 * OPERATING POINT
 * The stack nodes of the idle trim decode and comparator gates float between off devices, and
@@ -97,23 +116,19 @@ let magnitude = mag(loop_gain)
 let phase = cph(loop_gain) * 180 / pi
 
 * LOW-FREQUENCY GAIN
-* The amplifier gain is read at 100 Hz, below its dominant pole. The feedback factor is read at
-* 100 kHz, because below a few kHz a leakage conductance at the virtual grounds (about 6 nS at
-* fast_cold) shunts the capacitive divider, which the 450 ns hold never sees. Their product is the static loop gain T, and a 0.55 V
-* differential level is held short by 0.55 V / T, which the function bench sees as gain error.
+* The amplifier gain is read at 100 Hz, below its dominant pole, from the voltage injection.
+* The static loop gain and a held gain error are not printed. Their ratio to the amplifier gain
+* read 1.16 to 1.95 where the capacitor ratio gives about 0.7, and the function bench measures
+* the held error directly.
 meas ac amplifier_low find ac1.amplifier_gain at=100
-let feedback = magnitude / ac1.amplifier_gain
-meas ac feedback_factor find feedback at=100k
-let low_gain = amplifier_low * feedback_factor
-let low_gain_db = db(low_gain)
 let amplifier_gain_db = db(amplifier_low)
-let gain_error_mv = 550 / low_gain
 meas ac crossover_hz when magnitude=1 fall=1
 meas ac crossing_phase find phase when magnitude=1 fall=1
-let phase_margin_deg = 180 + crossing_phase
-echo "low_gain_db = $&low_gain_db"
-echo "feedback_factor = $&feedback_factor"
-echo "gain_error_mv = $&gain_error_mv"
+* The phase is unwrapped from the lowest frequency, and one extracted run read +249 degrees at
+* the crossing where -111 was meant. It is taken into (-360, 0] as a lag, so a lead or a lag
+* past 180 degrees reads as a margin below zero rather than above 180.
+let crossing_lag = crossing_phase - 360 * ceil(crossing_phase / 360)
+let phase_margin_deg = 180 + crossing_lag
 echo "amplifier_gain_db = $&amplifier_gain_db"
 echo "crossover_hz = $&crossover_hz"
 echo "phase_margin_deg = $&phase_margin_deg"

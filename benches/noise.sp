@@ -1,13 +1,13 @@
 noise: held-output noise, hold-phase .noise plus sampled kT/C (an estimate)
 .include cells/core.spice
-.param cm={vdd/2} noise_split=0 curves=0
+.param cm={vdd/2} noise_split=0 curves=0 fast=0
 .csparam split={noise_split}
 .csparam curves={curves}
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 2u
-Xbias vdd 0 ibias ibp ibn vtop vcm vtrh vbcm bias
+Xbias vdd 0 ibias ibp ibn vtop vcm vtrh bias
 
 * STATIC HOLD
 Vphi1 phi1 0 0
@@ -18,6 +18,9 @@ Vphi2 phi2 0 {vdd}
 Vphi2b phi2b 0 0
 Vstrobe strobe 0 0
 
+* RATE
+Vrate rate 0 {fast*vdd}
+
 * INPUT
 Vinp inp_source 0 {cm} AC 1
 Vinn inn_source 0 {cm}
@@ -25,7 +28,7 @@ Rinp inp_source inp 200
 Rinn inn_source inn 200
 
 * CORE WITH ITS LOADS
-Xcore vdd 0 inp inn outp outn outp outn vgp vgn vtop vcm vbcm cmfb phi1 phi1b phi1e phi1eb phi2 phi2b ibp core
+Xcore vdd 0 inp inn outp outn outp outn vgp vgn vtop vcm rate loadgate pgatep pgaten phi1 phi1b phi1e phi1eb phi2 phi2b ibp core
 Xtrim vdd 0 vgp vgn phi2 0 0 0 0 0 0 vtrh trimdac
 Xcomparator vdd 0 outp outn 0 strobe 0 cmp comparator
 XCloadp outp 0 cap_cmim w=25.8u l=25.8u
@@ -38,15 +41,25 @@ XCloadn outn 0 cap_cmim w=25.8u l=25.8u
 * virtual grounds is held 100 times stiffer, because the pair's gate leakage (about 6 pA at 100 C)
 * would otherwise pull it 7 mV off. The 1 Gohm corner near 120 Hz also bounds the leakage noise
 * that the floating nodes integrate, which in the circuit the track phase resets every period.
-* The CMFB node carries about 80 pA of gate leakage and gets 1 Mohm from a copy of the refresh
-* charge that follows the common mode only.
+* The load gates close to the first-stage common mode, and each PMOS output gate to a copy of
+* its refresh charge plus its own differential part, so neither closure carries signal current.
 Bgrounds grounds 0 V = v(vtop) + 100 * (v(vtop) - (v(vgp) + v(vgn))/2)
 Bclosep closep 0 V = v(grounds) + v(outp) - v(vcm)
 Bclosen closen 0 V = v(grounds) + v(outn) - v(vcm)
 Rclosep closep vgp 1G noisy=0
 Rclosen closen vgn 1G noisy=0
-Bcharge charge 0 V = v(xcore.xcmfb.reference) + (v(outp) + v(outn))/2 - v(vcm)
-Rcharge charge cmfb 1meg noisy=0
+* The load-gate closure is 1 Mohm for the leakage at ff, 100 C, as in the loop bench.
+Bdiode diode 0 V = (v(xcore.firstp) + v(xcore.firstn))/2
+Rdiode diode loadgate 1meg noisy=0
+Bchargep chargep 0 V = v(xcore.reference) + (v(outp) + v(outn))/2 - v(vcm) + (v(pgatep) - v(pgaten))/2
+Bchargen chargen 0 V = v(xcore.reference) + (v(outp) + v(outn))/2 - v(vcm) - (v(pgatep) - v(pgaten))/2
+Rchargep chargep pgatep 10meg noisy=0
+Rchargen chargen pgaten 10meg noisy=0
+
+* STARTING POINT
+* The operating point is sought from the hold point. Without it, one extraction at fast_cold
+* fell back to a transient that settled with the outputs 295 mV above VCM.
+.nodeset v(outp)={cm} v(outn)={cm} v(vgp)={vdd/4} v(vgn)={vdd/4}
 
 * TEMPERATURE
 Btemp celsius 0 V = temper
@@ -68,7 +81,7 @@ echo "common_mv = $&common_mv"
 let differential = abs(v(outp) - v(outn))
 let kelvin = v(celsius) + 273.15
 set kelvin = "$&kelvin"
-print v(outp) v(outn) v(vcm) v(cmfb) v(xcore.xcmfb.reference) v(vgp) v(vgn) v(vtop)
+print v(outp) v(outn) v(vcm) v(pgatep) v(pgaten) v(xcore.reference) v(vgp) v(vgn) v(vtop)
 if common_error > 5m
   echo "Error: the outputs sit more than 5 mV from VCM, so .noise would linearise the wrong point"
   quit
@@ -96,25 +109,24 @@ setplot noise2
 let ota_uv = onoise_total * 1e6
 
 * NOISE SPLIT
-* Sums in squares of the per-device parts that the summary keeps, with the neutralising devices
-* counted with the pair. The extracted core has numbered devices, so the split runs only on the
+* Sums in squares of the per-device parts that the summary keeps. The extracted core has numbered devices, so the split runs only on the
 * schematic (signoff sim ... noise --schematic --at noise_split=1), and a missing device there
 * stops the run.
 if split > 0.5
   let pair_sq = 0
-  foreach device xcore.xota.xminp.nsg13_lv_pmos xcore.xota.xminn.nsg13_lv_pmos xcore.xota.xmneutp.nsg13_lv_pmos xcore.xota.xmneutn.nsg13_lv_pmos
+  foreach device xcore.xota.xminp.nsg13_lv_pmos xcore.xota.xminn.nsg13_lv_pmos
     foreach part idid ididedge flicker igig igs igd ibs ibd rgate
       let pair_sq = pair_sq + onoise_total_n.$device[]_$part ^ 2
     end
   end
   let second_stage_sq = 0
-  foreach device xcore.xota.xmdrivep.nsg13_lv_nmos xcore.xota.xmdriven.nsg13_lv_nmos xcore.xota.xmsourcep.nsg13_lv_pmos xcore.xota.xmsourcen.nsg13_lv_pmos
+  foreach device xcore.xota.xmdrivep.nsg13_lv_nmos xcore.xota.xmdriven.nsg13_lv_nmos xcore.xota.xmpushp.nsg13_lv_pmos xcore.xota.xmpushn.nsg13_lv_pmos
     foreach part idid ididedge flicker igig igs igd ibs ibd rgate
       let second_stage_sq = second_stage_sq + onoise_total_n.$device[]_$part ^ 2
     end
   end
   let loads_sq = 0
-  foreach device xcore.xota.xmloadp.nsg13_lv_nmos xcore.xota.xmloadn.nsg13_lv_nmos xcore.xota.xmloaddiode.nsg13_lv_nmos xcore.xota.xmsensep.nsg13_lv_nmos xcore.xota.xmsensen.nsg13_lv_nmos xcore.xota.xmsensediode.nsg13_lv_pmos xcore.xota.xmsensemirror.nsg13_lv_pmos xcore.xota.xmcrossp.nsg13_lv_nmos xcore.xota.xmcrossn.nsg13_lv_nmos
+  foreach device xcore.xota.xmloadp.nsg13_lv_nmos xcore.xota.xmloadn.nsg13_lv_nmos xcore.xota.xmcrossp.nsg13_lv_nmos xcore.xota.xmcrossn.nsg13_lv_nmos
     foreach part idid ididedge flicker igig igs igd ibs ibd rgate
       let loads_sq = loads_sq + onoise_total_n.$device[]_$part ^ 2
     end
@@ -126,16 +138,19 @@ if split > 0.5
     end
   end
   let null_sq = 0
-  let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzp.nr1_body thermal noise" ^ 2
-  let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzp.nr1_body 1/f noise" ^ 2
-  let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzp.nr1_end 1 resistance thermal noise" ^ 2
-  let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzp.nr1_end 2 resistance thermal noise" ^ 2
-  let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzn.nr1_body thermal noise" ^ 2
-  let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzn.nr1_body 1/f noise" ^ 2
-  let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzn.nr1_end 1 resistance thermal noise" ^ 2
-  let null_sq = null_sq + "onoise_total_n.xcore.xota.xrzn.nr1_end 2 resistance thermal noise" ^ 2
+  foreach resistor xrnullp xrslowp xrnulln xrslown
+    let null_sq = null_sq + "onoise_total_n.xcore.xota.$resistor.nr1_body thermal noise" ^ 2
+    let null_sq = null_sq + "onoise_total_n.xcore.xota.$resistor.nr1_body 1/f noise" ^ 2
+    let null_sq = null_sq + "onoise_total_n.xcore.xota.$resistor.nr1_end 1 resistance thermal noise" ^ 2
+    let null_sq = null_sq + "onoise_total_n.xcore.xota.$resistor.nr1_end 2 resistance thermal noise" ^ 2
+  end
+  foreach device xcore.xota.xfastp.xmn.nsg13_lv_nmos xcore.xota.xfastp.xmp.nsg13_lv_pmos xcore.xota.xfastn.xmn.nsg13_lv_nmos xcore.xota.xfastn.xmp.nsg13_lv_pmos
+    foreach part idid ididedge flicker igig igs igd ibs ibd rgate
+      let null_sq = null_sq + onoise_total_n.$device[]_$part ^ 2
+    end
+  end
   let flicker_sq = 0
-  foreach device xcore.xota.xminp.nsg13_lv_pmos xcore.xota.xminn.nsg13_lv_pmos xcore.xota.xmloadp.nsg13_lv_nmos xcore.xota.xmloadn.nsg13_lv_nmos xcore.xota.xmdrivep.nsg13_lv_nmos xcore.xota.xmdriven.nsg13_lv_nmos xcore.xota.xmsourcep.nsg13_lv_pmos xcore.xota.xmsourcen.nsg13_lv_pmos
+  foreach device xcore.xota.xminp.nsg13_lv_pmos xcore.xota.xminn.nsg13_lv_pmos xcore.xota.xmloadp.nsg13_lv_nmos xcore.xota.xmloadn.nsg13_lv_nmos xcore.xota.xmdrivep.nsg13_lv_nmos xcore.xota.xmdriven.nsg13_lv_nmos xcore.xota.xmpushp.nsg13_lv_pmos xcore.xota.xmpushn.nsg13_lv_pmos
     let flicker_sq = flicker_sq + onoise_total_n.$device[]_flicker ^ 2
   end
   let other_sq = onoise_total^2 - pair_sq - second_stage_sq - loads_sq - switches_sq - null_sq
@@ -163,8 +178,8 @@ end
 
 * SAMPLED KT/C
 * 2kT(Cs + Cp)/Cs^2 for the two sides, with Cs = 1 pF and Cp = 0.395 pF at each virtual
-* ground: trim array 0.25 pF, amplifier input 90 fF (input pair and neutralising device),
-* bottom-plate switch and wiring.
+* ground: trim array 0.25 pF, amplifier input, bottom-plate switch and wiring. The figure is that
+* of the amplifier with neutralising devices, which added to the input, so it is kept as a bound.
 let sampled = sqrt(2 * 1.380649e-23 * $kelvin * 1.395e-12 / 1e-24)
 let sampled_uv = sampled * 1e6
 let total_uv = sqrt(ota_uv^2 + sampled_uv^2)

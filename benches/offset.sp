@@ -4,10 +4,10 @@ offset: held output with the inputs shorted, before and after the trim search
 .param cm={vdd/2}
 
 * SOLVER
-* This deck runs at reltol 3e-3. Over the 32 runs every code was the same as at 1e-3 and every
-* figure within 1.3 uV, in about 60% of the time (1e-3 had taken 92 CPU-s against 197 at 1e-4
-* at fast_cold, sample 6).
-.options reltol=3e-3
+* This deck runs at reltol 1e-3, which took 92 CPU-s against 197 at 1e-4 at fast_cold, sample 6.
+* At 3e-3 sample 14 of sixteen stopped on "timestep too small" at slow_hot. make offset-samples
+* runs sixteen samples at every corner.
+.options reltol=1e-3
 
 * SUPPLY STEPS
 * A part trimmed at 1.2 V is then held at 1.08 V and at 1.32 V, three conversions each, so the
@@ -51,8 +51,11 @@ Adac [d_done d_busy d_cmp_en d_swap d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] [done busy cm
 XCdone done 0 cparasitic c=5f
 XCbusy busy 0 cparasitic c=5f
 
+* RATE
+Vrate rate 0 0
+
 * SAMPLER AND LOAD
-Xsampler vdd 0 inp inn outp outn clk ibias trim5 trim4 trim3 trim2 trim1 trim0 swap cmp_en cmp sampler
+Xsampler vdd 0 inp inn outp outn clk ibias rate trim5 trim4 trim3 trim2 trim1 trim0 swap cmp_en cmp sampler
 XCloadp outp 0 cap_cmim w=25.8u l=25.8u
 XCloadn outn 0 cap_cmim w=25.8u l=25.8u
 XCcmp cmp 0 cparasitic c=20f

@@ -1,11 +1,11 @@
 ringdown: phase margin of the hold loop from the step response to a charge packet at the virtual grounds
 .include cells/core.spice
-.param cm={vdd/2}
+.param cm={vdd/2} fast=0
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 2u
-Xbias vdd 0 ibias ibp ibn vtop vcm vtrh vbcm bias
+Xbias vdd 0 ibias ibp ibn vtop vcm vtrh bias
 
 * STATIC HOLD
 Vphi1 phi1 0 0
@@ -15,6 +15,9 @@ Vphi1eb phi1eb 0 {vdd}
 Vphi2 phi2 0 {vdd}
 Vphi2b phi2b 0 0
 Vstrobe strobe 0 0
+
+* RATE
+Vrate rate 0 {fast*vdd}
 
 * INPUT
 Vin in_source 0 {cm}
@@ -28,23 +31,33 @@ Ikickp 0 vgp PULSE(0 2u 200n 0.5n 0.5n 4.5n 10u)
 Ikickn vgn 0 PULSE(0 2u 200n 0.5n 0.5n 4.5n 10u)
 
 * CORE WITH ITS LOADS
-Xcore vdd 0 inp inn outp outn outp outn vgp vgn vtop vcm vbcm cmfb phi1 phi1b phi1e phi1eb phi2 phi2b ibp core
+Xcore vdd 0 inp inn outp outn outp outn vgp vgn vtop vcm rate loadgate pgatep pgaten phi1 phi1b phi1e phi1eb phi2 phi2b ibp core
 Xtrim vdd 0 vgp vgn phi2 0 0 0 0 0 0 vtrh trimdac
 Xcomparator vdd 0 outp outn 0 strobe 0 cmp comparator
 XCloadp outp 0 cap_cmim w=25.8u l=25.8u
 XCloadn outn 0 cap_cmim w=25.8u l=25.8u
 
 * DC CLOSURE
-* As in the loop bench: each virtual ground sits at VTOP with its output at VCM. 100 Gohm does
-* not act within the 2 us run.
+* As in the loop bench: each virtual ground sits at VTOP with its output at VCM, and the load and
+* PMOS output gates rest where the track leaves them. 100 Gohm does not act within the 2 us run.
 Bgrounds grounds 0 V = v(vtop) + 1e4 * (v(vtop) - (v(vgp) + v(vgn))/2)
 Bclosep closep 0 V = v(grounds) + v(outp) - v(vcm)
 Bclosen closen 0 V = v(grounds) + v(outn) - v(vcm)
 Rclosep closep vgp 100G noisy=0
 Rclosen closen vgn 100G noisy=0
-Bcharge charge 0 V = v(xcore.xcmfb.reference) + (v(outp) + v(outn))/2 - v(vcm)
-Rcharge charge cmfb 1meg noisy=0
+* The load-gate closure is 1 Mohm for the leakage at ff, 100 C, as in the loop bench.
+Bdiode diode 0 V = (v(xcore.firstp) + v(xcore.firstn))/2
+Rdiode diode loadgate 1meg noisy=0
+Bchargep chargep 0 V = v(xcore.reference) + (v(outp) + v(outn))/2 - v(vcm) + (v(pgatep) - v(pgaten))/2
+Bchargen chargen 0 V = v(xcore.reference) + (v(outp) + v(outn))/2 - v(vcm) - (v(pgatep) - v(pgaten))/2
+Rchargep chargep pgatep 10meg noisy=0
+Rchargen chargen pgaten 10meg noisy=0
 .options rshunt=1e12
+
+* STARTING POINT
+* The operating point is sought from the hold point. Without it, one extraction at fast_cold
+* fell back to a transient that settled with the outputs 295 mV above VCM.
+.nodeset v(outp)={cm} v(outn)={cm} v(vgp)={vdd/4} v(vgn)={vdd/4}
 
 .control
 set num_threads=1

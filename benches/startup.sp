@@ -3,9 +3,10 @@ startup: from a 1 us supply ramp with empty capacitors to a settled held output
 .include cells/sampler.spice
 
 * SOLVER
-* This deck runs at reltol 1e-3. It read the same start-up times as at 1e-4 (6.98 us at typical,
-* 7.98 us at slow_hot) in about 60% of the time.
-.options reltol=1e-3
+* This deck runs at reltol 3e-4. At 1e-3 it had read the same start-up times as at 1e-4 on the
+* first amplifier, but with the two-rate amplifier it stopped at slow_cold on "timestep too small"
+* at the first hold after the ramp.
+.options reltol=3e-4
 
 * SUPPLY AND BIAS
 * Every node starts at 0 V (uic). The bias current follows the supply.
@@ -35,8 +36,11 @@ Vtrim0 trim0 0 0
 Vswap swap 0 0
 Vcmpen cmp_en 0 0
 
+* RATE
+Vrate rate 0 0
+
 * SAMPLER AND LOAD
-Xsampler vdd 0 inp inn outp outn clk ibias trim5 trim4 trim3 trim2 trim1 trim0 swap cmp_en cmp sampler
+Xsampler vdd 0 inp inn outp outn clk ibias rate trim5 trim4 trim3 trim2 trim1 trim0 swap cmp_en cmp sampler
 XCloadp outp 0 cap_cmim w=25.8u l=25.8u
 XCloadn outn 0 cap_cmim w=25.8u l=25.8u
 XCcmp cmp 0 cparasitic c=20f

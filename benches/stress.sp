@@ -38,17 +38,33 @@ Adac [d_done d_busy d_cmp_en d_swap d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] [done busy cm
 XCdone done 0 cparasitic c=5f
 XCbusy busy 0 cparasitic c=5f
 
+* RATE
+Vrate rate 0 0
+
 * SAMPLER AND LOAD
-Xsampler vdd 0 inp inn outp outn clk ibias trim5 trim4 trim3 trim2 trim1 trim0 swap cmp_en cmp sampler
+Xsampler vdd 0 inp inn outp outn clk ibias rate trim5 trim4 trim3 trim2 trim1 trim0 swap cmp_en cmp sampler
 XCloadp outp 0 cap_cmim w=25.8u l=25.8u
 XCloadn outn 0 cap_cmim w=25.8u l=25.8u
 XCcmp cmp 0 cparasitic c=20f
 
+* STEPS
+* Steps of 5 ns can step over the half-nanosecond peak on the gate pull-down's cascode when an
+* input switch turns off. With fine=1 the deck stops at 1.6 us, in steps of at most 20 ps, and
+* keeps the 150 ns around the turn-off at 1.5 us with the input near the top of its range.
+.param fine=0
+.csparam fine={fine}
+
 .control
 set num_threads=1
 set filetype=binary
-tran 5n 19u 0 5n uic
-write stress.raw
-echo "simulated_us = 19"
+if fine > 0
+  tran 5n 1.6u 1.45u 20p uic
+  write stress.raw
+  echo "simulated_us = 1.6"
+else
+  tran 5n 19u 0 5n uic
+  write stress.raw
+  echo "simulated_us = 19"
+end
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt bias vdd vss ibias ibp ibn vtop vcm vtrh vbcm
+.subckt bias vdd vss ibias ibp ibn vtop vcm vtrh
 
 * INPUT DIODE
 * The pin reaches the diode through 10 kohm, so pad and wiring capacitance stay off the mirror gates.
@@ -6,14 +6,9 @@ XRin ibias ibn vss rhigh w=0.5u l=3u
 XMdiode ibn ibn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PMOS REFERENCE FOR THE OTA
-* 2 uA into a 2u/1u PMOS diode, the unit that the OTA tail and second-stage sources mirror.
+* 2 uA into a 2u/1u PMOS diode, the unit that the OTA tail mirrors.
 XMmirror ibp ibn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMpdiode ibp ibp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* CMFB REFERENCE
-* A low-pass copy of the input diode gate. The refresh switches kick this node every cycle.
-XRcm ibn vbcm vss rhigh w=0.5u l=30u
-XCcm vbcm vss cap_cmim w=12u l=12u
 
 * LADDER
 * Eight equal segments of about 43 kohm, 3.5 uA at 1.2 V, so VTOP and VCM are exact fractions of VDD.

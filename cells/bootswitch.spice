@@ -41,8 +41,10 @@ XMtrack control boost bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.
 
 * GATE PULL-DOWN
 * Cascoded by a VDD-gated device. It is enabled only after the delayed phase has fallen, so it
-* never sees the boosted gate on its drain.
-XMcascode boost vdd pull vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* never sees the boosted gate on its drain. The cascode is twice the pull-down, so it empties the
+* gate as fast as the pull-down drags its source: at 1 um its drain-source peaked at 1.42 V for
+* half a nanosecond at fast_cold with the input at the top of its range.
+XMcascode boost vdd pull vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMpulldown pull enable vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * DELAY AND ENABLE

@@ -1,4 +1,4 @@
-.subckt core vdd vss inp inn outp outn fbp fbn vgp vgn vtop vcm vbcm cmfb phi1 phi1b phi1e phi1eb phi2 phi2b ibp
+.subckt core vdd vss inp inn outp outn fbp fbn vgp vgn vtop vcm rate loadgate pgatep pgaten phi1 phi1b phi1e phi1eb phi2 phi2b ibp
 
 * INPUT SWITCHES
 Xswitchp vdd vss inp leftp phi1 phi1b bootswitch
@@ -30,12 +30,24 @@ XCn8 vgn leftn cap_cmim w=9.1u l=9.1u
 XMbottomp vgp phi1e vtop vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMbottomn vgn phi1e vtop vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* FEEDBACK SWITCHES AND OUTPUT SHORT
+* FEEDBACK SWITCHES
 Xfeedbackp vdd vss leftp fbp phi2 phi2b passgate
 Xfeedbackn vdd vss leftn fbn phi2 phi2b passgate
-Xshort vdd vss outp outn phi1 phi1b passgate
+
+* TRACK RESET
+* Both stages are shorted in track and the loads are diode-connected, so every hold starts from
+* the same state. With the diode ties alone, the first stage still held 4.5 mV of the previous
+* sample at the end of a 2 MS/s track at slow_cold, hence the direct short. The first stage sits
+* near 0.34 V, so its switches are NMOS only. Pass gates there kicked loadgate up by 4.5 mV at
+* each hold through their wells' step to VDD, and the output common mode drifted 65 mV in hold.
+* The diode ties charge about 1 pF, so 1 um is enough.
+Xshortout1 vdd vss outp outn phi1 phi1b shortgate
+Xshortout2 vdd vss outp outn phi1 phi1b shortgate
+XMshortfirst firstp phi1 firstn vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.7u pd=10.7u
+XMdiodep firstp phi1 loadgate vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdioden firstn phi1 loadgate vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * AMPLIFIER
-Xota vdd vss vgn vgp outp outn cmfb ibp ota
-Xcmfb vdd vss outp outn cmfb vcm vbcm phi1 phi1b phi2 phi2b cmfb
+Xota vdd vss vgn vgp outp outn firstp firstn loadgate pgatep pgaten reference ibp rate ota
+Xcmfb vdd vss outp outn pgatep pgaten vcm reference phi1 phi1b phi2 phi2b cmfb
 .ends

@@ -31,7 +31,12 @@ Pins
      - 1 MHz, 50 % duty. High is hold, low is track. The sample is taken at the rising edge
    * - ibias
      - current in
-     - 2 uA into the pin from a source at or above 0.5 V
+     - 2 uA into the pin from a source at or above 0.5 V, at both rates
+   * - rate
+     - digital in
+     - low for 1 MS/s, high for 2 MS/s. Switches the second half of the amplifier's tail and
+       its null resistor. Every bench holds it static, and a change while converting is not
+       characterised
    * - trim[5:0]
      - digital in
      - trim code in sign and magnitude. trim[5] set is negative, trim[4:0] is the magnitude

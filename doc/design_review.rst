@@ -311,3 +311,174 @@ drawn, at the end of the work on the drawn core.
      - None yet. The function bench measures the held error directly, and no figure is taken
        from ``gain_error_mv``. Listed in ``signoff/pending``.
      - ``function`` at every corner.
+
+Review of the drawn core
+------------------------
+
+The drawn core of the first amplifier was read with its extracted benches, at both rates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - held by
+   * - V11
+     - The track does not reset the amplifier. After a full-scale hold the output short leaves
+       +83 mV differential for the whole track at slow_cold, at both rates, and the first stage
+       sits at -0.27 to -0.39 V differential, pushed there through Cc when the short collapses
+       the outputs. At 2 MS/s the -0.55 V hold that follows a +0.55 V one is 54.4 mV short
+       225 ns in, against 4.4 mV after a -0.05 V hold.
+     - high
+     - The two-rate amplifier (``doc/amplifier.rst``). Both stages are shorted in track, the
+       first-stage loads are diode-connected, and the output shorts conduct at mid-supply at
+       slow_cold (N1).
+     - ``track_reset_2ms`` at every corner on the extraction, from the settling_2ms deck.
+   * - V12
+     - The offset deck at reltol 3e-3 stops on "timestep too small" at 17.0 us for sample 14 of
+       sixteen at slow_hot. At 1e-3 the same sample trims to 0.649 mV. CI runs eight samples, so
+       a change of the circuit can fail CI on a solver step.
+     - medium
+     - reltol 1e-3 in the offset deck. ``make offset-samples`` runs sixteen samples at every
+       corner on the extraction.
+     - ``doc/offset_samples.rst``.
+   * - V13
+     - The loop bench prints a feedback factor of 1.16 to 1.95 where the capacitor ratio gives
+       about 0.7, and a gain error half the held one (A3).
+     - low
+     - Neither figure is printed. The function bench measures the held error.
+     - ``function`` and ``function_2ms`` at every corner.
+
+Review of the two-rate plan
+---------------------------
+
+The plan for 2 MS/s (the section "Two rates" of the architecture) was read before the amplifier
+was designed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - held by
+   * - F1
+     - The first budget asked 12 V/us at 2 MS/s. In a Miller amplifier the differential slew is
+       at most Itail/Cc whatever the output stage, so 12 V/us needs a 49 uA tail and about 137 to
+       155 uW against 140.
+     - high
+     - Slew taken from the settling row: 8 V/us and 8 MHz at 2 MS/s, 4 V/us and 3.5 MHz at
+       1 MS/s. Tails of 16 to 20 uA a half.
+     - ``settling`` and ``settling_2ms`` at every corner, ``power``, ``power_stretch`` and
+       ``power_2ms``.
+   * - F2
+     - At 60 degrees of margin the error decays more slowly than the budget assumed, and an
+       8 kohm feedback switch into 0.36 pF is a 55 MHz pole against a 15 MHz crossover.
+     - medium
+     - At least 70 degrees at the slow corners, by design. The switch pole stays above five
+       times the crossover, which is at most 13.3 MHz (fast_cold, 2 MS/s).
+     - ``phase_margin`` and ``phase_margin_2ms``, the ring-down rows, and the loop bench at
+       fast_hot_low (``doc/crossings.rst``).
+   * - F3
+     - A rate set through the bias pin moves the trim step with it, so a part trimmed at 1 MS/s
+       is 31 mV off at 2 MS/s.
+     - high
+     - The bias input stays 2 uA. The ``rate`` pin switches the second half of the amplifier's
+       tail and the null segment only.
+     - The offset row after a search at 2 MS/s is not built yet and is listed in
+       ``signoff/pending`` as ``offset_2ms``.
+   * - F4
+     - A class-AB stage's PMOS gates carry signal, so the SC CMFB cannot drive them through a
+       first-stage control point without a positive loop. Sensing the first-stage common mode
+       by driver current holds the drivers' sum, and the falling side slews at about 2.2 V/us.
+     - high
+     - The PMOS gates are AC-coupled from the first stage, each with its own SC CMFB half. The
+       first-stage common mode is set by voltage through the diode-connected loads in track and
+       held by capacitors to the load gates in hold (N2).
+     - ``cm_phase_margin`` and ``cm_phase_margin_2ms``, ``startup``, the settling rows.
+   * - F5
+     - Noise bounds the capacitors. Without the 3.5 pF output capacitors the estimate is
+       201 uV, and Cc of 3.0 pF gives 184 uV.
+     - medium
+     - Cc stays 4.1 pF and the outputs keep 3.5 pF.
+     - ``noise`` and ``noise_2ms`` at typical and slow_hot, 100 C, and the noise bench at
+       fast_hot_low (``doc/crossings.rst``).
+
+Review of the two-rate amplifier
+--------------------------------
+
+The amplifier note (``doc/amplifier.rst``) was read by a reviewer who had only the specification
+and the note, with small runs of its own on a first netlist, before the core was drawn. N1 to N5
+are its findings. N6 to N8 were found by the runs that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - held by
+   * - N1
+     - With the first stage reset only through the diode ties, the end of a 2 MS/s track at
+       slow_cold still held 4 to 6 mV of the previous full-scale hold.
+     - high
+     - A direct first-stage short and two output shorts in parallel. The output shorts are
+       twice the pass gate, because at mid-supply at slow_cold two pass gates left 0.82 mV.
+     - ``track_reset_2ms`` at every corner.
+   * - N2
+     - The 1 pF load-gate capacitor holds the load current, not the first-stage common mode,
+       which drifted by 47 mV/us at slow_cold in hold.
+     - high
+     - Capacitors of about 0.26 pF from each first-stage output to the load gates, so the loads
+       pull the common mode back.
+     - ``settling``, ``settling_2ms`` and ``function_2ms`` at every corner.
+   * - N3
+     - The rhigh null moves 32% over the corners, and at slow_cold it puts the zero where the
+       2 MS/s settling tail misses.
+     - high
+     - An rppd null, which moves about 10%, in two segments, the second shorted at 2 MS/s. The
+       segment was chosen from settling_2ms at slow_hot and slow_cold.
+     - ``settling_2ms`` at every corner.
+   * - N4
+     - Cc reaches 4.47 pF at the slow corners, so the differential slew is 3.9 and 7.8 V/us and
+       the 2 MS/s crossover 7.2 to 7.8 MHz at slow_hot, below the budget.
+     - medium
+     - None in the circuit. The settling rows are met at every corner, and the slew stays on
+       ``signoff/pending`` as ``amplifier_slew``.
+     - ``settling`` and ``settling_2ms``.
+   * - N5
+     - The note's power leaves out the replica and the drivers' share at the corners. With a
+       driver ratio of 1.5 the 2 MS/s supply reached 152 uW.
+     - medium
+     - Drivers at 1.125 times the loads, replica at a tenth of one output side.
+     - ``power``, ``power_stretch`` and ``power_2ms``.
+   * - N6
+     - With 50 fF refresh capacitors the outputs stayed at the rail for 10 us after the supply
+       ramp at fast_cold. 150 fF moves the gates faster but takes more of the coupled signal,
+       and 2 MS/s settling read 0.37 mV at slow_hot.
+     - medium
+     - Refresh capacitors of 150 fF and coupling capacitors of 1.2 pF.
+     - ``startup``, ``settling_2ms`` at every corner.
+   * - N7
+     - When the output short closes across a held output, the well of its PMOS followed one
+       side, and the other side's junction reached 0.36 to 0.39 V of forward bias at fast_cold.
+     - high
+     - The output shorts' wells go to the higher of the two outputs through a cross-coupled
+       pair (``cells/shortgate.spice``).
+     - ``forward_bias`` and ``forward_bias_square`` at every corner.
+   * - N8
+     - Pass gates on the first stage (its short and the diode ties) lifted ``loadgate`` by
+       4.5 mV at each hold start, when their wells stepped to VDD. The first-stage common mode
+       then relaxed for microseconds, and the output common mode drifted by 65 mV in a 2 us hold
+       on the schematic and 126 mV on the extraction, where the settling bench read 0.30 to
+       0.55 mV at 1 MS/s.
+     - high
+     - The first stage sits near 0.34 V, so its short and diode ties are NMOS only.
+     - ``settling`` and ``function`` at every corner on the extraction.

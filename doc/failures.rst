@@ -582,3 +582,129 @@ for most of the hold before the strobe. The bench now changes its inputs and swa
 strobe ends, 37 ns ahead of the next, and reads no error at the four corners and the four
 crossings. The decision time for 0.1 mV now reads 3.42 ns at slow_cold, against 3.62 ns when the
 input had not settled.
+
+First-stage common mode in hold
+-------------------------------
+On the first netlist of the two-rate amplifier the load gates held only their own charge in
+hold, so nothing held the first-stage common mode, and it drifted by 47 mV/us at slow_cold
+(review finding N2). Capacitors of about 0.26 pF from each first-stage output to ``loadgate``
+now move the load gates with the common mode, and the loads pull it back.
+
+Null resistor over the corners
+------------------------------
+The rhigh null of the first amplifier moves by 32% over the corners, and at slow_cold the 2 MS/s
+settling tail missed with it (N3). The null is now rppd, which moves by about 10%, with a 10 um
+segment shorted at 2 MS/s.
+
+Power at both rates
+-------------------
+With the drivers at 1.5 times the loads, the supply at 2 MS/s was 152 uW at typical against
+140 uW. At 1.25 times, with the replica at a tenth of one output side, ``power_2ms`` read
+136.3 uW and ``power`` 78.7 uW on the schematic. Once the first stage held its common mode in
+hold (below), the drivers stayed at their track current through the hold, and the 1 MS/s
+supply rose to 80.4 uW against the 80 uW of ``power_stretch``. At 1.125 times, with the
+replica's fingers at 1.8 um to match, the schematic reads 76.5 and 131.5 uW.
+
+Outputs at the rail after the supply ramp
+-----------------------------------------
+With 50 fF refresh capacitors the PMOS gates took about 10 us after the supply ramp to leave
+the region where the outputs sit at the rail, at fast_cold, and the forward-bias rows read the
+junctions of that state. 150 fF moves a larger share of the gate error each conversion.
+
+The larger refresh capacitors take more of the signal that the coupling capacitors carry to
+the PMOS gates. With 0.68 pF of coupling, ``settling_2ms`` on the schematic read as below for
+the length of the null segment that stays in at 2 MS/s, and no length met both slow corners
+with margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - coupling, segment
+     - slow_hot
+     - slow_cold
+   * - 0.68 pF, 8 um
+     - 0.37 mV
+     - 0.28 mV
+   * - 0.68 pF, 10 um
+     - 0.21 mV
+     - 0.033 mV
+   * - 0.68 pF, 12 um
+     - 0.065 mV
+     - 0.46 mV
+   * - 1.2 pF, 8 um
+     - 0.10 mV
+     - 0.20 mV
+   * - 1.2 pF, 9 um
+     - 0.12 mV
+     - 0.087 mV
+   * - 1.2 pF, 10 um
+     - 0.16 mV
+     - 0.11 mV
+
+The coupling capacitors are 1.2 pF (28 um square) and the segment 9 um.
+
+Forward bias at the output short
+--------------------------------
+When the output short closes across a held output, a well that followed one side of the pass
+gate left the other side's p+ junction 356 to 385 mV forward at fast_cold on the schematic,
+against 300 mV (N7). A slower well switch (1 um long) still read 312 to 342 mV. The output
+shorts are now ``shortgate`` cells, whose well is taken to the higher of the two outputs by a
+cross-coupled pair while the gate conducts. The stress bench then read 253 mV.
+
+Track residue at mid-supply
+---------------------------
+With two ``shortgate`` cells of the pass gate's size, the output still held 0.82 mV of a
++0.55 V hold at the end of a 2 MS/s track at slow_cold. The outputs rest near 0.53 V there,
+where both devices of a pass gate are near threshold at 1.08 V, and the short's time constant
+with about 9 pF on each output was 46 ns. At twice the size the residue is 0.13 to 0.22 mV.
+A pass gate between the two PMOS gates in track was tried as well, and changed the residue by
+less than 0.03 mV, so it was not kept.
+
+Cascode peak at the input switch's turn-off
+-------------------------------------------
+The stress deck at fast_cold read 104 mV of overstress after the amplifier changed, where it had
+read 68 mV. The bootswitch had not changed. The peak is on the gate pull-down's cascode, which
+sees the boosted gate on its drain while the pull-down drags its source to ground, for about
+half a nanosecond at each turn-off with the input near the top of its range. Steps of 5 ns
+sample it by chance. Rerun with steps of at most 10 ps through the first 2.1 us, the same deck
+read 1.42 V across the 1 um cascode at 1.502 us. With the cascode at 2 um it reads 1.30 V, and
+turn-off is 0.4 ns faster. A weaker pull-down (0.5u/0.26u) read 1.32 V and slowed turn-off by
+1.6 ns. The stress bench now also runs through that turn-off in steps of at most 20 ps
+(``overstress_turnoff``).
+
+Loop margin read past 360 degrees
+---------------------------------
+The loop bench on the first extraction of the two-rate core printed a phase margin of 429
+degrees. The phase is unwrapped from the lowest frequency, and it had crossed 180 degrees once
+below crossover. The crossing phase is now taken into (-360, 0] as a lag before the margin is
+formed, in the loop and cmloop benches.
+
+Output common mode drifting in hold
+-----------------------------------
+On the first extraction of the two-rate core the settling bench read 0.30 to 0.55 mV at 1 MS/s
+against 0.3 mV, and the function error 2.15 mV at fast_cold. The differential output settled
+within 0.5 mV in 450 ns and then crept by about 0.46 mV over the rest of the 2 us hold at
+typical, while the output common mode rose from 0.526 to 0.652 V. On the schematic it rose by
+65 mV, with no creep. The first-stage short and the diode ties were pass gates, and at each hold
+start their wells stepped from the signal to VDD and lifted ``loadgate`` by 4.5 mV. The loads
+then pulled the first-stage common mode down, which the drivers and the coupled PMOS gates both
+turn into a rise of the outputs, and it relaxed over microseconds. The first stage sits near
+0.34 V, where the PMOS half of a pass gate never conducts, so these switches are now NMOS only.
+On the schematic the output common mode then moves by less than 1 mV in the hold. Twice the
+first-stage sense capacitors had only cut the drift to 42 mV, and four times the CMFB sense
+capacitors to 16 mV with the common mode 33 mV above VCM.
+
+Operating point at fast_hot_low
+-------------------------------
+The loop and noise benches stopped at ff, 1.08 V, 100 C, because the outputs sat 33 mV above
+VCM. The load-gate closure of 10 Mohm carried about 4 nA of leakage, which held ``loadgate``
+39 mV above the first-stage common mode, and the replica then set the PMOS gates for the wrong
+driver current. In the circuit each track resets ``loadgate``. The closure is now 1 Mohm in the
+loop, cmloop, noise and ring-down benches, and the margins at the four corners moved by at most
+5 degrees on the schematic.
+
+Start-up deck at slow_cold
+--------------------------
+With the NMOS-only first-stage switches the start-up deck at reltol 1e-3 stopped at slow_cold
+on "timestep too small" at 1.50 us, at the first hold after the ramp, where the earlier netlist
+had run. It runs at 3e-4, which reads 7.98 us there.

@@ -1,23 +1,26 @@
 # OTA AND CMFB SIZES
 # device {type total_w l fingers}, in um, as in cells/ota.spice and cells/cmfb.spice
 array set size {
-    ota.tail         {p 20   1    10}
-    ota.input        {p 32   0.5  8}
-    ota.neutral      {p 16   0.5  4}
-    ota.load         {n 8    4    8}
-    ota.sense        {n 0.9  2    1}
-    ota.sensemirror  {p 2    1    1}
-    ota.loaddiode    {n 2    4    2}
+    ota.rateinvn     {n 0.3  0.13 1}
+    ota.rateinvp     {p 0.6  0.13 1}
+    ota.rateswitch   {p 0.5  0.13 1}
+    ota.tail         {p 16   1    8}
+    ota.input        {p 48   0.35 12}
+    ota.load         {n 8    2    4}
+    ota.sense        {c 13   13}
     ota.cross        {n 0.5  8    1}
-    ota.drive        {n 14.4 2    16}
-    ota.source       {p 20   2    10}
+    ota.drive        {n 9    2    5}
+    ota.push         {p 20   1    10}
+    ota.couple       {c 28   28}
+    ota.replica      {n 1.8  2    1}
+    ota.replicadiode {p 2    1    1}
+    ota.reference    {c 26   26}
     ota.out          {c 48   48}
     ota.cc           {c 52   52}
-    ota.rz           {r 0.5  2.75}
-    cmfb.reference   {n 2    1    1}
-    cmfb.diode       {p 2.02 2    1}
-    cmfb.sense       {c 8.1  8.1}
-    cmfb.refresh     {c 7.95 7.95}
+    ota.null         {r 0.5  9}
+    ota.slow         {r 0.5  10}
+    cmfb.sense       {c 5.6  5.6}
+    cmfb.refresh     {c 9.8  9.8}
     cmfb.switchn     {n 0.3  0.13 1}
     cmfb.switchp     {p 0.6  0.13 1}
 }
@@ -221,7 +224,7 @@ proc sized_pair {key instance nets_a nets_b} {
 
 proc res {instance w l nets} {
     lassign $nets end1 end2 body
-    set cell [make_cell rhigh [list w $w l $l bar 0 guard 1]]
+    set cell [make_cell rppd [list w $w l $l bar 0 guard 1]]
     set labels [cell_labels $cell]
     lassign [cellname list property $cell FIXED_BBOX] rx1 ry1 rx2 ry2
     lassign [dict get $labels R1] x1 y1
@@ -483,7 +486,7 @@ proc nearest_first {nets} {
     set near {}
     set far {}
     foreach net $nets {
-        if {[regexp {/(boost|top|bottom|control)$|^ota/(first|zero)} $net]} { lappend near $net } else { lappend far $net }
+        if {[regexp {/(boost|top|bottom|control)$|^first[pn]$|^ota/(zero|null)[pn]$} $net]} { lappend near $net } else { lappend far $net }
     }
     return [concat $near $far]
 }
@@ -562,7 +565,7 @@ proc free_x {start obstacles} {
 }
 
 proc route {ports top} {
-    global channels track_pitch right_edge
+    global channels track_pitch right_edge mirrored
     set tracks [dict create]
     set riser_ends [dict create]
     set obstacles [dict create]
@@ -632,6 +635,26 @@ proc route {ports top} {
         dict set tracks $net $list
     }
 
+    # Both nets of a mirrored pair start their tracks at the same x in every channel, or the
+    # side placed on the left would carry the longer lines to the columns.
+    foreach {first second} $mirrored {
+        if {[lsearch $joined $first] >= 0 || [lsearch $joined $second] >= 0} { continue }
+        if {![dict exists $tracks $first] || ![dict exists $tracks $second]} { continue }
+        set list_a [dict get $tracks $first]
+        set list_b [dict get $tracks $second]
+        for {set i 0} {$i < [llength $list_a]} {incr i} {
+            lassign [lindex $list_a $i] channel ya xa1 xa2
+            set j [lsearch -index 0 $list_b $channel]
+            if {$j < 0} { continue }
+            lassign [lindex $list_b $j] - yb xb1 xb2
+            set start [expr {min($xa1, $xb1)}]
+            lset list_a $i [list $channel $ya $start $xa2]
+            lset list_b $j [list $channel $yb $start $xb2]
+        }
+        dict set tracks $first $list_a
+        dict set tracks $second $list_b
+    }
+
     set column_x [expr {$right_edge + 2.0}]
     dict for {net list} $tracks {
         if {[llength $list] > 1 && [lsearch $joined $net] < 0} {
@@ -689,7 +712,7 @@ proc bootswitch {name in out phi phib} {
         [mos ${b}charge p 1 0.13 1 [list ${b}top ${b}boost vdd ${b}well]] \
         [mos ${b}wellvdd p 2 0.13 1 [list ${b}well ${b}top vdd ${b}well]] \
         [mos ${b}welltop p 2 0.13 1 [list ${b}well vdd ${b}top ${b}well]] \
-        [mos ${b}cascode n 1 0.13 1 [list ${b}boost vdd ${b}pull vss]] \
+        [mos ${b}cascode n 2 0.13 1 [list ${b}boost vdd ${b}pull vss]] \
         [mos ${b}pulldown n 1 0.13 1 [list ${b}pull ${b}enable vss vss]] \
         [mos ${b}kick n 1 0.13 1 [list ${b}control ${b}delayed ${b}bottom vss]] \
         [mos ${b}bottom n 2 0.13 1 [list ${b}bottom $phib vss vss]] \
@@ -715,6 +738,19 @@ proc passgate {name a b on onb} {
         [mos ${p}wellvdd p 0.3 0.13 1 [list ${p}well $on vdd vdd]]]
 }
 
+# Twice the pass gate, for the output short. The cross pair puts the well on the higher of a
+# and b, where the pass gate's follows b alone.
+proc shortgate {name a b on onb} {
+    set p ${name}/
+    return [list \
+        [mos ${p}n n 8 0.13 4 [list $a $on $b vss]] \
+        [mos ${p}p p 16 0.13 8 [list $a $onb $b ${p}well]] \
+        [mos ${p}highera p 0.3 0.13 1 [list ${p}higher $b $a ${p}well]] \
+        [mos ${p}higherb p 0.3 0.13 1 [list ${p}higher $a $b ${p}well]] \
+        [mos ${p}wellsignal p 0.3 0.13 1 [list ${p}well $onb ${p}higher ${p}well]] \
+        [mos ${p}wellvdd p 0.3 0.13 1 [list ${p}well $on vdd vdd]]]
+}
+
 proc sized {key instance nets {flip 0}} {
     global size
     lassign $size($key) kind w l nf
@@ -725,81 +761,82 @@ proc sized {key instance nets {flip 0}} {
     }
 }
 
-# The OTA's inp is the core's vgn, as in the core netlist.
+# The OTA's inp is the core's vgn, as in the core netlist. Both tail halves share one ring.
 proc ota_input_stage {} {
     return [list \
-        [sized ota.tail ota/tail [list ota/tail ibp vdd vdd]] \
-        [sized ota.neutral ota/neutralp [list ota/firstn vgn ota/firstn vdd]] \
-        [sized_pair ota.input ota/input [list ota/firstp vgn ota/tail ota/tail] [list ota/firstn vgp ota/tail ota/tail]] \
-        [sized ota.neutral ota/neutraln [list ota/firstp vgp ota/firstp vdd]] \
-        [sized_pair ota.cross ota/cross [list ota/firstp ota/firstn vss vss] [list ota/firstn ota/firstp vss vss]] \
-        [sized_pair ota.sensemirror ota/sensemirror [list ota/sense ota/sense vdd vdd] [list ota/loadgate ota/sense vdd vdd]] \
-        [sized_pair ota.source ota/source [list outp cmfb vdd vdd] [list outn cmfb vdd vdd]]]
+        [sized ota.rateinvn ota/ratebn {ota/rateb rate vss vss}] \
+        [sized ota.rateinvp ota/ratebp {ota/rateb rate vdd vdd}] \
+        [sized ota.rateswitch ota/rateon {ota/tailgate ota/rateb ibp vdd}] \
+        [sized ota.rateswitch ota/rateoff {ota/tailgate rate vdd vdd}] \
+        [sized_pair ota.tail ota/tail {ota/tail ibp vdd vdd} {ota/tail ota/tailgate vdd vdd}] \
+        [sized_pair ota.input ota/input {firstp vgn ota/tail ota/tail} {firstn vgp ota/tail ota/tail}] \
+        [sized ota.replicadiode ota/replicap {reference reference vdd vdd}]]
 }
 
-# Two-finger groups of a pair, enough for the fingers of the device at key: ABBA order in the
-# first half and its mirror with the sides exchanged in the second, so that both sides share one
-# centroid and each end of the ring meets a different side.
-proc abba {key} {
-    global size
-    set half [expr {[lindex $size($key) 3] / 2}]
-    set first {}
-    for {set i 0} {$i < $half} {incr i} { lappend first [expr {(($i + 1) / 2) % 2 ? "b" : "a"}] }
-    return [concat $first [string map {a b b a} [lreverse $first]]]
-}
-
-# The loads share a ring with the load-gate diode at its ends, and the drivers with the sense
-# devices, which must copy them.
+# The PMOS output devices stand at the two ends, one for each side.
 proc ota_output_stage {} {
-    set loads [dict create \
-        a {ota.load ota/firstp ota/loadgate vss vss} \
-        b {ota.load ota/firstn ota/loadgate vss vss} \
-        d {ota.loaddiode ota/loadgate ota/loadgate vss vss}]
-    set drivers [dict create \
-        a {ota.drive outp ota/firstp vss vss} \
-        b {ota.drive outn ota/firstn vss vss} \
-        p {ota.sense ota/sense ota/firstp vss vss} \
-        n {ota.sense ota/sense ota/firstn vss vss}]
     return [list \
-        [sized_matched ota/load $loads [list d {*}[abba ota.load] d]] \
-        [sized_matched ota/drive $drivers [list p {*}[abba ota.drive] n]]]
+        [sized ota.push ota/pushp {outp pgatep vdd vdd}] \
+        [sized_pair ota.drive ota/drive {outp firstp vss vss} {outn firstn vss vss}] \
+        [sized_pair ota.load ota/load {firstp loadgate vss vss} {firstn loadgate vss vss}] \
+        [sized_pair ota.cross ota/cross {firstp firstn vss vss} {firstn firstp vss vss}] \
+        [sized ota.replica ota/replicastack {ota/replicastack loadgate vss vss}] \
+        [sized ota.replica ota/replican {reference loadgate ota/replicastack vss}] \
+        [sized ota.push ota/pushn {outn pgaten vdd vdd}]]
 }
 
-# The compensation capacitors turn their top plates down, toward the first stage.
+# Mirrored about the middle of the row. Cc turns its top plate down, and the resistor ends are
+# ordered so that the tap and zerop meet the rate switches in the channels below.
 proc ota_compensation {} {
-    return [list \
-        [sized ota.rz ota/rzp [list ota/zerop outp vss]] \
-        [sized ota.cc ota/ccp [list ota/firstp ota/zerop] 1] \
-        [sized ota.cc ota/ccn [list ota/firstn ota/zeron] 1] \
-        [sized ota.rz ota/rzn [list ota/zeron outn vss]]]
-}
-
-proc cmfb_devices {} {
-    set devices [list \
-        [sized cmfb.reference cmfb/reference [list cmfb/reference vbcm vss vss]] \
-        [sized cmfb.diode cmfb/diode [list cmfb/reference cmfb/reference vdd vdd]]]
+    set devices {}
     foreach side {p n} {
-        set left cmfb/left$side
-        set right cmfb/right$side
-        lappend devices \
-            [sized cmfb.switchn cmfb/vcm${side}n [list $left phi1 vcm vss]] \
-            [sized cmfb.switchp cmfb/vcm${side}p [list $left phi1b vcm vdd]] \
-            [sized cmfb.switchn cmfb/ref${side}n [list $right phi1 cmfb/reference vss]] \
-            [sized cmfb.switchp cmfb/ref${side}p [list $right phi1b cmfb/reference vdd]] \
-            [sized cmfb.switchn cmfb/out${side}n [list $left phi2 out$side vss]] \
-            [sized cmfb.switchp cmfb/out${side}p [list $left phi2b out$side vdd]] \
-            [sized cmfb.switchn cmfb/cmfb${side}n [list $right phi2 cmfb vss]] \
-            [sized cmfb.switchp cmfb/cmfb${side}p [list $right phi2b cmfb vdd]]
+        set half [list \
+            [sized ota.null ota/null$side [list first$side ota/null$side vss]] \
+            [sized ota.slow ota/slow$side [list ota/null$side ota/zero$side vss]] \
+            [sized ota.cc ota/cc$side [list ota/zero$side out$side] 1] \
+            [sized ota.sense ota/sense$side [list first$side loadgate]]]
+        if {$side eq "n"} { set half [lreverse $half] }
+        lappend devices {*}$half
     }
     return $devices
 }
 
-proc cmfb_caps {} {
+# The refresh capacitors turn their top plates down, to the switches in the row below.
+proc cmfb_caps {name gate} {
     return [list \
-        [sized cmfb.sense cmfb/sensep [list outp cmfb]] \
-        [sized cmfb.sense cmfb/sensen [list outn cmfb]] \
-        [sized cmfb.refresh cmfb/refreshp [list cmfb/leftp cmfb/rightp]] \
-        [sized cmfb.refresh cmfb/refreshn [list cmfb/leftn cmfb/rightn]]]
+        [sized cmfb.sense $name/sensep [list outp $gate]] \
+        [sized cmfb.sense $name/sensen [list outn $gate]] \
+        [sized cmfb.refresh $name/refreshp [list $name/leftp $name/rightp] 1] \
+        [sized cmfb.refresh $name/refreshn [list $name/leftn $name/rightn] 1]]
+}
+
+proc cmfb_switches {name gate} {
+    set devices {}
+    foreach side {p n} {
+        set left $name/left$side
+        set right $name/right$side
+        lappend devices \
+            [sized cmfb.switchn $name/vcm${side}n [list $left phi1 vcm vss]] \
+            [sized cmfb.switchp $name/vcm${side}p [list $left phi1b vcm vdd]] \
+            [sized cmfb.switchn $name/ref${side}n [list $right phi1 reference vss]] \
+            [sized cmfb.switchp $name/ref${side}p [list $right phi1b reference vdd]] \
+            [sized cmfb.switchn $name/out${side}n [list $left phi2 out$side vss]] \
+            [sized cmfb.switchp $name/out${side}p [list $left phi2b out$side vdd]] \
+            [sized cmfb.switchn $name/gate${side}n [list $right phi2 $gate vss]] \
+            [sized cmfb.switchp $name/gate${side}p [list $right phi2b $gate vdd]]
+    }
+    return $devices
+}
+
+# The coupling capacitors take the ends of the row, each half of the CMFB the side of its gate,
+# and the reference capacitor the middle, its top plate turned down to the switches.
+proc coupling_row {} {
+    return [concat \
+        [list [sized ota.couple ota/couplep {firstp pgatep}]] \
+        [cmfb_caps cmfb/halfp pgatep] \
+        [list [sized ota.reference ota/reference {reference vss} 1]] \
+        [lreverse [cmfb_caps cmfb/halfn pgaten]] \
+        [list [sized ota.couple ota/couplen {firstn pgaten}]]]
 }
 
 # FLOORPLAN
@@ -808,17 +845,25 @@ set switch_n [bootswitch switchn inn leftn phi1 phi1b]
 set bottom_plate [list \
     [mos bottomp n 3 0.13 1 {vgp phi1e vtop vss}] \
     [mos bottomn n 3 0.13 1 {vgn phi1e vtop vss}]]
-set pass [concat \
+set track_reset [list \
+    [mos diodep n 1 0.13 1 {firstp phi1 loadgate vss}] \
+    [mos shortfirst n 8 0.13 4 {firstp phi1 firstn vss}] \
+    {*}[shortgate shortout1 outp outn phi1 phi1b] \
+    [mos dioden n 1 0.13 1 {firstn phi1 loadgate vss}]]
+set rate_switches [concat \
+    [passgate ota/fastp ota/nullp ota/zerop rate ota/rateb] \
+    [passgate ota/fastn ota/nulln ota/zeron rate ota/rateb]]
+set feedback [concat \
     [passgate feedbackp leftp fbp phi2 phi2b] \
-    [passgate feedbackn leftn fbn phi2 phi2b] \
-    [passgate short outp outn phi1 phi1b]]
+    [passgate feedbackn leftn fbn phi2 phi2b]]
 
 set layout_rows [list \
     [list [array_device] {*}$bottom_plate [sized ota.out ota/outp {outp vss}] [sized ota.out ota/outn {outn vss}]] \
-    [ota_input_stage] \
-    [ota_output_stage] \
-    [concat [ota_compensation] [cmfb_caps]] \
-    [concat [cmfb_devices] $pass] \
+    [concat [ota_input_stage] $track_reset] \
+    [concat [ota_output_stage] $rate_switches [shortgate shortout2 outp outn phi1 phi1b]] \
+    [ota_compensation] \
+    [concat [cmfb_switches cmfb/halfp pgatep] [cmfb_switches cmfb/halfn pgaten] $feedback] \
+    [coupling_row] \
     $switch_p \
     $switch_n]
 
@@ -838,7 +883,10 @@ foreach devices $layout_rows {
     incr row
 }
 
-route {vdd vss inp inn outp outn fbp fbn vgp vgn vtop vcm vbcm cmfb phi1 phi1b phi1e phi1eb phi2 phi2b ibp} $cursor
+# Only the PMOS gates are evened out. Longer tracks for the first stage and the outputs cross
+# more drops, and those nets came out less even than without.
+set mirrored {pgatep pgaten}
+route {vdd vss inp inn outp outn fbp fbn vgp vgn vtop vcm rate loadgate pgatep pgaten phi1 phi1b phi1e phi1eb phi2 phi2b ibp} $cursor
 
 # OUTPUT
 select top cell

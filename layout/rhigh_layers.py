@@ -8,6 +8,13 @@ SALICIDE_BLOCK = (28, 0)
 NSD = (7, 0)
 EXTBLOCK = (111, 0)
 
+# The layers that Magic leaves out of each resistor cell, by the cell's name. An rppd lies in
+# pSD and must get no nSD, or the kit's decks read it as an rhigh.
+MISSING = {
+    "rhigh": (NSD, EXTBLOCK),
+    "rppd": (EXTBLOCK,),
+}
+
 
 def main():
     source, target = sys.argv[1], sys.argv[2]
@@ -15,11 +22,12 @@ def main():
     layout.read(source)
     dbu = layout.dbu
     margin = round(0.18 / dbu)
-    marked = 0
-    # Magic writes its rhigh cells without EXTBlock and nSD, and without them the kit's decks
-    # see no resistor. Both are drawn here over the heads and the body, as in the kit's own cell.
+    marked = {kind: 0 for kind in MISSING}
+    # Without these layers the kit's decks see no resistor. They are drawn over the heads and
+    # the body, and EXTBlock also over the salicide block, as in the kit's own cells.
     for cell in layout.each_cell():
-        if not cell.name.startswith("rhigh"):
+        kind = next((name for name in MISSING if cell.name.startswith(name)), None)
+        if kind is None:
             continue
         region = db.Region()
         for layer in (POLY, RESISTOR_BODY):
@@ -33,11 +41,12 @@ def main():
         index = layout.find_layer(*SALICIDE_BLOCK)
         if index is not None:
             block.insert(cell.shapes(index))
-        cell.shapes(layout.layer(*NSD)).insert(cover)
-        cell.shapes(layout.layer(*EXTBLOCK)).insert(block.merged())
-        marked += 1
+        for layer in MISSING[kind]:
+            shapes = block.merged() if layer == EXTBLOCK else cover
+            cell.shapes(layout.layer(*layer)).insert(shapes)
+        marked[kind] += 1
     layout.write(target)
-    print(f"rhigh cells marked: {marked}")
+    print(", ".join(f"{kind} cells marked: {count}" for kind, count in marked.items()))
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ proc fail {message} {
 # Every `.include cells/NAME.spice` is dropped when the netlist that signoff wrote for this corner
 # defines NAME, and otherwise points at the project's copy, so the blocks always come from the
 # corner's netlist and only the levels above them from cells/. A probe into a block of the core
-# (xcore.xcmfb.reference) is renamed to the flat extraction's net (xcore.xcmfb_reference) where
+# (xcore.xota.firstp) is renamed to the flat extraction's net (xcore.xota_firstp) where
 # the netlist holds that net.
 proc prepare_deck {source target header netlist root} {
     if {[catch {open $source r} channel]} {

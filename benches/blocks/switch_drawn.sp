@@ -5,7 +5,7 @@ switch_drawn: input switch resistance and boost ratio inside the drawn core
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 2u
-Xbias vdd 0 ibias ibp ibn vtop vcm vtrh vbcm bias
+Xbias vdd 0 ibias ibp ibn vtop vcm vtrh bias
 
 * CLOCK
 * Track is the high half of phi1, from 1.0 to 1.5 us. phi2 is held on, so the left plate reaches
@@ -24,7 +24,7 @@ Vphi2b phi2b 0 0
 Vin in_source 0 {vin}
 Rinp in_source inp 200
 Rinn in_source inn 200
-Xcore vdd 0 inp inn outp outn fbp fbn vgp vgn vtop vcm vbcm cmfb phi1 phi1b phi1e phi1eb phi2 phi2b ibp core
+Xcore vdd 0 inp inn outp outn fbp fbn vgp vgn vtop vcm 0 loadgate pgatep pgaten phi1 phi1b phi1e phi1eb phi2 phi2b ibp core
 XCfbp fbp 0 cap_cmim w=25.8u l=25.8u
 XCfbn fbn 0 cap_cmim w=25.8u l=25.8u
 Iload fbp 0 10u

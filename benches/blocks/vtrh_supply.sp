@@ -3,7 +3,7 @@ vtrh_supply: trim reference at both ends of the supply range
 .param supply={vdd}
 Vdd vdd 0 {supply}
 Ibias vdd ibias 2u
-Xbias vdd 0 ibias ibp ibn vtop vcm vtrh vbcm bias
+Xbias vdd 0 ibias ibp ibn vtop vcm vtrh bias
 
 .control
 set num_threads=1

@@ -48,8 +48,11 @@ Vtrim0 trim0 0 {vdd*(magnitude - 2*floor(magnitude/2))}
 Vswap swap 0 0
 Vcmpen cmp_en 0 0
 
+* RATE
+Vrate rate 0 {vdd}
+
 * SAMPLER AND LOAD
-Xsampler vdd 0 inp inn outp outn clk ibias trim5 trim4 trim3 trim2 trim1 trim0 swap cmp_en cmp sampler
+Xsampler vdd 0 inp inn outp outn clk ibias rate trim5 trim4 trim3 trim2 trim1 trim0 swap cmp_en cmp sampler
 XCloadp outp 0 cap_cmim w=25.8u l=25.8u
 XCloadn outn 0 cap_cmim w=25.8u l=25.8u
 XCcmp cmp 0 cparasitic c=20f
@@ -66,6 +69,11 @@ meas tran early_rise find held at=6.475u
 meas tran final_rise find held at=8.24u
 meas tran early_fall find held at=8.725u
 meas tran final_fall find held at=10.49u
+
+* TRACK RESET
+* The track after the +0.55 V hold ends 1 ns before the clock rises at 8.5 us.
+meas tran reset_end find held at=8.499u
+let reset_mv = abs(reset_end) * 1000
 let rise_mv = abs(early_rise - final_rise) * 1000
 let fall_mv = abs(early_fall - final_fall) * 1000
 let both = vector(2)
@@ -75,5 +83,6 @@ let worst = vecmax(both)
 echo "rise_mv = $&rise_mv"
 echo "fall_mv = $&fall_mv"
 echo "error_mv = $&worst"
+echo "reset_mv = $&reset_mv"
 .endc
 .end

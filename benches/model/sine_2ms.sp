@@ -34,8 +34,11 @@ Vtrim0 trim0 0 0
 Vswap swap 0 0
 Vcmpen cmp_en 0 0
 
+* RATE
+Vrate rate 0 {vdd}
+
 * SAMPLER AND LOAD
-Xsampler vdd 0 inp inn outp outn clk ibias trim5 trim4 trim3 trim2 trim1 trim0 swap cmp_en cmp sampler
+Xsampler vdd 0 inp inn outp outn clk ibias rate trim5 trim4 trim3 trim2 trim1 trim0 swap cmp_en cmp sampler
 XCloadp outp 0 cap_cmim w=25.8u l=25.8u
 XCloadn outn 0 cap_cmim w=25.8u l=25.8u
 XCcmp cmp 0 cparasitic c=20f

@@ -95,12 +95,13 @@ model at the extracted steps).
 ![Sampling core](doc/core_layout.png)
 
 `layout/core.tcl` draws the sampling core in Magic from the kit's device generators: both
-bootstrapped switches, the bottom-plate switches, the feedback switches and the output short, the
-6 x 6 Cs array (four units a side per row, rows p, n, n, p, with a dummy ring), the amplifier and
-its CMFB. Every device sits in its own substrate or well ring, the input pair and its loads are
-in ABBA order, and the wiring is typed into the script as Metal2 drops to Metal3 channel tracks.
-`make layout` writes `build/layout/core.gds` (197 x 313 um, 61,693 um2 by the sign-off's
-figure), and `layout/rhigh_layers.py` adds the rhigh marking layers that Magic leaves out.
+bootstrapped switches, the bottom-plate switches, the feedback switches, the track-reset NMOS
+switches and output shorts, the 6 x 6 Cs array (four units a side per row, rows p, n, n, p, with a
+dummy ring), the amplifier and its CMFB. Every device sits in its own substrate or well ring, the
+input pair and its loads are in ABBA order, and the wiring is typed into the script as Metal2
+drops to Metal3 channel tracks. `make layout` writes `build/layout/core.gds` (212 x 379 um,
+80,109 um2 by the sign-off's figure), and `layout/rhigh_layers.py` adds the rhigh and rppd
+marking layers that Magic leaves out.
 `make layout-plot` remakes the committed plot `doc/core_layout.png` with `layout/plot_core.py`.
 
 `signoff/core.toml` holds the core alone: the kit's DRC deck, LVS by Magic and netgen, a
