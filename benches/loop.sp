@@ -54,19 +54,17 @@ Rclosen closen vgn 100G noisy=0
 * leakage. The load gates close to the first-stage common mode, as the diode ties leave them,
 * through 1 Mohm. Through 10 Mohm the leakage at ff, 1.08 V, 100 C held them 39 mV above it, and
 * the outputs 33 mV above VCM, where each track resets them.
-* Each PMOS gate closes to a copy of its refresh charge that follows the output common mode and
-* its own differential part, so the closure carries no signal current.
+* Each PMOS gate closes to a copy of its refresh charge that follows the output common mode.
+* The closure acts below about 10 kHz, so the low-frequency gain is the drivers' share.
 Bdiode diode 0 V = (v(xcore.firstp) + v(xcore.firstn))/2
 Rdiode diode loadgate 1meg noisy=0
-Bchargep chargep 0 V = v(xcore.reference) + (v(outp) + v(outn))/2 - v(vcm) + (v(pgatep) - v(pgaten))/2
-Bchargen chargen 0 V = v(xcore.reference) + (v(outp) + v(outn))/2 - v(vcm) - (v(pgatep) - v(pgaten))/2
+* Both PMOS gates close to the same charge, as the track short leaves them. An off switch
+* between them leaks a few nA, which through a closure that followed their difference put the
+* outputs more than 5 mV apart.
+Bchargep chargep 0 V = v(xcore.reference) + (v(outp) + v(outn))/2 - v(vcm)
+Bchargen chargen 0 V = v(xcore.reference) + (v(outp) + v(outn))/2 - v(vcm)
 Rchargep chargep pgatep 10meg noisy=0
 Rchargen chargen pgaten 10meg noisy=0
-
-* STARTING POINT
-* The operating point is sought from the hold point. Without it, one extraction at fast_cold
-* fell back to a transient that settled with the outputs 295 mV above VCM.
-.nodeset v(outp)={cm} v(outn)={cm} v(vgp)={vdd/4} v(vgn)={vdd/4}
 
 * OPERATING POINT
 * The stack nodes of the idle trim decode and comparator gates float between off devices, and

@@ -42,7 +42,7 @@ XCloadn outn 0 cap_cmim w=25.8u l=25.8u
 * would otherwise pull it 7 mV off. The 1 Gohm corner near 120 Hz also bounds the leakage noise
 * that the floating nodes integrate, which in the circuit the track phase resets every period.
 * The load gates close to the first-stage common mode, and each PMOS output gate to a copy of
-* its refresh charge plus its own differential part, so neither closure carries signal current.
+* its refresh charge, so neither closure carries signal current.
 Bgrounds grounds 0 V = v(vtop) + 100 * (v(vtop) - (v(vgp) + v(vgn))/2)
 Bclosep closep 0 V = v(grounds) + v(outp) - v(vcm)
 Bclosen closen 0 V = v(grounds) + v(outn) - v(vcm)
@@ -51,15 +51,13 @@ Rclosen closen vgn 1G noisy=0
 * The load-gate closure is 1 Mohm for the leakage at ff, 100 C, as in the loop bench.
 Bdiode diode 0 V = (v(xcore.firstp) + v(xcore.firstn))/2
 Rdiode diode loadgate 1meg noisy=0
-Bchargep chargep 0 V = v(xcore.reference) + (v(outp) + v(outn))/2 - v(vcm) + (v(pgatep) - v(pgaten))/2
-Bchargen chargen 0 V = v(xcore.reference) + (v(outp) + v(outn))/2 - v(vcm) - (v(pgatep) - v(pgaten))/2
+* Both PMOS gates close to the same charge, as the track short leaves them. An off switch
+* between them leaks a few nA, which through a closure that followed their difference put the
+* outputs more than 5 mV apart.
+Bchargep chargep 0 V = v(xcore.reference) + (v(outp) + v(outn))/2 - v(vcm)
+Bchargen chargen 0 V = v(xcore.reference) + (v(outp) + v(outn))/2 - v(vcm)
 Rchargep chargep pgatep 10meg noisy=0
 Rchargen chargen pgaten 10meg noisy=0
-
-* STARTING POINT
-* The operating point is sought from the hold point. Without it, one extraction at fast_cold
-* fell back to a transient that settled with the outputs 295 mV above VCM.
-.nodeset v(outp)={cm} v(outn)={cm} v(vgp)={vdd/4} v(vgn)={vdd/4}
 
 * TEMPERATURE
 Btemp celsius 0 V = temper

@@ -48,16 +48,14 @@ Rclosen closen vgn 100G noisy=0
 * The load-gate closure is 1 Mohm for the leakage at ff, 100 C, as in the loop bench.
 Bdiode diode 0 V = (v(xcore.firstp) + v(xcore.firstn))/2
 Rdiode diode loadgate 1meg noisy=0
-Bchargep chargep 0 V = v(xcore.reference) + (v(outp) + v(outn))/2 - v(vcm) + (v(pgatep) - v(pgaten))/2
-Bchargen chargen 0 V = v(xcore.reference) + (v(outp) + v(outn))/2 - v(vcm) - (v(pgatep) - v(pgaten))/2
+* Both PMOS gates close to the same charge, as the track short leaves them. An off switch
+* between them leaks a few nA, which through a closure that followed their difference put the
+* outputs more than 5 mV apart.
+Bchargep chargep 0 V = v(xcore.reference) + (v(outp) + v(outn))/2 - v(vcm)
+Bchargen chargen 0 V = v(xcore.reference) + (v(outp) + v(outn))/2 - v(vcm)
 Rchargep chargep pgatep 10meg noisy=0
 Rchargen chargen pgaten 10meg noisy=0
 .options rshunt=1e12
-
-* STARTING POINT
-* The operating point is sought from the hold point. Without it, one extraction at fast_cold
-* fell back to a transient that settled with the outputs 295 mV above VCM.
-.nodeset v(outp)={cm} v(outn)={cm} v(vgp)={vdd/4} v(vgn)={vdd/4}
 
 .control
 set num_threads=1

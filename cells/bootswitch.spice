@@ -24,9 +24,11 @@ XMwelltop well vdd top well sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=
 * BOTTOM PLATE
 * Grounded directly by phib, so the plate falls one gate delay before the gate pull-down acts.
 * A second device holds it at vss until the kick has shared the top plate's charge with the gate,
-* which otherwise pulls the floating plate 0.34 V below ground at slow_cold.
-XMbottom bottom phib vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbottomhold bottom release vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* which otherwise pulls the floating plate 0.34 V below ground at slow_cold. At 2 um each the
+* drawn core's plate still dipped 87 mV below ground at fast_cold, past the oxide limit of the
+* grounding device.
+XMbottom bottom phib vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XMbottomhold bottom release vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 XMfollow bottom boost in vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * TOP PLATE TO GATE

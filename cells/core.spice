@@ -43,6 +43,10 @@ Xfeedbackn vdd vss leftn fbn phi2 phi2b passgate
 * The diode ties charge about 1 pF, so 1 um is enough.
 Xshortout1 vdd vss outp outn phi1 phi1b shortgate
 Xshortout2 vdd vss outp outn phi1 phi1b shortgate
+
+* The PMOS gates are shorted as well. Each CMFB half sets its own gate, and on the extraction
+* they stood 6 mV apart in track, which drove 1.2 mV across the output short at slow_cold.
+Xshortpgate vdd vss pgatep pgaten phi1 phi1b passgate
 XMshortfirst firstp phi1 firstn vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.7u pd=10.7u
 XMdiodep firstp phi1 loadgate vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMdioden firstn phi1 loadgate vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -67,16 +67,18 @@ XCoutn outn vss cap_cmim w=48u l=48u
 
 * COMPENSATION
 * 4.1 pF, 4.47 pF at the slow corners. The null is rppd, which moves 10% over the corners where
-* rhigh moved 32%. It is 9.9 kohm at 1 MS/s, and at 2 MS/s the pass gate shorts its 5.2 kohm
-* segment, because the optimum follows the output stage's transconductance. The 9 um segment
-* sets 2 MS/s settling at slow_hot against slow_cold (0.10 and 0.20 mV at 8 um, 0.16 and 0.11 mV
-* at 10 um).
+* rhigh moved 32%. It is 11 kohm at 1 MS/s, and at 2 MS/s the pass gate shorts its 5.2 kohm
+* segment, because the optimum follows the output stage's transconductance. The 11 um segment
+* was chosen on the extraction, where 2 MS/s settling at slow_hot and slow_cold read 0.97 and
+* 0.42 mV at 9 um, 0.20 and 0.13 mV at 11 um, and 0.36 and 0.18 mV at 12 um. The switched
+* segment is on the first-stage side. On the Cc side, the output step pulled its node below
+* ground at each hold start, and the open switch saw 1.41 V at fast_cold.
 XCcp zerop outp cap_cmim w=52u l=52u
 XCcn zeron outn cap_cmim w=52u l=52u
-XRnullp firstp nullp vss rppd w=0.5u l=9u
-XRslowp nullp zerop vss rppd w=0.5u l=10u
-XRnulln firstn nulln vss rppd w=0.5u l=9u
-XRslown nulln zeron vss rppd w=0.5u l=10u
-Xfastp vdd vss nullp zerop rate rateb passgate
-Xfastn vdd vss nulln zeron rate rateb passgate
+XRslowp firstp nullp vss rppd w=0.5u l=10u
+XRnullp nullp zerop vss rppd w=0.5u l=11u
+XRslown firstn nulln vss rppd w=0.5u l=10u
+XRnulln nulln zeron vss rppd w=0.5u l=11u
+Xfastp vdd vss firstp nullp rate rateb passgate
+Xfastn vdd vss firstn nulln rate rateb passgate
 .ends

@@ -173,3 +173,43 @@ input resistors its inputs follow with about 20 ns at typical and more with wcs 
 macro the held output is steady for most of the hold before the strobe. The bench now changes its
 inputs just after each strobe ends, 37 ns ahead of the next, and reads no error at the four
 corners and the four crossings. The decision times are the ones above.
+
+Two-rate amplifier at fast_hot_low
+----------------------------------
+
+The two-rate amplifier was run once at fast_hot_low with the loop and noise benches, on the
+extracted core of commit 5a86d9e (``signoff sim benches/crossings.toml loop noise --corner
+fast_hot_low --samples 0``, and again with ``--at fast=1``). The other benches above were not
+rerun on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 1 MS/s
+     - 2 MS/s
+     - limit or aim at the signed-off corners
+   * - loop phase margin
+     - 63.7 deg
+     - 54.9 deg
+     - at least 55 deg
+   * - crossover
+     - 4.60 MHz
+     - 7.04 MHz
+     -
+   * - amplifier gain
+     - 63.4 dB
+     - 60.3 dB
+     - 66 dB aim
+   * - held-output noise, estimate
+     - 184.5 uV
+     - 192.0 uV
+     - at most 180 uV
+   * - output common mode from VCM
+     - -0.56 mV
+     - -0.94 mV
+     -
+
+The margin at 2 MS/s is 0.1 degree short at this crossing, and the gain and noise are short as
+they were on the first amplifier. All three are in ``signoff/pending``. On the schematic the
+same crossing reads 75.7 and 66.0 degrees, so the drawn core costs about 11 degrees there.

@@ -708,3 +708,14 @@ Start-up deck at slow_cold
 With the NMOS-only first-stage switches the start-up deck at reltol 1e-3 stopped at slow_cold
 on "timestep too small" at 1.50 us, at the first hold after the ramp, where the earlier netlist
 had run. It runs at 3e-4, which reads 7.98 us there.
+
+Operating point of the loop bench at fast_cold
+----------------------------------------------
+On two extractions of the two-rate core the loop bench at fast_cold found no operating point by
+gmin or source stepping, and ngspice's transient fallback stopped with the outputs about 0.3 V
+above VCM and the virtual grounds 67 mV above VTOP, far from settled against the 100 Gohm
+closures. The bench then stops on its own check of the output common mode. On the extraction of
+commit 5a86d9e, a ``.nodeset`` of the outputs at VCM and the virtual grounds at VTOP made it fail
+where the bench without it converges by dynamic gmin stepping, so the bench carries none. Which
+netlist converges depends on the order of the solver's steps, and a failing run is never read as
+a margin.

@@ -17,7 +17,7 @@ array set size {
     ota.reference    {c 26   26}
     ota.out          {c 48   48}
     ota.cc           {c 52   52}
-    ota.null         {r 0.5  9}
+    ota.null         {r 0.5  11}
     ota.slow         {r 0.5  10}
     cmfb.sense       {c 5.6  5.6}
     cmfb.refresh     {c 9.8  9.8}
@@ -491,10 +491,39 @@ proc nearest_first {nets} {
     return [concat $near $far]
 }
 
+# The two nets of a differential pair take neighbouring tracks with vss on either side, so that
+# both couple to the same nets. A pair apart, or a common-mode net beside one side only, turned
+# differential output into common-mode drift in hold.
+set twins {outp outn firstp firstn pgatep pgaten}
+
+proc twin_of {net} {
+    global twins
+    set i [lsearch $twins $net]
+    if {$i < 0} { return {} }
+    return [lindex $twins [expr {$i ^ 1}]]
+}
+
+proc paired {nets} {
+    set placed {}
+    foreach net $nets {
+        set twin [twin_of $net]
+        if {$twin eq {}} {
+            if {$net ne "vss" || [lindex $placed end] ne "vss"} { lappend placed $net }
+            continue
+        }
+        if {$net in $placed} { continue }
+        if {[lindex $placed end] ne "vss"} { lappend placed vss }
+        lappend placed $net
+        if {$twin in $nets} { lappend placed $twin }
+        lappend placed vss
+    }
+    return $placed
+}
+
 proc stack_row {x0 cursor devices row} {
     global channels track_pitch right_edge riser_pitch
-    set down [shielded [lreverse [nearest_first [unique_nets $devices -1]]]]
-    set up [shielded [nearest_first [unique_nets $devices 1]]]
+    set down [paired [shielded [lreverse [nearest_first [unique_nets $devices -1]]]]]
+    set up [paired [shielded [nearest_first [unique_nets $devices 1]]]]
     set local [local_nets $devices $row]
     set down_base [expr {$cursor + 0.8}]
     set row_bottom [expr {$down_base + [llength $down] * $track_pitch + 0.6}]
@@ -565,7 +594,7 @@ proc free_x {start obstacles} {
 }
 
 proc route {ports top} {
-    global channels track_pitch right_edge mirrored
+    global channels track_pitch right_edge twins columns
     set tracks [dict create]
     set riser_ends [dict create]
     set obstacles [dict create]
@@ -578,7 +607,10 @@ proc route {ports top} {
         foreach pin $pins {
             if {[lindex $pin 3] == $dir} { lappend span [lindex $pin 1] }
         }
-        set shield [expr {"vgp" in $nets || "vgn" in $nets}]
+        set shield 0
+        foreach net [concat vgp vgn $twins] {
+            if {$net in $nets} { set shield 1 }
+        }
         set i 0
         foreach net $nets {
             set ty [grid [expr {$base + ($i + 0.5) * $track_pitch}]]
@@ -635,11 +667,13 @@ proc route {ports top} {
         dict set tracks $net $list
     }
 
-    # Both nets of a mirrored pair start their tracks at the same x in every channel, or the
-    # side placed on the left would carry the longer lines to the columns.
-    foreach {first second} $mirrored {
-        if {[lsearch $joined $first] >= 0 || [lsearch $joined $second] >= 0} { continue }
+    # Both nets of a pair start their tracks at the same x in every channel, or the side placed
+    # on the left would carry the longer lines to the columns. The virtual grounds, joined where
+    # they lie, end at the same x too.
+    foreach {first second} [concat $twins vgp vgn] {
         if {![dict exists $tracks $first] || ![dict exists $tracks $second]} { continue }
+        set local [expr {$first in $joined && $second in $joined}]
+        if {!$local && ($first in $joined || $second in $joined)} { continue }
         set list_a [dict get $tracks $first]
         set list_b [dict get $tracks $second]
         for {set i 0} {$i < [llength $list_a]} {incr i} {
@@ -648,6 +682,10 @@ proc route {ports top} {
             if {$j < 0} { continue }
             lassign [lindex $list_b $j] - yb xb1 xb2
             set start [expr {min($xa1, $xb1)}]
+            if {$local} {
+                set xa2 [expr {max($xa2, $xb2)}]
+                set xb2 $xa2
+            }
             lset list_a $i [list $channel $ya $start $xa2]
             lset list_b $j [list $channel $yb $start $xb2]
         }
@@ -655,8 +693,13 @@ proc route {ports top} {
         dict set tracks $second $list_b
     }
 
+    set order $columns
+    foreach net [dict keys $tracks] {
+        if {$net ni $order} { lappend order $net }
+    }
     set column_x [expr {$right_edge + 2.0}]
-    dict for {net list} $tracks {
+    foreach net $order {
+        set list [dict get $tracks $net]
         if {[llength $list] > 1 && [lsearch $joined $net] < 0} {
             set ys {}
             foreach track $list {
@@ -715,8 +758,8 @@ proc bootswitch {name in out phi phib} {
         [mos ${b}cascode n 2 0.13 1 [list ${b}boost vdd ${b}pull vss]] \
         [mos ${b}pulldown n 1 0.13 1 [list ${b}pull ${b}enable vss vss]] \
         [mos ${b}kick n 1 0.13 1 [list ${b}control ${b}delayed ${b}bottom vss]] \
-        [mos ${b}bottom n 2 0.13 1 [list ${b}bottom $phib vss vss]] \
-        [mos ${b}bottomhold n 2 0.13 1 [list ${b}bottom ${b}release vss vss]] \
+        [mos ${b}bottom n 4 0.13 2 [list ${b}bottom $phib vss vss]] \
+        [mos ${b}bottomhold n 4 0.13 2 [list ${b}bottom ${b}release vss vss]] \
         [mos ${b}releasen n 0.3 0.5 1 [list ${b}release ${b}delayed vss vss]] \
         [mos ${b}releasep p 0.6 0.5 1 [list ${b}release ${b}delayed vdd vdd]] \
         [cap ${b}crelease 5.5 5.5 [list ${b}release vss]] \
@@ -738,17 +781,12 @@ proc passgate {name a b on onb} {
         [mos ${p}wellvdd p 0.3 0.13 1 [list ${p}well $on vdd vdd]]]
 }
 
-# Twice the pass gate, for the output short. The cross pair puts the well on the higher of a
-# and b, where the pass gate's follows b alone.
+# The output short. Its PMOS is four times the pass gate's, in a well at VDD.
 proc shortgate {name a b on onb} {
     set p ${name}/
     return [list \
         [mos ${p}n n 8 0.13 4 [list $a $on $b vss]] \
-        [mos ${p}p p 16 0.13 8 [list $a $onb $b ${p}well]] \
-        [mos ${p}highera p 0.3 0.13 1 [list ${p}higher $b $a ${p}well]] \
-        [mos ${p}higherb p 0.3 0.13 1 [list ${p}higher $a $b ${p}well]] \
-        [mos ${p}wellsignal p 0.3 0.13 1 [list ${p}well $onb ${p}higher ${p}well]] \
-        [mos ${p}wellvdd p 0.3 0.13 1 [list ${p}well $on vdd vdd]]]
+        [mos ${p}p p 32 0.13 16 [list $a $onb $b vdd]]]
 }
 
 proc sized {key instance nets {flip 0}} {
@@ -786,13 +824,13 @@ proc ota_output_stage {} {
 }
 
 # Mirrored about the middle of the row. Cc turns its top plate down, and the resistor ends are
-# ordered so that the tap and zerop meet the rate switches in the channels below.
+# ordered so that the tap and the first-stage end meet the rate switches in the channels below.
 proc ota_compensation {} {
     set devices {}
     foreach side {p n} {
         set half [list \
-            [sized ota.null ota/null$side [list first$side ota/null$side vss]] \
-            [sized ota.slow ota/slow$side [list ota/null$side ota/zero$side vss]] \
+            [sized ota.null ota/null$side [list ota/null$side ota/zero$side vss]] \
+            [sized ota.slow ota/slow$side [list first$side ota/null$side vss]] \
             [sized ota.cc ota/cc$side [list ota/zero$side out$side] 1] \
             [sized ota.sense ota/sense$side [list first$side loadgate]]]
         if {$side eq "n"} { set half [lreverse $half] }
@@ -851,8 +889,8 @@ set track_reset [list \
     {*}[shortgate shortout1 outp outn phi1 phi1b] \
     [mos dioden n 1 0.13 1 {firstn phi1 loadgate vss}]]
 set rate_switches [concat \
-    [passgate ota/fastp ota/nullp ota/zerop rate ota/rateb] \
-    [passgate ota/fastn ota/nulln ota/zeron rate ota/rateb]]
+    [passgate ota/fastp firstp ota/nullp rate ota/rateb] \
+    [passgate ota/fastn firstn ota/nulln rate ota/rateb]]
 set feedback [concat \
     [passgate feedbackp leftp fbp phi2 phi2b] \
     [passgate feedbackn leftn fbn phi2 phi2b]]
@@ -862,7 +900,7 @@ set layout_rows [list \
     [concat [ota_input_stage] $track_reset] \
     [concat [ota_output_stage] $rate_switches [shortgate shortout2 outp outn phi1 phi1b]] \
     [ota_compensation] \
-    [concat [cmfb_switches cmfb/halfp pgatep] [cmfb_switches cmfb/halfn pgaten] $feedback] \
+    [concat [cmfb_switches cmfb/halfp pgatep] [passgate shortpgate pgatep pgaten phi1 phi1b] [cmfb_switches cmfb/halfn pgaten] $feedback] \
     [coupling_row] \
     $switch_p \
     $switch_n]
@@ -883,9 +921,9 @@ foreach devices $layout_rows {
     incr row
 }
 
-# Only the PMOS gates are evened out. Longer tracks for the first stage and the outputs cross
-# more drops, and those nets came out less even than without.
-set mirrored {pgatep pgaten}
+# The pairs take the first columns, mirrored about the outputs, and vss the next one. The vss
+# tracks beside a pair then run on past both its columns.
+set columns {pgatep firstp outp outn firstn pgaten vss}
 route {vdd vss inp inn outp outn fbp fbn vgp vgn vtop vcm rate loadgate pgatep pgaten phi1 phi1b phi1e phi1eb phi2 phi2b ibp} $cursor
 
 # OUTPUT
