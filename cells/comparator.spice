@@ -73,6 +73,10 @@ XMsetn setlow sethigh vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.10
 XMsetp setlow sethigh vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMresetn resetlow resethigh vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMresetp resetlow resethigh vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* The fast rising input kicked each output 80 mV above VDD through the gate-drain capacitance at
+* slow_cold. About 6 fF each holds the kick down.
+XCsetlow setlow vss cap_cmim w=2u l=2u
+XCresetlow resetlow vss cap_cmim w=2u l=2u
 
 * SET-RESET LATCH
 * Both inputs are high in reset, so out holds the last decision.

@@ -239,12 +239,12 @@ track-reset section of ``cells/core.spice`` hold the sizes with their reasons.
 
 - The first stage is shorted directly in track by an 8 um NMOS, besides 1 um NMOS diode ties to
   ``loadgate``. Pass gates there kicked ``loadgate`` through their wells at each hold (N8). The
-  outputs are shorted by two ``shortgate`` cells, each twice the pass gate, whose PMOS well goes
-  to the higher output while it conducts (N1, N7).
+  outputs are shorted by two ``shortgate`` cells, each an 8 um NMOS beside a 32 um PMOS in a well
+  at VDD (N1, N7, N10), and the PMOS gates by a pass gate (N11).
 - The 1 pF load-gate capacitor is gone. Capacitors of about 0.26 pF from each first-stage output
   to ``loadgate`` let the loads hold the first-stage common mode in hold (N2).
-- The null is rppd, 9 um and 10 um at 0.5 um width, 9.9 kohm at 1 MS/s. The 10 um segment is
-  shorted at 2 MS/s (N3).
+- The null is rppd at 0.5 um width, 10 um on the first-stage side and 11 um on the Cc side,
+  11 kohm at 1 MS/s. The 10 um segment is shorted at 2 MS/s (N3, N12, N14).
 - The drivers are 1.125 times the loads (9u/2u in 1.8 um fingers against 8u/2u), and the push
   devices 20u/1u. The replica is a tenth of one output side: two 1.8u/2u NMOS in series under
   one 2u/1u PMOS diode, with a 1 pF capacitor on ``reference`` (N5).
@@ -252,5 +252,6 @@ track-reset section of ``cells/core.spice`` hold the sizes with their reasons.
   the supply ramp, and the coupling capacitors grew to 1.2 pF to keep about 0.68 of the first
   stage's swing on the PMOS gates (N6).
 - The tails are 16u/1u in eight fingers a half, 16 to 20 uA a half over the corners.
+- Each pair of differential nets is routed on neighbouring tracks between vss shields (N9).
 
 The figures of the built amplifier on the extracted core are in the README, each with its run.

@@ -213,3 +213,10 @@ rerun on it.
 The margin at 2 MS/s is 0.1 degree short at this crossing, and the gain and noise are short as
 they were on the first amplifier. All three are in ``signoff/pending``. On the schematic the
 same crossing reads 75.7 and 66.0 degrees, so the drawn core costs about 11 degrees there.
+
+On commit a556e34, with the PMOS gates shorted in track and the core rerouted, neither bench
+reaches a figure at fast_hot_low. At ff and 100 C the open gate short leaks a few nA between
+the gates, and against the benches' 10 Mohm closures that holds them 13 mV apart in the static
+hold, so the outputs sit 105 mV apart and the loop bench stops on its own check. With 1 Mohm
+closures the noise bench read 183.9 and 191.0 uV, and the loop bench still stopped. In the
+circuit the track shorts the gates every period. This is listed in ``signoff/pending``.

@@ -414,7 +414,7 @@ Review of the two-rate amplifier
 
 The amplifier note (``doc/amplifier.rst``) was read by a reviewer who had only the specification
 and the note, with small runs of its own on a first netlist, before the core was drawn. N1 to N5
-are its findings. N6 to N8 were found by the runs that followed.
+are its findings. N6 to N14 were found by the runs that followed, N9 to N14 on the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -482,3 +482,45 @@ are its findings. N6 to N8 were found by the runs that followed.
      - high
      - The first stage sits near 0.34 V, so its short and diode ties are NMOS only.
      - ``settling`` and ``function`` at every corner on the extraction.
+   * - N9
+     - The drawn core coupled ``outp`` to ``loadgate`` with 12.2 fF against 0.6 fF for ``outn``,
+       and to the CMFB reference with 18.9 against 4.2 fF, with like gaps between the PMOS gates
+       and the first stage. A full-scale hold moved the output common mode by 48 mV in 2 us, and
+       the extracted settling bench read 0.31 mV at slow_hot and the function bench 1.74 mV at
+       fast_cold.
+     - high
+     - Every pair runs on neighbouring tracks between vss shields, with the columns mirrored
+       about the outputs. No twin coupling differs by more than 0.25 fF, except to vss and vdd.
+     - ``settling``, ``function``, ``settling_2ms`` and ``function_2ms`` at every corner on the
+       extraction.
+   * - N10
+     - The output shorts' wells, switched to the higher output, floated 0.13 V above VDD on the
+       extraction while the outputs sat at the rail after the supply ramp, and the well switch
+       saw 145 mV of overstress at slow_cold.
+     - high
+     - The wells stay at VDD and the PMOS is four times the pass gate's.
+     - ``overstress``, ``overstress_square``, ``forward_bias`` at every corner.
+   * - N11
+     - Each CMFB half sets its own PMOS gate, and in track the two gates stood 6 mV apart on the
+       extraction. Through the output short that left 1.2 mV at the end of a 2 MS/s track at
+       slow_cold.
+     - high
+     - A pass gate shorts the PMOS gates in track.
+     - ``track_reset_2ms`` at every corner.
+   * - N12
+     - The null switch sat between the two segments on the Cc side, where the output step pulls
+       the node below ground at each hold start. The open switch saw 1.41 V at fast_cold.
+     - high
+     - The switched segment is on the first-stage side.
+     - ``overstress`` at every corner.
+   * - N13
+     - The bootswitch's bottom plate dipped 87 mV below ground at turn-on at fast_cold on the
+       extraction, so its grounding device saw 1.41 V from gate to source.
+     - high
+     - The plate devices are 4 um.
+     - ``overstress`` and ``overstress_turnoff``.
+   * - N14
+     - On the extraction the 9 um null segment left 0.97 mV of 2 MS/s settling error at slow_hot.
+     - high
+     - The segment that stays in at 2 MS/s is 11 um, chosen on the extraction.
+     - ``settling_2ms`` at every corner.

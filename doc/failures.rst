@@ -719,3 +719,76 @@ commit 5a86d9e, a ``.nodeset`` of the outputs at VCM and the virtual grounds at 
 where the bench without it converges by dynamic gmin stepping, so the bench carries none. Which
 netlist converges depends on the order of the solver's steps, and a failing run is never read as
 a margin.
+
+Asymmetric wiring of the drawn core
+-----------------------------------
+With NMOS-only first-stage switches, the extraction of commit 5a86d9e still read 0.31 mV of
+settling at slow_hot and 1.74 mV of function error at fast_cold, where the schematic read 0.03
+and 0.49 mV. The output common mode now moved with the sign of the held value, up 48 mV over a
++0.55 V hold at typical and down 43 mV over a -0.55 V one, and the first-stage common mode with
+it. The extracted netlist coupled ``outp`` to ``loadgate`` with 12.2 fF against 0.6 fF for
+``outn``, and to the CMFB reference with 18.9 against 4.2 fF. With the missing capacitance added
+to the n side of a copy of that netlist, the settling error at typical fell from 0.23 to
+0.08 mV. The differential pairs are now routed side by side between vss shields, and no twin
+coupling differs by more than 0.25 fF apart from those to the supplies. The shields cost about
+2.5 degrees of loop margin.
+
+Floating well of the output short
+---------------------------------
+On the same extraction the stress deck read 145 mV of overstress at slow_cold. While the
+outputs sat at the rail after the supply ramp, the shortgate's well, switched to the higher of
+the two outputs, floated at 1.21 V, 0.13 V above VDD, because the cross-coupled pair that sets
+it only conducts once the outputs differ by a threshold. The output shorts now keep their PMOS
+well at VDD. Against the body effect the PMOS is 32 um, which leaves 0.24 mV of track residue
+at slow_cold on the schematic where the switched well had left 0.20 mV.
+
+PMOS gates apart in track
+-------------------------
+With the wiring balanced, the track residue at slow_cold at 2 MS/s was 1.18 mV on the
+extraction. The two PMOS gates stood 6 mV apart in track, because each CMFB half sets its own
+gate, and the output stages drove the difference through the output short. A pass gate now
+shorts the gates in track, and a copy of that extraction read 0.27 mV. An open switch between
+the gates leaks a few nA, so the loop, noise and ring-down benches close both gates to the same
+charge.
+
+Null segment re-chosen on the extraction
+----------------------------------------
+The extraction moved the 2 MS/s optimum of the null. On a copy of the extracted netlist with
+the gate short, ``settling_2ms`` at slow_hot and slow_cold read as below for the segment that
+stays in at 2 MS/s. The segment is 11 um, and at 1 MS/s the same copy read 0.07 and 0.03 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - segment
+     - slow_hot
+     - slow_cold
+   * - 9 um
+     - 0.97 mV
+     - 0.42 mV
+   * - 10 um
+     - 0.22 mV
+     - 0.32 mV
+   * - 11 um
+     - 0.20 mV
+     - 0.13 mV
+   * - 12 um
+     - 0.36 mV
+     - 0.18 mV
+   * - 13 um
+     - 0.30 mV
+     - 0.50 mV
+
+Null switch below ground
+------------------------
+The extracted stress deck then read 92.7 mV of overstress at fast_cold, on the PMOS of the
+null's rate switch. It sat between the segments on the Cc side, and at each hold start the
+output step pulled that node about 90 mV below ground through Cc while the open switch's gate
+was at VDD. The switched segment is now on the first-stage side, which barely moves.
+
+Bootswitch plate below ground
+-----------------------------
+The worst device was then the bootswitch's plate grounding device, at 87 mV of overstress at
+fast_cold, because the bottom plate dipped below ground at turn-on. With the grounding and
+hold devices at 4 um in place of 2 um, the stress deck reads 75.6 mV and its fine-step run
+70.6 mV at fast_cold. 4 um on the grounding device alone had read 72.2 mV in the fine-step run.

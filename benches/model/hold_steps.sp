@@ -2,7 +2,8 @@ model trim steps, short: held output at code 0 and at each magnitude bit of eith
 * The model bench and the search model bench put the corner's models and block netlists ahead of
 * this deck.
 .include cells/sampler.spice
-.param cm={vdd/2}
+.param cm={vdd/2} warm=4u
+.csparam warm={warm}
 
 * SOLVER
 * reltol 1e-3 and a 50 ns largest step. Against the model bench's earlier trim deck (reltol 3e-4,
@@ -23,18 +24,23 @@ Vin in_source 0 {cm}
 Rinp in_source inp 200
 Rinn in_source inn 200
 
+* WARM-UP
+* The conversions start 4 us after the supply ramp. From 0.5 us, the code-0 output at fast_cold
+* moved from 2.56 to 2.31 mV between conversions 1 and 2 as the amplifier came up, and the
+* script's fit of its decay refused the run.
+
 * CODES
 * Conversions 1, 2 and 13 are at code 0, and 3 to 12 take +1, -1, +2, -2 up to +16, -16, one
-* conversion each, smallest first because VTRH is still 0.05% low at conversion 3. A code
+* conversion each, smallest first because VTRH was still 0.05% low at conversion 3 without the warm-up. A code
 * changes 100 ns into the track before its hold.
 Vtrim5 trim5 0 PWL(0 0 4.1u 0 4.101u {vdd} 5.1u {vdd} 5.101u 0 6.1u 0 6.101u {vdd} 7.1u {vdd} 7.101u 0
 + 8.1u 0 8.101u {vdd} 9.1u {vdd} 9.101u 0 10.1u 0 10.101u {vdd} 11.1u {vdd} 11.101u 0 12.1u 0 12.101u {vdd}
-+ 13.1u {vdd} 13.101u 0)
-Vtrim0 trim0 0 PWL(0 0 3.1u 0 3.101u {vdd} 5.1u {vdd} 5.101u 0)
-Vtrim1 trim1 0 PWL(0 0 5.1u 0 5.101u {vdd} 7.1u {vdd} 7.101u 0)
-Vtrim2 trim2 0 PWL(0 0 7.1u 0 7.101u {vdd} 9.1u {vdd} 9.101u 0)
-Vtrim3 trim3 0 PWL(0 0 9.1u 0 9.101u {vdd} 11.1u {vdd} 11.101u 0)
-Vtrim4 trim4 0 PWL(0 0 11.1u 0 11.101u {vdd} 13.1u {vdd} 13.101u 0)
++ 13.1u {vdd} 13.101u 0) td={warm}
+Vtrim0 trim0 0 PWL(0 0 3.1u 0 3.101u {vdd} 5.1u {vdd} 5.101u 0) td={warm}
+Vtrim1 trim1 0 PWL(0 0 5.1u 0 5.101u {vdd} 7.1u {vdd} 7.101u 0) td={warm}
+Vtrim2 trim2 0 PWL(0 0 7.1u 0 7.101u {vdd} 9.1u {vdd} 9.101u 0) td={warm}
+Vtrim3 trim3 0 PWL(0 0 9.1u 0 9.101u {vdd} 11.1u {vdd} 11.101u 0) td={warm}
+Vtrim4 trim4 0 PWL(0 0 11.1u 0 11.101u {vdd} 13.1u {vdd} 13.101u 0) td={warm}
 Vswap swap 0 0
 Vcmpen cmp_en 0 0
 
@@ -50,7 +56,8 @@ XCcmp cmp 0 cparasitic c=20f
 .control
 set num_threads=1
 save outp outn
-tran 10n 14u 0 50n uic
+let stoptime = 14u + warm
+tran 10n $&stoptime 0 50n uic
 let held = v(outp) - v(outn)
 
 * HELD OUTPUT OF EACH CONVERSION
@@ -58,7 +65,7 @@ let held = v(outp) - v(outn)
 * each starts from a value that the script refuses.
 let conversion = 1
 while conversion < 14
-  let read_time = conversion * 1u + 980n
+  let read_time = conversion * 1u + 980n + warm
   let value = 1e3
   meas tran value find held at=$&read_time
   let held_mv = value * 1000
