@@ -54,35 +54,33 @@ Pins
 Modes
 -----
 
-The rate is set by ``clk`` alone. Every other pin is driven as in the table of pins.
+The ``rate`` pin sets the amplifier for the clock. ``ibias`` stays 2 uA at both rates, so the
+trim step does not change with the rate.
 
 .. list-table::
    :header-rows: 1
 
    * - mode
      - clk
+     - rate
      - hold
-     - ibias
      - supply power at 1.2 V, typical
-     - status
    * - 1 MS/s
      - 1 MHz
+     - low
      - at least 480 ns
-     - 2 uA
-     - 122.7 uW
-     - every row of the specification is met, see the README
+     - POWER1 uW
    * - 2 MS/s
      - 2 MHz
+     - high
      - about 225 ns
-     - 2 uA
-     - 126.9 uW
-     - not met at the slow corners
+     - POWER2 uW
 
-At 2 MS/s the present amplifier slews too slowly and keeps a 50 to 60 ns tail after the slew, so
-a 0.6 V step is still 45 to 55 mV from its final value at the end of the hold at the slow
-corners, and SFDR falls to about 30 dB there. More bias current does not remove the tail, and it
-would also scale the trim step. The figures and the attempts are in ``doc/failures.rst``. The
-2 MS/s power figure is from a run of ``benches/fast/power.sp`` at typical.
+Both rates meet the rows of the specification at the four corners on the extracted core, apart
+from those in ``signoff/pending``, as the README's results table gives them for the CI run
+it names. The sections below that give figures a corner were measured on the first amplifier,
+which ran at 1 MS/s only (CI run of 9d9a4dc). They have not been rerun on the two-rate
+amplifier yet, and that work is listed in ``signoff/pending``.
 
 Interface requirements
 ----------------------

@@ -792,3 +792,25 @@ The worst device was then the bootswitch's plate grounding device, at 87 mV of o
 fast_cold, because the bottom plate dipped below ground at turn-on. With the grounding and
 hold devices at 4 um in place of 2 um, the stress deck reads 75.6 mV and its fine-step run
 70.6 mV at fast_cold. 4 um on the grounding device alone had read 72.2 mV in the fine-step run.
+
+First clean-clone run of the two-rate core
+------------------------------------------
+The clean-clone CI run of a556e34 ended in ``SIGNOFF FAIL`` for ``signoff/sampler.toml`` with
+three rows and one fault:
+
+- ``search_model`` stopped at fast_cold, because the code-0 output of its short trim-step deck
+  was still coming up from the supply ramp (2.65 then 2.40 mV at conversions 1 and 2), and the
+  script refuses a drift that does not decay by at least a tenth a conversion. The planted trim
+  array fault then could not be shown to be caught. The deck now starts its conversions 4 us
+  after the ramp, and the same corner reads 1.08 mV.
+- ``overstress`` read 80.09 mV at slow_cold, on the NMOS of the comparator's reset inverter,
+  whose output a fast rising input kicked above VDD through the gate-drain capacitance. The
+  comparator had not changed, but its inputs had. About 6 fF on each of the set and reset
+  inverters' outputs brings slow_cold to 54.5 mV, where the clock generator is now the worst.
+- ``offset_trimmed_low_supply`` read 1.564 mV at typical, sample 6, against 1.5 mV. Trimmed at
+  1.2 V that sample holds 0.944 mV, and at 1.08 V its offset moves by 0.62 mV. It is listed in
+  ``signoff/pending``.
+
+That run took 12,088 CPU-s of user time, with a sixteen-sample offset run on two more cores
+beside it. The offset deck at reltol 1e-3 took 4,523 s of run-folder time against 2,546 s at
+3e-3.

@@ -470,7 +470,8 @@ proc model_record {program parameter_file model_file log settings} {
 # 12. After the supply ramp the code-0 output decays toward its final value by a near constant
 # ratio a conversion (0.58 at typical and slow_cold, from 1.24 mV at conversion 1), so the
 # baseline under conversion n is b13 + (b2 - b13) r^(n - 2) with r = (b2 - b13) / (b1 - b13).
-# Where conversion 1 lies within 0.02 mV of conversion 13 the drift is left out.
+# Where conversion 1 or 2 lies within 0.02 mV of conversion 13 the drift is left out. After the
+# deck's warm-up, slow_cold read -0.073 then +0.012 mV, a drift already gone by conversion 2.
 proc hold_steps {held} {
     for {set conversion 1} {$conversion <= 13} {incr conversion} {
         if {![dict exists $held $conversion]} {
@@ -484,7 +485,7 @@ proc hold_steps {held} {
     set final [dict get $held 13]
     set first [expr {[dict get $held 1] - $final}]
     set second [expr {[dict get $held 2] - $final}]
-    if {abs($first) < 0.02} {
+    if {abs($first) < 0.02 || abs($second) < 0.02} {
         set ratio 0.0
     } else {
         set ratio [expr {$second / $first}]

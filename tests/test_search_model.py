@@ -70,6 +70,18 @@ def test_steps_without_drift():
         assert values[f"step_minus_mv_{bit}"] == pytest.approx(MINUS[bit], abs=1e-9)
 
 
+def test_drift_gone_by_conversion_two():
+    # -0.073 mV at conversion 1 and +0.012 mV at conversion 2, as at slow_cold after the warm-up
+    offsets = {1: -0.073, 2: 0.012}
+    result = steps_of(held_outputs(lambda n: -0.1 + offsets.get(n, 0.0)))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["ratio"] == 0.0
+    for bit in range(5):
+        assert values[f"step_plus_mv_{bit}"] == pytest.approx(PLUS[bit], abs=1e-9)
+        assert values[f"step_minus_mv_{bit}"] == pytest.approx(MINUS[bit], abs=1e-9)
+
+
 def test_growing_drift_fails():
     result = steps_of(held_outputs(lambda n: 0.1 * 1.2 ** n))
     assert result.returncode != 0
