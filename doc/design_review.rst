@@ -344,7 +344,9 @@ The drawn core of the first amplifier was read with its extracted benches, at bo
      - medium
      - reltol 1e-3 in the offset deck. ``make offset-samples`` runs sixteen samples at every
        corner on the extraction.
-     - ``doc/offset_samples.rst``.
+     - ``make offset-samples`` on a556e34 simulated samples 1 to 16 at typical and 1 to 14 at
+       slow_hot, sample 14 included, before it was stopped for the CI run. The other corners
+       have not been run, so the item stays in ``signoff/pending``.
    * - V13
      - The loop bench prints a feedback factor of 1.16 to 1.95 where the capacitor ratio gives
        about 0.7, and a gain error half the held one (A3).

@@ -814,3 +814,13 @@ three rows and one fault:
 That run took 12,088 CPU-s of user time, with a sixteen-sample offset run on two more cores
 beside it. The offset deck at reltol 1e-3 took 4,523 s of run-folder time against 2,546 s at
 3e-3.
+
+Second clean-clone run
+----------------------
+The clean-clone CI run of cf835b2 met every row but one on the extraction, and
+``offset_trimmed_low_supply`` stood in ``signoff/pending``. With the warm-up, the code-0 drift
+of the trim-step deck at slow_cold was -0.073 mV at conversion 1 and +0.012 mV at conversion 2,
+and the fit refused it as a drift that does not decay, so the model and search model rows gave
+no value there and the planted trim array fault could not be shown to be caught. A drift that
+is within 0.02 mV of its final value by conversion 2 is now left out of the fit, as one within
+0.02 mV at conversion 1 already was. That run took 12,299 CPU-s, over the 12,000 budgeted.

@@ -21,74 +21,88 @@ and a small search engine, removes the amplifier offset.
 
 ## Results
 
-All figures below come from one `.ci/run` in a clean clone of commit 9d9a4dc with an empty HOME
-(2026-12-25), copied from `build/signoff/sampler/spec/values.csv`,
-`build/signoff/core/spec/table.md` and the model bench's run logs. It ended in `SIGNOFF PASS`
-for `signoff/core.toml` and `SIGNOFF OPEN` for `signoff/sampler.toml`, where the three 2 MS/s
-rows failed and stand in `signoff/pending`. The netlist column says what was simulated.
-"Extracted" means that the deck includes the drawn core, which ran as its flat Magic extraction
-(the run folders' `cells.spice` hold it), while the blocks around it ran from their SPICE
-netlists. Note that `signoff run` labels every transistor figure of `sampler.toml` "on the
-schematic"; that label is listed in `signoff/pending`. "Worst" is the worst over the corners and
-the samples or sweep points at which the row runs. Per-corner figures are in the datasheet.
+The figures below come from one `.ci/run` in a clean clone of commit cf835b2 with an empty HOME
+(2026-12-26), copied from `build/signoff/sampler/report.json`, with the rows of
+`signoff/sampler.toml` under their names. Every transistor row except the block runs simulates
+the flat Magic extraction of the drawn core with the blocks around it from their SPICE netlists,
+although `signoff run` labels those figures "on the schematic" (listed in `signoff/pending`).
+"Worst" is the worst over the corners, samples and sweep points at which the row runs, and "at"
+names where. Rows with `fast=1` are the 2 MS/s runs of the loop benches.
 
-| row | limit | worst | at | netlist | status |
-|---|---|---|---|---|---|
-| function error, typical | at most 2 mV | 0.141 mV | typical | extracted | met |
-| function error, every corner | at most 2 mV | 0.284 mV | slow_hot | extracted | met |
-| function error, input common mode VCM +- 50 mV | at most 2 mV | 0.431 mV | slow_hot, +50 mV | extracted | met |
-| SFDR, 484.375 kHz full scale, 64 samples | at least 66 dB | 86.7 dB | slow_hot | extracted | met |
-| SFDR at typical (stretch) | at least 72 dB | 89.4 dB | typical | extracted | met |
-| settling, 0.6 V step, 450 ns | at most 0.3 mV | 0.077 mV | slow_cold | extracted | met |
-| settling at codes +31 and -31 | at most 0.3 mV | 0.107 mV | slow_cold, +31 | extracted | met |
-| offset after trim, 8 mismatch samples | at most 1.5 mV | 0.763 mV | typical, sample 6 | extracted | met |
-| offset before trim (reported) | none | 1.64 mV largest | slow_hot, sample 8 | extracted | measured |
-| offset trimmed at 1.2 V, held at 1.08 V | at most 1.5 mV | 1.116 mV | typical, sample 6 | extracted | met |
-| offset trimmed at 1.2 V, held at 1.32 V | at most 1.5 mV | 0.691 mV | typical, sample 3 | extracted | met |
-| trim step | 0.75 to 1.5 mV | 1.055 to 1.272 mV | | extracted | met |
-| trim range at 1.08 V | at least 31 mV | 31.66 mV | fast_cold | extracted | met |
-| VTRH change over the supply range | at most 3 % | 2.41 % | slow_cold | schematic | met |
-| held-output noise at 100 C (estimate) | at most 180 uV | 172.7 uV | typical | extracted | met |
-| overstress over the supply, sine | at most 80 mV | 66.8 mV | slow_cold | extracted | met |
-| overstress over the supply, square wave | at most 80 mV | 65.5 mV | fast_cold | extracted | met |
-| junction forward bias, sine | at most 300 mV | 220 mV | fast_cold | extracted | met |
-| junction forward bias, square wave | at most 300 mV | 233 mV | fast_cold | extracted | met |
-| differential phase margin in hold | at least 55 deg | 78.6 deg | slow_hot | extracted | met |
-| ring-down phase margin | at least 55 deg | 72.3 deg | slow_hot | extracted | met |
-| common-mode phase margin in hold | at least 45 deg | 86.6 deg | fast_cold | schematic | met |
-| start-up from a 1 us supply ramp | at most 20 us | 7.98 us | slow_hot, slow_cold | extracted | met |
-| supply power at 1.2 V, search idle | at most 140 uW (stretch 80 uW) | 122.7 uW | typical | extracted | met, stretch missed |
-| input switch resistance, 0.2 to 0.88 V | at most 180 ohm | 105 ohm | slow_cold, 0.88 V | schematic | met |
-| input switch resistance in the drawn core | at most 180 ohm | 131 ohm | slow_cold, 0.88 V | extracted | met |
-| input switch boost ratio | at least 0.8 | 0.954 | fast_cold, 0.88 V | schematic | met |
-| input switch boost ratio in the drawn core | at least 0.8 | 0.884 | fast_cold, 0.88 V | extracted | met |
-| feedback switch resistance, output range | at most 8 kohm | 4.24 kohm | slow_cold, 0.5 V | schematic | met |
-| phi1e ahead of phi1 | at least 1 ns | 1.33 ns | fast_cold | schematic | met |
-| phase gaps (track to hold, hold to track) | at least 1 ns | 1.52 ns | fast_cold | schematic | met |
-| strobe ahead of the end of phi2 | at least 5 ns | 7.02 ns | fast_cold | schematic | met |
-| hold width | at least 480 ns | 504 ns | fast_cold | schematic | met |
-| comparator decision for 0.1 mV | at most 5 ns | 3.42 ns | slow_cold | schematic | met |
-| comparator offset reversed by the swap, 8 samples | at most 15 mV | 8.51 mV | typical, sample 3 | schematic | met |
-| model against the transistors, 64-sample record, noise off | at most 0.5 mV rms | 0.054 mV | slow_cold | model and extracted | met |
-| trim search bench errors | 0 | 0 | Icarus | model, typical parameters | met |
-| trim search residual, off-grid sweep | at most 1 LSB | 1.000 LSB | Icarus | model, typical parameters | met |
-| trim search around the model at each corner's extracted steps (project row) | at most 1.5 mV | 1.294 mV | slow_hot | model at extracted steps | met |
-| trim search reset, unknown outputs | 0 | 0 | Icarus | RTL | met |
-| trim search setup slack, slow / fast Liberty, 5% derate | at least 0 | 0.779 / 1.374 ns | routed | OpenROAD flow | met |
-| trim search hold slack, slow / fast Liberty, 5% derate | at least 0 | 0.392 / 0.136 ns | routed | OpenROAD flow | met |
-| trim search routing violations | 0 | 0 | routed | OpenROAD flow | met |
-| 2 MS/s SFDR, 968.75 kHz, 64 samples | at least 66 dB | 29.9 dB | slow_hot | extracted | **missed**, pending |
-| 2 MS/s settling, 0.6 V step, 225 ns | at most 0.3 mV | 54.4 mV | slow_cold | extracted | **missed**, pending |
-| 2 MS/s function error | at most 2 mV | 9.69 mV | slow_hot | extracted | **missed**, pending |
-| 2 MS/s supply power at 1.2 V (reported) | none | 126.9 uW | typical | extracted | measured |
-| core: DRC (kit deck), LVS, extraction | clean, match | clean, match | | drawn core | met |
-| core: own LU.b and wide-metal spacing | 0 violations | 0 | | drawn core | met |
+That run ended in `SIGNOFF PASS` for `signoff/core.toml` and `SIGNOFF FAIL` for
+`signoff/sampler.toml`. The model bench and the search model bench gave no value at slow_cold,
+where their fit refused a code-0 drift of -0.073 then +0.012 mV, and the planted trim array
+fault could therefore not be shown to be caught. Commit 35f791f leaves such a drift out of the
+fit. `offset_trimmed_low_supply` misses by 0.06 mV on one sample and is in `signoff/pending`.
+The run took 12,299 CPU-s of user time, over the 12,000 budgeted, which is also listed there.
 
-All four planted faults were caught: the pass gate's PMOS body at VDD (by the feedback switch
-resistance), the bootstrapped switch's follower wired to the wrong plate in the layout script (by
-LVS), a search that reads the comparator without undoing the swap (by the search bench's
-errors), and one unit capacitor left out of bit 2 of the trim array (by the search around the
-model at the extracted steps).
+| row | limit | worst | at | status |
+|---|---|---|---|---|
+| `function_typical` | at most 2 mV | 0.7883 mV | typical | met |
+| `function` | at most 2 mV | 1.326 mV | fast_cold | met |
+| `sfdr` | at least 66 dB | 92.67 dB | slow_hot | met |
+| `settling` | at most 0.3 mV | 0.0892 mV | slow_hot | met |
+| `offset_trimmed` | at most 1.5 mV | 0.9574 mV | slow_cold sample 8 | met |
+| `trim_step` | at least 0.75, at most 1.5 mV | 1.271 mV | slow_hot | met |
+| `trim_range` | at least 31 mV | 31.96 mV | fast_cold vdd=1.08 | met |
+| `noise` | at most 180 uV | 169.7 uV | typical temp=100 | met |
+| `overstress` | at most 80 mV | 75.63 mV | fast_cold | met |
+| `forward_bias` | at most 300 mV | 226.5 mV | fast_cold | met |
+| `phase_margin` | at least 55 deg | 67.37 deg | fast_cold | met |
+| `cm_phase_margin` | at least 45 deg | 90.07 deg | slow_cold | met |
+| `startup` | at most 20 us | 9.98 us | slow_hot | met |
+| `power` | at most 140 uW | 79.06 uW | typical | met |
+| `model_agreement` | at most 0.5 mV | 0.0169 mV (two corners) | slow_hot | **no value at slow_cold**, see below |
+| `search_bench` | at most 0 | 0 | typical | met |
+| `search_residual` | at most 1 LSB | 1 LSB | typical | met |
+| `search_reset` | at most 0 | 0 | typical | met |
+| `search_setup_slow` | at least 0 ns | 0.779 ns | typical | met |
+| `search_hold_slow` | at least 0 ns | 0.392 ns | typical | met |
+| `search_setup_fast` | at least 0 ns | 1.374 ns | typical | met |
+| `search_hold_fast` | at least 0 ns | 0.136 ns | typical | met |
+| `search_route` | at most 0 | 0 | typical | met |
+| `function_common_mode` | at most 2 mV | 1.333 mV | fast_cold vcm_shift=0.05 | met |
+| `input_switch_resistance` | at most 180 ohm | 106.2 ohm | slow_cold vin=0.88 | met |
+| `input_switch_boost` | at least 0.8 | 0.9507 | fast_cold vin=0.88 | met |
+| `feedback_switch_resistance` | at most 8000 ohm | 4236 ohm | slow_cold level=0.5 | met |
+| `clock_phi1e_lead` | at least 1 ns | 1.332 ns | fast_cold | met |
+| `clock_track_to_hold_gap` | at least 1 ns | 1.526 ns | fast_cold | met |
+| `clock_hold_to_track_gap` | at least 1 ns | 1.517 ns | fast_cold | met |
+| `clock_strobe_lead` | at least 5 ns | 7.015 ns | fast_cold | met |
+| `clock_hold_width` | at least 480 ns | 504 ns | fast_cold | met |
+| `comparator_decision` | at most 5 ns | 3.522 ns | slow_cold | met |
+| `comparator_errors` | at most 0 | 0 | typical | met |
+| `comparator_swapped_offset` | at most 15 mV | 8.506 mV | typical sample 3 | met |
+| `trim_reference_supply` | at most 3 % | 2.407 % | slow_cold | met |
+| `settling_trim_codes` | at most 0.3 mV | 0.1021 mV | slow_hot code=-31 | met |
+| `offset_trimmed_low_supply` | at most 1.5 mV | 1.564 mV | typical sample 6 | **missed**, pending |
+| `offset_trimmed_high_supply` | at most 1.5 mV | 1.182 mV | typical sample 4 | met |
+| `overstress_square` | at most 80 mV | 74.99 mV | fast_cold | met |
+| `overstress_turnoff` | at most 80 mV | 70.6 mV | fast_cold fine=1 | met |
+| `forward_bias_square` | at most 300 mV | 231.7 mV | fast_cold | met |
+| `phase_margin_ringdown` | at least 55 deg | 65.55 deg | fast_cold | met |
+| `input_switch_resistance_drawn` | at most 180 ohm | 132.1 ohm | slow_cold vin=0.88 | met |
+| `input_switch_boost_drawn` | at least 0.8 | 0.8808 | fast_cold vin=0.88 | met |
+| `search_model_trimmed` | at most 1.5 mV | 1.299 mV (three corners) | slow_hot | **no value at slow_cold**, see below |
+| `sfdr_2ms` | at least 66 dB | 75.19 dB | slow_cold | met |
+| `settling_2ms` | at most 0.3 mV | 0.1135 mV | slow_cold | met |
+| `function_2ms` | at most 2 mV | 1.173 mV | slow_hot | met |
+| `power_2ms` | at most 140 uW | 136.6 uW | typical | met |
+| `track_reset_2ms` | at most 1 mV | 0.4266 mV | slow_cold | met |
+| `phase_margin_2ms` | at least 55 deg | 62.9 deg | fast_cold fast=1 | met |
+| `phase_margin_ringdown_2ms` | at least 55 deg | 60.25 deg | fast_cold fast=1 | met |
+| `cm_phase_margin_2ms` | at least 45 deg | 87.04 deg | slow_cold fast=1 | met |
+| `noise_2ms` | at most 180 uV | 171.9 uV | typical fast=1 temp=100 | met |
+
+The drawn core alone (`signoff/core.toml`) passes DRC with the kit's deck, LVS (169 devices,
+23 ports), extraction, the loop bench (67.4 to 72.7 deg) and our own LU.b and wide-metal spacing
+measurements with no violation, and its planted layout fault is caught.
+
+Three of the four planted faults were caught in that run: the pass gate's PMOS body at VDD (by
+the feedback switch resistance), the bootstrapped switch's follower wired to the wrong plate in
+the layout script (by LVS), and a search that reads the comparator without undoing the swap (by
+the search bench's errors). The fourth, one unit capacitor left out of bit 2 of the trim array,
+is held by the search around the model, which gave no value at slow_cold.
 
 ## The drawn core
 
@@ -103,7 +117,7 @@ drops to Metal3 channel tracks. The two nets of each differential pair (the outp
 first-stage outputs and the PMOS output gates) share a pair of neighbouring tracks of equal
 length with vss on either side, and their columns stand mirrored about the outputs, so that the
 load gates and the CMFB reference see both sides alike. `make layout` writes
-`build/layout/core.gds` (212 x 394 um, 83,409 um2 by the sign-off's figure), and
+`build/layout/core.gds` (221 x 387 um, 85,350 um2 by the sign-off's figure), and
 `layout/rhigh_layers.py` adds the rhigh and rppd marking layers that Magic leaves out.
 `make layout-plot` remakes the committed plot `doc/core_layout.png` with `layout/plot_core.py`.
 
@@ -184,44 +198,48 @@ rising clk edge, where the trim array takes its step, and that path sets the set
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 9d9a4dc, with an empty HOME, took 10,336 CPU-seconds of user
-time (`/usr/bin/time`) and 24 min 10 s of wall time on the 8 cores of this machine, within the
-12,000 CPU-seconds budgeted with the model and 2 MS/s. On a 2-core machine that is about 86
-minutes. A run of a785c82 (the model and search model benches share one run-folder check, no
-figure changed) gave the same figures and verdicts in 10,671 CPU-seconds and 25 min 13 s.
-Earlier clean-clone runs took 10,549 (19387a3, the same benches before the comparator
-decision bench's stimulus was mended), 10,336 (d493524) and 10,970 CPU-seconds (3660829, with
-another job on two cores). The last runs of the previous state took 15,038 (b3bdf97) and 16,343
-CPU-seconds (4f0daf2); the solver settings and shorter runs that close the gap are compared
-figure by figure in `doc/failures.rst`.
+`.ci/run` on a clean clone of commit cf835b2, with an empty HOME, took 12,299 CPU-seconds of
+user time (`/usr/bin/time`) and 28 min 24 s of wall time on the 8 cores of this machine, over
+the 12,000 CPU-seconds budgeted with both rates; on a 2-core machine that is about 103 minutes.
+The run of a556e34 before it took 12,088 CPU-s with a sixteen-sample offset run on two more
+cores. Against the 10,184 CPU-s of 4ae030e, the offset deck at reltol 1e-3 (V12 in
+`doc/design_review.rst`) adds about 1,200 s, and the 2 MS/s loop benches, the fine-step stress
+run and the slower start-up deck most of the rest. The miss is listed in `signoff/pending`.
 
 Every ngspice run is one thread, so the time of each bench is the sum of its runs' times. The
-table reads them from the file times of the run folders of the 9d9a4dc run (wall time of each run
-under the full 8-core load, 10,133 s in all), which is why it does not add up to the user time
-exactly. The benches of the drawn core alone (every row but the model, the model search, the
-flow and 2 MS/s) take about 6,940 s of it, within the 9,000 budgeted for them.
+table reads them from the file times of the run folders of the cf835b2 run (wall time of each
+run under the full 8-core load, 12,030 s in all), which is why it does not add up to the user
+time exactly.
 
 | bench | runs | seconds |
 |---|---|---|
-| offset (4 corners, 8 samples, cosimulated search) | 32 | 2,546 |
-| model (typical, slow_hot, slow_cold; block runs and the 64-sample record) | 3 | 1,406 |
-| sfdr (70 us of transient) | 4 | 1,118 |
-| sfdr_2ms (38 us of transient) | 4 | 956 |
-| stress (sine, cosimulated search) | 4 | 786 |
-| settling (codes 0, +31, -31) | 12 | 693 |
-| stress_square | 4 | 386 |
-| function (3 input common modes) | 12 | 356 |
-| settling_2ms | 4 | 295 |
-| startup | 4 | 230 |
-| trim (also at 1.08 V) | 8 | 197 |
-| search_model (trim steps and the search around the model) | 4 | 192 |
-| comparator_offset (8 samples) | 8 | 171 |
-| function_2ms | 4 | 144 |
-| nocg_timing | 4 | 131 |
-| search_flow (OpenROAD flow) | 1 | 114 |
-| power, power_2ms | 2 | 167 |
-| ringdown | 4 | 99 |
-| comparator_decide | 4 | 54 |
-| switch_drawn | 5 | 43 |
-| bootswitch_ron, passgate_ron, loop, cmloop, noise, vtrh_supply, search_bench, search_reset | 30 | 49 |
-| planted faults (the search_model rerun at four corners, the others) | 3 | 89 |
+| offset (4 corners, 8 samples, cosimulated search, reltol 1e-3) | 32 | 3,711 |
+| stress (sine, cosimulated search, and the 20 ps turn-off run at fast_cold) | 5 | 1,264 |
+| model (typical, slow_hot, slow_cold) | 3 | 1,179 |
+| sfdr (70 us of transient) | 4 | 1,149 |
+| sfdr_2ms | 4 | 1,037 |
+| settling (codes 0, +31, -31) | 12 | 694 |
+| function (3 input common modes) | 12 | 403 |
+| stress_square | 4 | 389 |
+| startup | 4 | 358 |
+| settling_2ms | 4 | 312 |
+| ringdown (both rates) | 8 | 214 |
+| search_model (trim steps and the search around the model) | 4 | 210 |
+| trim (also at 1.08 V) | 8 | 202 |
+| function_2ms | 4 | 163 |
+| comparator_offset (8 samples) | 8 | 156 |
+| nocg_timing | 4 | 127 |
+| search_flow (OpenROAD flow) | 1 | 109 |
+| power_2ms | 1 | 108 |
+| power | 1 | 82 |
+| comparator_decide | 4 | 50 |
+| switch_drawn | 5 | 40 |
+| loop (both rates) | 8 | 29 |
+| bootswitch_ron | 5 | 23 |
+| noise (both rates) | 4 | 9 |
+| search_bench | 1 | 7 |
+| cmloop (both rates) | 8 | 6 |
+| passgate_ron | 9 | 2 |
+| vtrh_supply | 4 | 1 |
+| search_reset | 1 | 0 |
+| planted faults (check time in the sign-off log) | 3 | 116 |
