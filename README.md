@@ -23,9 +23,11 @@ and a small search engine, removes the amplifier offset.
 
 The figures below come from one `.ci/run` in a clean clone of commit cf835b2 with an empty HOME
 (2026-12-26), copied from `build/signoff/sampler/report.json`, with the rows of
-`signoff/sampler.toml` under their names. Every transistor row except the block runs simulates
-the flat Magic extraction of the drawn core with the blocks around it from their SPICE netlists,
-although `signoff run` labels those figures "on the schematic" (listed in `signoff/pending`).
+`signoff/sampler.toml` under their names. The whole-circuit rows, the amplifier's loop, noise
+and ring-down rows and the `_drawn` switch rows simulate the flat Magic extraction of the drawn
+core, with the blocks around it from their SPICE netlists, although `signoff run` labels those
+figures "on the schematic" (listed in `signoff/pending`). The other block rows and `cm_phase_margin`
+run from the SPICE netlists.
 "Worst" is the worst over the corners, samples and sweep points at which the row runs, and "at"
 names where. Rows with `fast=1` are the 2 MS/s runs of the loop benches.
 
