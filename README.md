@@ -33,10 +33,14 @@ names where. Rows with `fast=1` are the 2 MS/s runs of the loop benches.
 
 That run ended in `SIGNOFF PASS` for `signoff/core.toml` and `SIGNOFF FAIL` for
 `signoff/sampler.toml`. The model bench and the search model bench gave no value at slow_cold,
-where their fit refused a code-0 drift of -0.073 then +0.012 mV, and the planted trim array
-fault could therefore not be shown to be caught. Commit 35f791f leaves such a drift out of the
-fit. `offset_trimmed_low_supply` misses by 0.06 mV on one sample and is in `signoff/pending`.
-The run took 12,299 CPU-s of user time, over the 12,000 budgeted, which is also listed there.
+where their fit refused a code-0 drift of -0.073 then +0.012 mV. Commit 35f791f leaves such a
+drift out of the fit, and its clean-clone run (empty HOME, 2026-12-26) ended in `SIGNOFF PASS`
+for the core and `SIGNOFF OPEN` for `signoff/sampler.toml`: every row is met but
+`offset_trimmed_low_supply`, which misses by 0.06 mV on one sample and stands in
+`signoff/pending`, and all four planted faults are caught. In that run `model_agreement` reads
+0.0177 mV worst (slow_cold) and `search_model_trimmed` 1.299 mV (slow_hot), and every other
+figure equals the table's. It took 12,752 CPU-s of user time and 29 min 8 s, over the 12,000
+budgeted, which is listed in `signoff/pending`.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
@@ -54,7 +58,7 @@ The run took 12,299 CPU-s of user time, over the 12,000 budgeted, which is also 
 | `cm_phase_margin` | at least 45 deg | 90.07 deg | slow_cold | met |
 | `startup` | at most 20 us | 9.98 us | slow_hot | met |
 | `power` | at most 140 uW | 79.06 uW | typical | met |
-| `model_agreement` | at most 0.5 mV | 0.0169 mV (two corners) | slow_hot | **no value at slow_cold**, see below |
+| `model_agreement` | at most 0.5 mV | 0.0177 mV | slow_cold | met (35f791f run) |
 | `search_bench` | at most 0 | 0 | typical | met |
 | `search_residual` | at most 1 LSB | 1 LSB | typical | met |
 | `search_reset` | at most 0 | 0 | typical | met |
@@ -85,7 +89,7 @@ The run took 12,299 CPU-s of user time, over the 12,000 budgeted, which is also 
 | `phase_margin_ringdown` | at least 55 deg | 65.55 deg | fast_cold | met |
 | `input_switch_resistance_drawn` | at most 180 ohm | 132.1 ohm | slow_cold vin=0.88 | met |
 | `input_switch_boost_drawn` | at least 0.8 | 0.8808 | fast_cold vin=0.88 | met |
-| `search_model_trimmed` | at most 1.5 mV | 1.299 mV (three corners) | slow_hot | **no value at slow_cold**, see below |
+| `search_model_trimmed` | at most 1.5 mV | 1.299 mV | slow_hot | met (35f791f run) |
 | `sfdr_2ms` | at least 66 dB | 75.19 dB | slow_cold | met |
 | `settling_2ms` | at most 0.3 mV | 0.1135 mV | slow_cold | met |
 | `function_2ms` | at most 2 mV | 1.173 mV | slow_hot | met |
@@ -100,11 +104,11 @@ The drawn core alone (`signoff/core.toml`) passes DRC with the kit's deck, LVS (
 23 ports), extraction, the loop bench (67.4 to 72.7 deg) and our own LU.b and wide-metal spacing
 measurements with no violation, and its planted layout fault is caught.
 
-Three of the four planted faults were caught in that run: the pass gate's PMOS body at VDD (by
-the feedback switch resistance), the bootstrapped switch's follower wired to the wrong plate in
-the layout script (by LVS), and a search that reads the comparator without undoing the swap (by
-the search bench's errors). The fourth, one unit capacitor left out of bit 2 of the trim array,
-is held by the search around the model, which gave no value at slow_cold.
+All four planted faults were caught in the run of 35f791f: the pass gate's PMOS body at VDD
+(by the feedback switch resistance), the bootstrapped switch's follower wired to the wrong plate
+in the layout script (by LVS), a search that reads the comparator without undoing the swap (by
+the search bench's errors), and one unit capacitor left out of bit 2 of the trim array (by the
+search around the model at the extracted steps).
 
 ## The drawn core
 
@@ -200,9 +204,10 @@ rising clk edge, where the trim array takes its step, and that path sets the set
 
 ## Run time
 
-`.ci/run` on a clean clone of commit cf835b2, with an empty HOME, took 12,299 CPU-seconds of
-user time (`/usr/bin/time`) and 28 min 24 s of wall time on the 8 cores of this machine, over
-the 12,000 CPU-seconds budgeted with both rates; on a 2-core machine that is about 103 minutes.
+`.ci/run` on a clean clone of commit 35f791f, with an empty HOME, took 12,752 CPU-seconds of
+user time (`/usr/bin/time`) and 29 min 8 s of wall time on the 8 cores of this machine, over
+the 12,000 CPU-seconds budgeted with both rates; on a 2-core machine that is about 106 minutes.
+The run of cf835b2, whose benches the table times, took 12,299 CPU-s.
 The run of a556e34 before it took 12,088 CPU-s with a sixteen-sample offset run on two more
 cores. Against the 10,184 CPU-s of 4ae030e, the offset deck at reltol 1e-3 (V12 in
 `doc/design_review.rst`) adds about 1,200 s, and the 2 MS/s loop benches, the fine-step stress
