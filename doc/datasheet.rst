@@ -69,16 +69,17 @@ trim step does not change with the rate.
      - 1 MHz
      - low
      - at least 480 ns
-     - POWER1 uW
+     - 79.06 uW
    * - 2 MS/s
      - 2 MHz
      - high
      - about 225 ns
-     - POWER2 uW
+     - 136.6 uW
 
-Both rates meet the rows of the specification at the four corners on the extracted core, apart
-from those in ``signoff/pending``, as the README's results table gives them for the CI run
-it names. The sections below that give figures a corner were measured on the first amplifier,
+The power figures are from the clean-clone CI run of 35f791f, with the drawn core simulated as
+its extraction (rows ``power`` and ``power_2ms``). Both rates meet the rows of the specification
+at the four corners on the extracted core in that run, apart from those in ``signoff/pending``,
+as the README's results table gives them. The sections below that give figures a corner were measured on the first amplifier,
 which ran at 1 MS/s only (CI run of 9d9a4dc). They have not been rerun on the two-rate
 amplifier yet, and that work is listed in ``signoff/pending``.
 

@@ -27,7 +27,7 @@ The figures below come from one `.ci/run` in a clean clone of commit cf835b2 wit
 and ring-down rows and the `_drawn` switch rows simulate the flat Magic extraction of the drawn
 core, with the blocks around it from their SPICE netlists, although `signoff run` labels those
 figures "on the schematic" (listed in `signoff/pending`). The other block rows and `cm_phase_margin`
-run from the SPICE netlists.
+run from the SPICE netlists. The netlist column says which, row by row.
 "Worst" is the worst over the corners, samples and sweep points at which the row runs, and "at"
 names where. Rows with `fast=1` are the 2 MS/s runs of the loop benches.
 
@@ -42,63 +42,63 @@ for the core and `SIGNOFF OPEN` for `signoff/sampler.toml`: every row is met but
 figure equals the table's. It took 12,752 CPU-s of user time and 29 min 8 s, over the 12,000
 budgeted, which is listed in `signoff/pending`.
 
-| row | limit | worst | at | status |
-|---|---|---|---|---|
-| `function_typical` | at most 2 mV | 0.7883 mV | typical | met |
-| `function` | at most 2 mV | 1.326 mV | fast_cold | met |
-| `sfdr` | at least 66 dB | 92.67 dB | slow_hot | met |
-| `settling` | at most 0.3 mV | 0.0892 mV | slow_hot | met |
-| `offset_trimmed` | at most 1.5 mV | 0.9574 mV | slow_cold sample 8 | met |
-| `trim_step` | at least 0.75, at most 1.5 mV | 1.271 mV | slow_hot | met |
-| `trim_range` | at least 31 mV | 31.96 mV | fast_cold vdd=1.08 | met |
-| `noise` | at most 180 uV | 169.7 uV | typical temp=100 | met |
-| `overstress` | at most 80 mV | 75.63 mV | fast_cold | met |
-| `forward_bias` | at most 300 mV | 226.5 mV | fast_cold | met |
-| `phase_margin` | at least 55 deg | 67.37 deg | fast_cold | met |
-| `cm_phase_margin` | at least 45 deg | 90.07 deg | slow_cold | met |
-| `startup` | at most 20 us | 9.98 us | slow_hot | met |
-| `power` | at most 140 uW | 79.06 uW | typical | met |
-| `model_agreement` | at most 0.5 mV | 0.0177 mV | slow_cold | met (35f791f run) |
-| `search_bench` | at most 0 | 0 | typical | met |
-| `search_residual` | at most 1 LSB | 1 LSB | typical | met |
-| `search_reset` | at most 0 | 0 | typical | met |
-| `search_setup_slow` | at least 0 ns | 0.779 ns | typical | met |
-| `search_hold_slow` | at least 0 ns | 0.392 ns | typical | met |
-| `search_setup_fast` | at least 0 ns | 1.374 ns | typical | met |
-| `search_hold_fast` | at least 0 ns | 0.136 ns | typical | met |
-| `search_route` | at most 0 | 0 | typical | met |
-| `function_common_mode` | at most 2 mV | 1.333 mV | fast_cold vcm_shift=0.05 | met |
-| `input_switch_resistance` | at most 180 ohm | 106.2 ohm | slow_cold vin=0.88 | met |
-| `input_switch_boost` | at least 0.8 | 0.9507 | fast_cold vin=0.88 | met |
-| `feedback_switch_resistance` | at most 8000 ohm | 4236 ohm | slow_cold level=0.5 | met |
-| `clock_phi1e_lead` | at least 1 ns | 1.332 ns | fast_cold | met |
-| `clock_track_to_hold_gap` | at least 1 ns | 1.526 ns | fast_cold | met |
-| `clock_hold_to_track_gap` | at least 1 ns | 1.517 ns | fast_cold | met |
-| `clock_strobe_lead` | at least 5 ns | 7.015 ns | fast_cold | met |
-| `clock_hold_width` | at least 480 ns | 504 ns | fast_cold | met |
-| `comparator_decision` | at most 5 ns | 3.522 ns | slow_cold | met |
-| `comparator_errors` | at most 0 | 0 | typical | met |
-| `comparator_swapped_offset` | at most 15 mV | 8.506 mV | typical sample 3 | met |
-| `trim_reference_supply` | at most 3 % | 2.407 % | slow_cold | met |
-| `settling_trim_codes` | at most 0.3 mV | 0.1021 mV | slow_hot code=-31 | met |
-| `offset_trimmed_low_supply` | at most 1.5 mV | 1.564 mV | typical sample 6 | **missed**, pending |
-| `offset_trimmed_high_supply` | at most 1.5 mV | 1.182 mV | typical sample 4 | met |
-| `overstress_square` | at most 80 mV | 74.99 mV | fast_cold | met |
-| `overstress_turnoff` | at most 80 mV | 70.6 mV | fast_cold fine=1 | met |
-| `forward_bias_square` | at most 300 mV | 231.7 mV | fast_cold | met |
-| `phase_margin_ringdown` | at least 55 deg | 65.55 deg | fast_cold | met |
-| `input_switch_resistance_drawn` | at most 180 ohm | 132.1 ohm | slow_cold vin=0.88 | met |
-| `input_switch_boost_drawn` | at least 0.8 | 0.8808 | fast_cold vin=0.88 | met |
-| `search_model_trimmed` | at most 1.5 mV | 1.299 mV | slow_hot | met (35f791f run) |
-| `sfdr_2ms` | at least 66 dB | 75.19 dB | slow_cold | met |
-| `settling_2ms` | at most 0.3 mV | 0.1135 mV | slow_cold | met |
-| `function_2ms` | at most 2 mV | 1.173 mV | slow_hot | met |
-| `power_2ms` | at most 140 uW | 136.6 uW | typical | met |
-| `track_reset_2ms` | at most 1 mV | 0.4266 mV | slow_cold | met |
-| `phase_margin_2ms` | at least 55 deg | 62.9 deg | fast_cold fast=1 | met |
-| `phase_margin_ringdown_2ms` | at least 55 deg | 60.25 deg | fast_cold fast=1 | met |
-| `cm_phase_margin_2ms` | at least 45 deg | 87.04 deg | slow_cold fast=1 | met |
-| `noise_2ms` | at most 180 uV | 171.9 uV | typical fast=1 temp=100 | met |
+| row | limit | worst | at | netlist | status |
+|---|---|---|---|---|---|
+| `function_typical` | at most 2 mV | 0.7883 mV | typical | extracted | met |
+| `function` | at most 2 mV | 1.326 mV | fast_cold | extracted | met |
+| `sfdr` | at least 66 dB | 92.67 dB | slow_hot | extracted | met |
+| `settling` | at most 0.3 mV | 0.0892 mV | slow_hot | extracted | met |
+| `offset_trimmed` | at most 1.5 mV | 0.9574 mV | slow_cold sample 8 | extracted | met |
+| `trim_step` | at least 0.75, at most 1.5 mV | 1.271 mV | slow_hot | extracted | met |
+| `trim_range` | at least 31 mV | 31.96 mV | fast_cold vdd=1.08 | extracted | met |
+| `noise` | at most 180 uV | 169.7 uV | typical temp=100 | extracted | met |
+| `overstress` | at most 80 mV | 75.63 mV | fast_cold | extracted | met |
+| `forward_bias` | at most 300 mV | 226.5 mV | fast_cold | extracted | met |
+| `phase_margin` | at least 55 deg | 67.37 deg | fast_cold | extracted | met |
+| `cm_phase_margin` | at least 45 deg | 90.07 deg | slow_cold | schematic | met |
+| `startup` | at most 20 us | 9.98 us | slow_hot | extracted | met |
+| `power` | at most 140 uW | 79.06 uW | typical | extracted | met |
+| `model_agreement` | at most 0.5 mV | 0.0177 mV | slow_cold | model and extracted | met (35f791f run) |
+| `search_bench` | at most 0 | 0 | typical | model and RTL | met |
+| `search_residual` | at most 1 LSB | 1 LSB | typical | model and RTL | met |
+| `search_reset` | at most 0 | 0 | typical | RTL | met |
+| `search_setup_slow` | at least 0 ns | 0.779 ns | typical | routed RTL | met |
+| `search_hold_slow` | at least 0 ns | 0.392 ns | typical | routed RTL | met |
+| `search_setup_fast` | at least 0 ns | 1.374 ns | typical | routed RTL | met |
+| `search_hold_fast` | at least 0 ns | 0.136 ns | typical | routed RTL | met |
+| `search_route` | at most 0 | 0 | typical | routed RTL | met |
+| `function_common_mode` | at most 2 mV | 1.333 mV | fast_cold vcm_shift=0.05 | extracted | met |
+| `input_switch_resistance` | at most 180 ohm | 106.2 ohm | slow_cold vin=0.88 | schematic | met |
+| `input_switch_boost` | at least 0.8 | 0.9507 | fast_cold vin=0.88 | schematic | met |
+| `feedback_switch_resistance` | at most 8000 ohm | 4236 ohm | slow_cold level=0.5 | schematic | met |
+| `clock_phi1e_lead` | at least 1 ns | 1.332 ns | fast_cold | schematic | met |
+| `clock_track_to_hold_gap` | at least 1 ns | 1.526 ns | fast_cold | schematic | met |
+| `clock_hold_to_track_gap` | at least 1 ns | 1.517 ns | fast_cold | schematic | met |
+| `clock_strobe_lead` | at least 5 ns | 7.015 ns | fast_cold | schematic | met |
+| `clock_hold_width` | at least 480 ns | 504 ns | fast_cold | schematic | met |
+| `comparator_decision` | at most 5 ns | 3.522 ns | slow_cold | schematic | met |
+| `comparator_errors` | at most 0 | 0 | typical | schematic | met |
+| `comparator_swapped_offset` | at most 15 mV | 8.506 mV | typical sample 3 | schematic | met |
+| `trim_reference_supply` | at most 3 % | 2.407 % | slow_cold | schematic | met |
+| `settling_trim_codes` | at most 0.3 mV | 0.1021 mV | slow_hot code=-31 | extracted | met |
+| `offset_trimmed_low_supply` | at most 1.5 mV | 1.564 mV | typical sample 6 | extracted | **missed**, pending |
+| `offset_trimmed_high_supply` | at most 1.5 mV | 1.182 mV | typical sample 4 | extracted | met |
+| `overstress_square` | at most 80 mV | 74.99 mV | fast_cold | extracted | met |
+| `overstress_turnoff` | at most 80 mV | 70.6 mV | fast_cold fine=1 | extracted | met |
+| `forward_bias_square` | at most 300 mV | 231.7 mV | fast_cold | extracted | met |
+| `phase_margin_ringdown` | at least 55 deg | 65.55 deg | fast_cold | extracted | met |
+| `input_switch_resistance_drawn` | at most 180 ohm | 132.1 ohm | slow_cold vin=0.88 | extracted | met |
+| `input_switch_boost_drawn` | at least 0.8 | 0.8808 | fast_cold vin=0.88 | extracted | met |
+| `search_model_trimmed` | at most 1.5 mV | 1.299 mV | slow_hot | model at extracted steps | met (35f791f run) |
+| `sfdr_2ms` | at least 66 dB | 75.19 dB | slow_cold | extracted | met |
+| `settling_2ms` | at most 0.3 mV | 0.1135 mV | slow_cold | extracted | met |
+| `function_2ms` | at most 2 mV | 1.173 mV | slow_hot | extracted | met |
+| `power_2ms` | at most 140 uW | 136.6 uW | typical | extracted | met |
+| `track_reset_2ms` | at most 1 mV | 0.4266 mV | slow_cold | extracted | met |
+| `phase_margin_2ms` | at least 55 deg | 62.9 deg | fast_cold fast=1 | extracted | met |
+| `phase_margin_ringdown_2ms` | at least 55 deg | 60.25 deg | fast_cold fast=1 | extracted | met |
+| `cm_phase_margin_2ms` | at least 45 deg | 87.04 deg | slow_cold fast=1 | schematic | met |
+| `noise_2ms` | at most 180 uV | 171.9 uV | typical fast=1 temp=100 | extracted | met |
 
 The drawn core alone (`signoff/core.toml`) passes DRC with the kit's deck, LVS (169 devices,
 23 ports), extraction, the loop bench (67.4 to 72.7 deg) and our own LU.b and wide-metal spacing
