@@ -526,3 +526,58 @@ are its findings. N6 to N14 were found by the runs that followed, N9 to N14 on t
      - high
      - The segment that stays in at 2 MS/s is 11 um, chosen on the extraction.
      - ``settling_2ms`` at every corner.
+
+Review of the changes after the amplifier review
+------------------------------------------------
+
+N8 to N13 changed the track reset after the review of the amplifier note (NMOS first-stage
+switches, output shorts with their well at VDD, a short between the PMOS gates, the null switch
+on the first-stage side). Those changes were built and drawn before a reviewer read them. One
+reviewer, who had only the specification and the change, read them afterwards with single
+schematic runs of its own. No finding below is mended yet. Each is in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - held by
+   * - R-N1
+     - The gate short is the stock pass gate, whose well switch sits on one side. In hold it feeds
+       1.43 nA into ``pgaten`` and 0.06 nA into ``pgatep`` at ff, 1.08 V, 100 C. Against the
+       benches' 10 Mohm closures the gates sit 13.3 mV apart and the outputs 141 mV apart, so
+       the loop and noise benches stop at fast_hot_low. In the circuit it drifts about 0.4 mV
+       in a 450 ns hold, by calculation.
+     - medium
+     - Proposed: a twin well switch on the other side, and a stiff common-mode closure of the
+       gates. The reviewer's copy then read 76.1 and 69.0 degrees at fast_hot_low.
+     - Schematic device runs and loop bench by the reviewer. Open.
+   * - R-N2
+     - Without an operating-point check, the ring-down bench at fast_hot_low reports 73.6 and
+       65.2 degrees from that same wrong point.
+     - medium
+     - Proposed: the loop bench's checks of common mode, difference and virtual grounds.
+     - Schematic ring-down by the reviewer. Open.
+   * - R-N3
+     - The stress rows run at 1 MS/s only. A square-wave stress run at 2 MS/s at fast_cold read
+       70.85 mV of overstress on a CMFB switch, within the 80 mV but not held by CI.
+     - low
+     - Proposed: a 2 MS/s stress row at every corner.
+     - Schematic run by the reviewer. Open.
+   * - R-N4
+     - ``track_reset_2ms`` reads the shorted outputs. At slow_cold, 2 MS/s, the Cc zero nodes
+       keep 0.48% of the previous hold (-2.67 and +2.63 mV after +-0.55 V holds) at the end of
+       track, because the null and Cc take about 60 ns against 250 ns of track.
+     - low
+     - Proposed: read the zero nodes, or the gap between falling and rising steps.
+     - Schematic run by the reviewer. Open.
+   * - R-N5
+     - The model bench's step fit now leaves out a drift that has changed sign by conversion 2,
+       which it refused before. The baseline error this admits is at most 0.02 mV, about 2% of a
+       trim step.
+     - low
+     - Kept as it is, because the sign test refused the slow_cold run for a drift of 0.012 mV.
+     - Code reading by the reviewer.
