@@ -204,10 +204,14 @@ rising clk edge, where the trim array takes its step, and that path sets the set
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 35f791f, with an empty HOME, took 12,752 CPU-seconds of
-user time (`/usr/bin/time`) and 29 min 8 s of wall time on the 8 cores of this machine, over
-the 12,000 CPU-seconds budgeted with both rates; on a 2-core machine that is about 106 minutes.
-The run of cf835b2, whose benches the table times, took 12,299 CPU-s.
+`bash .ci/run` on a clean clone of commit 003eea0 (the netlists and benches of 35f791f; later
+commits change documents only), with an empty HOME, exited 0 with `SIGNOFF PASS` for the core
+and `SIGNOFF OPEN` for `signoff/sampler.toml`, every figure equal to the 35f791f run's. It took
+12,981 CPU-seconds of user time (`/usr/bin/time`) and 30 min 23 s of wall time on the 8 cores of
+this machine, while a reviewer's single schematic runs shared the machine. That is over the
+12,000 CPU-seconds budgeted with both rates; on a 2-core machine it is about 108 minutes. The run
+of 35f791f alone took 12,752 CPU-s, and the run of cf835b2, whose benches the table times,
+12,299 CPU-s.
 The run of a556e34 before it took 12,088 CPU-s with a sixteen-sample offset run on two more
 cores. Against the 10,184 CPU-s of 4ae030e, the offset deck at reltol 1e-3 (V12 in
 `doc/design_review.rst`) adds about 1,200 s, and the 2 MS/s loop benches, the fine-step stress
