@@ -18,7 +18,7 @@ Vrate rate 0 {fast*vdd}
 * AMPLIFIER AND CMFB
 * The loop is broken between each CMFB half and its PMOS output gate, with the same injection on
 * both sides, so the p side reads the common-mode half-circuit.
-Xota vdd 0 vgn vgp outp outn firstp firstn loadgate pgatep pgaten reference ibp rate ota
+Xota vdd 0 vgn vgp outp outn firstp firstn zerop zeron loadgate pgatep pgaten reference ibp rate ota
 Xcmfb vdd 0 outp outn controlp controln vcm reference phi1 phi1b phi2 phi2b cmfb
 Vprobep pgatep controlp DC 0 AC {vac}
 Vproben pgaten controln DC 0 AC {vac}

@@ -59,11 +59,39 @@ Rchargen chargen pgaten 10meg noisy=0
 
 .control
 set num_threads=1
-save outp outn
+save outp outn vgp vgn vtop vcm
 tran 0.2n 1.2u 0 0.2n
 let held = v(outp) - v(outn)
+
+* OPERATING POINT
+* The loop bench's checks, read before the packet. A gate closure pulled away by leakage gave
+* a margin from a wrong point here, and nothing stopped it.
+let common = (v(outp) + v(outn))/2 - v(vcm)
+let ground_p = v(vgp) - v(vtop)
+let ground_n = v(vgn) - v(vtop)
+meas tran common_start find common at=190n
+meas tran ground_p_start find ground_p at=190n
+meas tran ground_n_start find ground_n at=190n
+let common_mv = common_start * 1000
+let ground_p_mv = ground_p_start * 1000
+let ground_n_mv = ground_n_start * 1000
+echo "common_mv = $&common_mv"
+echo "ground_p_mv = $&ground_p_mv"
+echo "ground_n_mv = $&ground_n_mv"
 meas tran start find held at=190n
 meas tran final find held at=1.19u
+if abs(common_mv) > 5
+  echo "Error: the outputs sit more than 5 mV from VCM"
+  quit
+end
+if abs(start) > 5m
+  echo "Error: the outputs differ by more than 5 mV before the packet"
+  quit
+end
+if abs(ground_p_mv) > 5 | abs(ground_n_mv) > 5
+  echo "Error: a virtual ground sits more than 5 mV from VTOP"
+  quit
+end
 let step = final - start
 if abs(step) < 5m
   echo "Error: the charge packet moved the output by less than 5 mV"

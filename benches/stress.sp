@@ -49,8 +49,9 @@ XCcmp cmp 0 cparasitic c=20f
 
 * STEPS
 * Steps of 5 ns can step over the half-nanosecond peak on the gate pull-down's cascode when an
-* input switch turns off. With fine=1 the deck stops at 1.6 us, in steps of at most 20 ps, and
+* input switch turns off. With fine=1 the deck stops at 1.6 us, in steps of at most 100 ps, and
 * keeps the 150 ns around the turn-off at 1.5 us with the input near the top of its range.
+* Steps of 20 ps read 70.60 mV at fast_cold against 70.61 mV here, in 447 CPU-s against 98.
 .param fine=0
 .csparam fine={fine}
 
@@ -58,7 +59,7 @@ XCcmp cmp 0 cparasitic c=20f
 set num_threads=1
 set filetype=binary
 if fine > 0
-  tran 5n 1.6u 1.45u 20p uic
+  tran 5n 1.6u 1.45u 100p uic
   write stress.raw
   echo "simulated_us = 1.6"
 else

@@ -1,4 +1,4 @@
-.subckt ota vdd vss inp inn outp outn firstp firstn loadgate pgatep pgaten reference ibp rate
+.subckt ota vdd vss inp inn outp outn firstp firstn zerop zeron loadgate pgatep pgaten reference ibp rate
 
 * RATE
 XMratebn rateb rate vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u

@@ -240,7 +240,11 @@ track-reset section of ``cells/core.spice`` hold the sizes with their reasons.
 - The first stage is shorted directly in track by an 8 um NMOS, besides 1 um NMOS diode ties to
   ``loadgate``. Pass gates there kicked ``loadgate`` through their wells at each hold (N8). The
   outputs are shorted by two ``shortgate`` cells, each an 8 um NMOS beside a 32 um PMOS in a well
-  at VDD (N1, N7, N10), and the PMOS gates by a pass gate (N11).
+  at VDD (N1, N7, N10), and the PMOS gates by a 4 um NMOS beside an 8 um PMOS whose well stays
+  at VDD (N11, R-N1).
+- The plates of Cc on the null side (``zerop`` and ``zeron``) are shorted in track by a 2 um
+  NMOS, since through the null alone they kept 0.48% of a full-scale hold at the end of a 2 MS/s
+  track (R-N4).
 - The 1 pF load-gate capacitor is gone. Capacitors of about 0.26 pF from each first-stage output
   to ``loadgate`` let the loads hold the first-stage common mode in hold (N2).
 - The null is rppd at 0.5 um width, 10 um on the first-stage side and 11 um on the Cc side,

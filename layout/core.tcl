@@ -829,9 +829,9 @@ proc ota_compensation {} {
     set devices {}
     foreach side {p n} {
         set half [list \
-            [sized ota.null ota/null$side [list ota/null$side ota/zero$side vss]] \
+            [sized ota.null ota/null$side [list ota/null$side zero$side vss]] \
             [sized ota.slow ota/slow$side [list first$side ota/null$side vss]] \
-            [sized ota.cc ota/cc$side [list ota/zero$side out$side] 1] \
+            [sized ota.cc ota/cc$side [list zero$side out$side] 1] \
             [sized ota.sense ota/sense$side [list first$side loadgate]]]
         if {$side eq "n"} { set half [lreverse $half] }
         lappend devices {*}$half
@@ -886,8 +886,12 @@ set bottom_plate [list \
 set track_reset [list \
     [mos diodep n 1 0.13 1 {firstp phi1 loadgate vss}] \
     [mos shortfirst n 8 0.13 4 {firstp phi1 firstn vss}] \
+    [mos shortzero n 2 0.13 1 {zerop phi1 zeron vss}] \
     {*}[shortgate shortout1 outp outn phi1 phi1b] \
     [mos dioden n 1 0.13 1 {firstn phi1 loadgate vss}]]
+set gate_short [list \
+    [mos shortpgaten n 4 0.13 2 {pgatep phi1 pgaten vss}] \
+    [mos shortpgatep p 8 0.13 4 {pgatep phi1b pgaten vdd}]]
 set rate_switches [concat \
     [passgate ota/fastp firstp ota/nullp rate ota/rateb] \
     [passgate ota/fastn firstn ota/nulln rate ota/rateb]]
@@ -900,7 +904,7 @@ set layout_rows [list \
     [concat [ota_input_stage] $track_reset] \
     [concat [ota_output_stage] $rate_switches [shortgate shortout2 outp outn phi1 phi1b]] \
     [ota_compensation] \
-    [concat [cmfb_switches cmfb/halfp pgatep] [passgate shortpgate pgatep pgaten phi1 phi1b] [cmfb_switches cmfb/halfn pgaten] $feedback] \
+    [concat [cmfb_switches cmfb/halfp pgatep] $gate_short [cmfb_switches cmfb/halfn pgaten] $feedback] \
     [coupling_row] \
     $switch_p \
     $switch_n]

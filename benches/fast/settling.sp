@@ -59,7 +59,7 @@ XCcmp cmp 0 cparasitic c=20f
 
 .control
 set num_threads=1
-save outp outn
+save outp outn xsampler.xcore.firstp xsampler.xcore.firstn xsampler.xcore.zerop xsampler.xcore.zeron
 tran 2n 10.5u 0 2n uic
 let held = v(outp) - v(outn)
 
@@ -74,6 +74,17 @@ meas tran final_fall find held at=10.49u
 * The track after the +0.55 V hold ends 1 ns before the clock rises at 8.5 us.
 meas tran reset_end find held at=8.499u
 let reset_mv = abs(reset_end) * 1000
+
+* The first stage and the null side of Cc are read too, because a shorted output alone can hide
+* a previous sample kept inside the amplifier.
+let first = v(xsampler.xcore.firstp) - v(xsampler.xcore.firstn)
+let zero = v(xsampler.xcore.zerop) - v(xsampler.xcore.zeron)
+meas tran first_end find first at=8.499u
+meas tran zero_end find zero at=8.499u
+let inner = vector(2)
+let inner[0] = abs(first_end) * 1000
+let inner[1] = abs(zero_end) * 1000
+let inner_mv = vecmax(inner)
 let rise_mv = abs(early_rise - final_rise) * 1000
 let fall_mv = abs(early_fall - final_fall) * 1000
 let both = vector(2)
@@ -84,5 +95,6 @@ echo "rise_mv = $&rise_mv"
 echo "fall_mv = $&fall_mv"
 echo "error_mv = $&worst"
 echo "reset_mv = $&reset_mv"
+echo "inner_mv = $&inner_mv"
 .endc
 .end
