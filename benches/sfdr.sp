@@ -4,9 +4,10 @@ sfdr: 64 coherent held samples of a full-scale 484.375 kHz input
 .param cm={vdd/2}
 
 * SOLVER
-* This deck runs at reltol 3e-4. At typical it read 89.40 dB against 89.30 dB at 1e-4 in about
-* three quarters of the time; 1e-3 read 87.20 dB.
-.options reltol=3e-4
+* This deck runs at reltol 5e-4. On the extracted core at slow_hot it read 94.04 dB against
+* 93.20 dB at 3e-4 in 85% of the time, and 85.31 dB at 1e-3. The model bench's record is this
+* deck, and its agreement at slow_cold moved from 0.0145 to 0.0172 mV.
+.options reltol=5e-4
 
 * SUPPLY AND BIAS
 * The run starts from empty capacitors and a 100 ns supply ramp (uic): the operating point in

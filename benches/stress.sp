@@ -51,7 +51,8 @@ XCcmp cmp 0 cparasitic c=20f
 * Steps of 5 ns can step over the half-nanosecond peak on the gate pull-down's cascode when an
 * input switch turns off. With fine=1 the deck stops at 1.6 us, in steps of at most 100 ps, and
 * keeps the 150 ns around the turn-off at 1.5 us with the input near the top of its range.
-* Steps of 20 ps read 70.60 mV at fast_cold against 70.61 mV here, in 447 CPU-s against 98.
+* On the extraction of 4c8be76 at fast_cold, steps of 20 ps read 69.82 mV against 69.84 mV
+* here, in 418 CPU-s against about 100.
 .param fine=0
 .csparam fine={fine}
 

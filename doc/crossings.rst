@@ -177,9 +177,9 @@ corners and the four crossings. The decision times are the ones above.
 Two-rate amplifier at fast_hot_low
 ----------------------------------
 
-The two-rate amplifier was run once at fast_hot_low with the loop and noise benches, on the
-extracted core of commit 5a86d9e (``signoff sim benches/crossings.toml loop noise --corner
-fast_hot_low --samples 0``, and again with ``--at fast=1``). The other benches above were not
+The two-rate amplifier was run at fast_hot_low with the loop, noise and ring-down benches, on
+the extracted core of commit 4c8be76 (``signoff sim benches/crossings.toml loop noise ringdown
+--corner fast_hot_low --samples 0``, which runs both rates). The other benches above were not
 rerun on it.
 
 .. list-table::
@@ -190,33 +190,36 @@ rerun on it.
      - 2 MS/s
      - limit or aim at the signed-off corners
    * - loop phase margin
-     - 63.7 deg
-     - 54.9 deg
+     - 63.5 deg
+     - 57.2 deg
+     - at least 55 deg
+   * - ring-down phase margin
+     - 60.6 deg
+     - 54.2 deg
      - at least 55 deg
    * - crossover
-     - 4.60 MHz
-     - 7.04 MHz
+     - 4.63 MHz
+     - 7.11 MHz
      -
    * - amplifier gain
-     - 63.4 dB
-     - 60.3 dB
+     - 61.9 dB
+     - 59.4 dB
      - 66 dB aim
    * - held-output noise, estimate
-     - 184.5 uV
-     - 192.0 uV
+     - 184.0 uV
+     - 191.0 uV
      - at most 180 uV
    * - output common mode from VCM
-     - -0.56 mV
-     - -0.94 mV
+     - -1.12 mV
+     - -1.61 mV
      -
 
-The margin at 2 MS/s is 0.1 degree short at this crossing, and the gain and noise are short as
-they were on the first amplifier. All three are in ``signoff/pending``. On the schematic the
-same crossing reads 75.7 and 66.0 degrees, so the drawn core costs about 11 degrees there.
+At 2 MS/s the ring-down cross-check is 0.8 degree short at this crossing, while the loop bench
+meets its limit, and the gain and noise are short as they were on the first amplifier. All
+three are in ``signoff/pending``.
 
-On commit a556e34, with the PMOS gates shorted in track and the core rerouted, neither bench
-reaches a figure at fast_hot_low. At ff and 100 C the open gate short leaks a few nA between
-the gates, and against the benches' 10 Mohm closures that holds them 13 mV apart in the static
-hold, so the outputs sit 105 mV apart and the loop bench stops on its own check. With 1 Mohm
-closures the noise bench read 183.9 and 191.0 uV, and the loop bench still stopped. In the
-circuit the track shorts the gates every period. This is listed in ``signoff/pending``.
+On commit a556e34 and up to 53b1584 the PMOS gates were shorted in track by a pass gate, whose
+well switch on one side leaked 1.4 nA into one gate at ff and 100 C. Against the benches'
+10 Mohm closures that held the outputs more than 100 mV apart in the static hold, and the loop
+and noise benches stopped on their own checks. With the well at VDD (4c8be76) the outputs sit
+0.1 mV apart there.

@@ -534,7 +534,9 @@ N8 to N13 changed the track reset after the review of the amplifier note (NMOS f
 switches, output shorts with their well at VDD, a short between the PMOS gates, the null switch
 on the first-stage side). Those changes were built and drawn before a reviewer read them. One
 reviewer, who had only the specification and the change, read them afterwards with single
-schematic runs of its own. No finding below is mended yet. Each is in ``signoff/pending``.
+schematic runs of its own. R-N1 to R-N4 were mended in 4c8be76, after the review and with no
+second review of the mend before it was built. The runs named below are on the extraction of
+that commit unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -552,28 +554,38 @@ schematic runs of its own. No finding below is mended yet. Each is in ``signoff/
        the loop and noise benches stop at fast_hot_low. In the circuit it drifts about 0.4 mV
        in a 450 ns hold, by calculation.
      - medium
-     - Proposed: a twin well switch on the other side, and a stiff common-mode closure of the
-       gates. The reviewer's copy then read 76.1 and 69.0 degrees at fast_hot_low.
-     - Schematic device runs and loop bench by the reviewer. Open.
+     - The gate short is now a 4 um NMOS beside an 8 um PMOS whose well stays at VDD, so both
+       gates see the same junctions. No closure of the benches changed. The reviewer's twin well
+       switch was not built, because a well at VDD needs no switch at the gates' level.
+     - ``signoff sim benches/crossings.toml loop noise ringdown --corner fast_hot_low``: the
+       loop bench reaches its figures again, 63.5 and 57.2 degrees (schematic 76.1 and 69.0).
    * - R-N2
      - Without an operating-point check, the ring-down bench at fast_hot_low reports 73.6 and
        65.2 degrees from that same wrong point.
      - medium
-     - Proposed: the loop bench's checks of common mode, difference and virtual grounds.
-     - Schematic ring-down by the reviewer. Open.
+     - The ring-down bench reads the output common mode, the held difference and both virtual
+       grounds before the packet, and stops past 5 mV as the loop bench does.
+     - On the schematic at fast_hot_low the checks stop the bench on the core of 53b1584 and
+       pass on 4c8be76 (73.8 and 65.3 degrees).
    * - R-N3
      - The stress rows run at 1 MS/s only. A square-wave stress run at 2 MS/s at fast_cold read
        70.85 mV of overstress on a CMFB switch, within the 80 mV but not held by CI.
      - low
-     - Proposed: a 2 MS/s stress row at every corner.
-     - Schematic run by the reviewer. Open.
+     - ``benches/fast/stress_square.sp`` with rows ``overstress_square_2ms`` and
+       ``forward_bias_square_2ms`` at fast_cold, the worst corner of both square-wave rows at
+       1 MS/s by 10 mV. Every corner would have cost about 270 CPU-s more.
+     - ``overstress_square_2ms`` and ``forward_bias_square_2ms``: 73.36 and 199.8 mV at
+       fast_cold.
    * - R-N4
      - ``track_reset_2ms`` reads the shorted outputs. At slow_cold, 2 MS/s, the Cc zero nodes
        keep 0.48% of the previous hold (-2.67 and +2.63 mV after +-0.55 V holds) at the end of
        track, because the null and Cc take about 60 ns against 250 ns of track.
      - low
-     - Proposed: read the zero nodes, or the gap between falling and rising steps.
-     - Schematic run by the reviewer. Open.
+     - A 2 um NMOS shorts ``zerop`` and ``zeron`` in track. The 2 MS/s settling deck reads the
+       first stage and the zero nodes at the end of track, in a new row of at most 1 mV.
+     - ``track_reset_inner_2ms`` at every corner: 0.0024 mV at slow_cold, against 2.64 mV on
+       the schematic without the short. ``track_reset_2ms`` there fell from 0.39 to
+       0.0084 mV.
    * - R-N5
      - The model bench's step fit now leaves out a drift that has changed sign by conversion 2,
        which it refused before. The baseline error this admits is at most 0.02 mV, about 2% of a
@@ -581,3 +593,45 @@ schematic runs of its own. No finding below is mended yet. Each is in ``signoff/
      - low
      - Kept as it is, because the sign test refused the slow_cold run for a drift of 0.012 mV.
      - Code reading by the reviewer.
+
+Review of the mends
+-------------------
+
+A fresh reviewer, who had only the specification and the diff of 4c8be76, worked failing cases
+through the mends of R-N1 to R-N4 on the extraction and the schematic, one bench at one corner.
+It found no high or medium fault. It did not run stress_square_2ms at typical, slow_hot and
+slow_cold, settling_2ms at typical, slow_hot and fast_cold, sfdr, function, noise, offset,
+cmloop or startup.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - held by
+   * - R-M1
+     - With its new checks the ring-down bench reaches a figure at fast_hot_low, and at 2 MS/s
+       it reads 54.17 degrees against 55. The overshoot of 14% is in the waveform, and the
+       output settles by 400 ns. ``signoff/pending`` still named the loop bench as stopping
+       there and quoted 54.9 degrees from 5a86d9e.
+     - low
+     - The ring-down figure at that crossing is listed in ``signoff/pending``, and the stale
+       rows are replaced by the loop bench's 57.2 degrees.
+     - ``signoff/pending``, from ``signoff sim benches/crossings.toml loop ringdown --corner
+       fast_hot_low`` on 4c8be76.
+   * - R-M2
+     - The comment in ``benches/stress.sp`` gave 70.61 and 70.60 mV from the extraction before
+       the mend. On 4c8be76, steps of 100 ps read 69.84 mV and 20 ps 69.82 mV.
+     - low
+     - The comment gives the figures of 4c8be76.
+     - ``overstress_turnoff``.
+   * - R-M3
+     - The new zero-node routing coupled 28.6 fF from ``zerop`` to ``loadgate`` and 8.6 fF from
+       ``zeron``. It did not show in settling or stress.
+     - low
+     - ``zerop`` and ``zeron`` are routed as a pair between vss shields, as the other
+       differential nets are. The extraction then gives 2.36 and 0.18 fF.
+     - Extraction of ``signoff/core.toml`` (``signoff extract``).

@@ -494,7 +494,7 @@ proc nearest_first {nets} {
 # The two nets of a differential pair take neighbouring tracks with vss on either side, so that
 # both couple to the same nets. A pair apart, or a common-mode net beside one side only, turned
 # differential output into common-mode drift in hold.
-set twins {outp outn firstp firstn pgatep pgaten}
+set twins {outp outn firstp firstn pgatep pgaten zerop zeron}
 
 proc twin_of {net} {
     global twins

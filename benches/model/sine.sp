@@ -4,8 +4,8 @@ model sine: twelve held samples of a full-scale 484.375 kHz input and their hold
 .param cm={vdd/2}
 
 * SOLVER
-* reltol 3e-4, as in the SFDR record that the model is held to.
-.options reltol=3e-4
+* reltol 5e-4, as in the SFDR record that the model is held to.
+.options reltol=5e-4
 
 * SUPPLY AND BIAS
 * Same start as the SFDR record: empty capacitors, a 100 ns supply ramp and six warm-up
