@@ -824,3 +824,49 @@ and the fit refused it as a drift that does not decay, so the model and search m
 no value there and the planted trim array fault could not be shown to be caught. A drift that
 is within 0.02 mV of its final value by conversion 2 is now left out of the fit, as one within
 0.02 mV at conversion 1 already was. That run took 12,299 CPU-s, over the 12,000 budgeted.
+
+Offset that followed the supply
+-------------------------------
+Trimmed at 1.2 V, sample 6 at typical held 0.944 mV, and 1.564 mV three conversions after the
+supply stepped to 1.08 V. Every fixed-seed sample moved by a similar amount (-0.48 to -0.62 mV
+at 1.08 V, +0.62 to +0.84 mV at 1.32 V), whatever the sign of its code. The trim reference moved
+by 1.0%, which is 0.012 mV of that part's one-step code. The rest was common mode turned into
+differential offset. The Cs array ran its rows p, n, n, p inside a ring of dummies on vss, so
+only the p rows faced the ring, and the extraction put 5.07 fF more from vgp to vss than from
+vgn (8.78 against 3.68 fF in the array extracted alone). That imbalance turned the gap between
+output and input common mode into 0.41% of differential offset:
+
+- The offset bench holds the inputs at 0.6 V while VCM falls to 0.54 V at 1.08 V, which moved the
+  settled offset by 0.27 mV (0.25 mV without mismatch, 0.01 mV with the inputs at VDD/2). The
+  60 mV gap is beyond the 50 mV input window of the datasheet, so the bench is the harder case.
+- At the reading, 2.8 us after the 100 ns supply step, the output common mode was still about
+  60 mV low, because the PMOS output gates keep their charge and the CMFB moves a quarter of
+  their error a conversion. That added 0.36 mV.
+
+The residual of 0.944 mV at 1.2 V is the one-step bound of the search (see "Search rounding and
+the one-step bound"). That part settles to +0.137 mV at code 0 with a 1.081 mV step, its two
+polarities ended at -4 and +3, and the mean of -0.5 rounds to -1.
+
+Two changes were tried, 8 samples at typical on the extraction, worst trimmed offset at 1.2,
+1.08 and 1.32 V against 0.944, 1.564 and 1.182 mV:
+
+1. A 5.07 fF wire load on vgn in ``cells/sampler.spice``: 0.912, 1.024 and 0.822 mV. It balanced
+   the present layout only, left the schematic core unbalanced the other way, and would have
+   had to be measured again after every relayout, so it was not kept.
+2. A middle dummy row in the array, so that the active rows run p, n, dummy, n, p and each has
+   one dummy row beside it: 0.437, 0.394 and 0.521 mV. The extraction puts 39.27 and 39.05 fF
+   from vgp and vgn to vss, and the core is 10.9 um taller. The new dummy units shift the
+   fixed-seed mismatch draws, so these samples are new parts. This change was kept.
+
+The slow recovery of the output common mode after a supply step, which is a CMFB matter in the
+core, was not changed. With the array balanced it leaves about 0.1 mV.
+
+Offset deck in longer steps
+---------------------------
+To bring CI under its CPU budget, the offset deck was tried at reltol 2e-3 in steps of at most
+25 ns, which took 86 CPU-s against 108 at 1e-3 and 10 ns on sample 14 at slow_hot with the
+same code. ``make offset-samples`` on 4c8be76 with that setting stopped sample 6 at slow_hot on
+"timestep too small" at 10.02 us, 19 ns after a falling clock edge, and simulated the other 63
+runs. The same sample simulates at reltol 2e-3 in 10 ns steps (99 CPU-s), at 1e-3 in 25 ns
+steps (112 s) and at 1e-3 in 10 ns steps (119 s), all to code 2 and 0.843 mV. ``maxord=2``
+with 25 ns steps stopped at the same point.

@@ -310,10 +310,12 @@ proc cap_bottom {x y l dir} {
 }
 
 # SAMPLING CAPACITOR ARRAY
-# Six by six units at 10.9 um pitch: the outer ring is dummies with both plates on vss, and the
-# active rows run p, n, n, p from the bottom, so both sides share one centroid. Within a row the
-# bottom plates merge on Metal5 and the top plates on a TopMetal1 strap. The two p rows join on
-# TopMetal2 and on Metal4, the two n rows on TopMetal1 and on Metal4.
+# Six columns by seven rows of units at 10.9 um pitch. The outer ring and the middle row are
+# dummies with both plates on vss, and the active rows run p, n, dummy, n, p from the bottom, so
+# both sides share one centroid. Each active row has one dummy row beside it, so that vgp and vgn
+# carry the same capacitance to vss, because a difference there turns the gap between output and
+# input common mode into differential offset. Within a row the bottom plates merge on Metal5 and
+# the top plates on a TopMetal1 strap. Each side joins its two rows on TopMetal2 and on Metal4.
 set unit_pitch 10.9
 
 proc cs_array {x0 y0} {
@@ -321,50 +323,49 @@ proc cs_array {x0 y0} {
     set p $unit_pitch
     set cell [make_cell cap_cmim {w 9.1 l 9.1}]
     for {set i 0} {$i < 6} {incr i} {
-        for {set j 0} {$j < 6} {incr j} {
+        for {set j 0} {$j < 7} {incr j} {
             place $cell cs_${i}_$j [expr {$x0 + $i * $p}] [expr {$y0 + $j * $p}]
         }
     }
     set cx [lmap i {0 1 2 3 4 5} {expr {$x0 + $i * $p}}]
-    set cy [lmap j {0 1 2 3 4 5} {expr {$y0 + $j * $p}}]
+    set cy [lmap j {0 1 2 3 4 5 6} {expr {$y0 + $j * $p}}]
     set gap [expr {$p / 2.0}]
     set plate 5.15
     lassign $cx c0 c1 c2 c3 c4 c5
-    lassign $cy r0 r1 r2 r3 r4 r5
+    lassign $cy r0 r1 r2 r3 r4 r5 r6
+    set active [list $r1 $r2 $r4 $r5]
+    set dummies [list $r0 $r3 $r6]
 
     # bottom plates
-    foreach r [list $r1 $r2 $r3 $r4] {
+    foreach r $active {
         rect metal5 [expr {$c1 - $plate}] [expr {$r - $plate}] [expr {$c4 + $plate}] [expr {$r + $plate}]
     }
-    foreach r [list $r0 $r5] {
+    foreach r $dummies {
         rect metal5 [expr {$c0 - $plate}] [expr {$r - $plate}] [expr {$c5 + $plate}] [expr {$r + $plate}]
     }
     foreach c [list $c0 $c5] {
-        rect metal5 [expr {$c - $plate}] [expr {$r0 - $plate}] [expr {$c + $plate}] [expr {$r5 + $plate}]
+        rect metal5 [expr {$c - $plate}] [expr {$r0 - $plate}] [expr {$c + $plate}] [expr {$r6 + $plate}]
     }
 
     # top plates
-    foreach r [list $r1 $r2 $r3 $r4] {
+    foreach r $active {
         rect metal6 $c1 [expr {$r - 1.0}] $c4 [expr {$r + 1.0}]
     }
-    foreach c [list $c2 $c3] {
-        rect metal6 [expr {$c - 1.0}] $r2 [expr {$c + 1.0}] $r3
-    }
-    foreach r [list $r0 $r5] {
+    foreach r $dummies {
         rect metal6 $c0 [expr {$r - 1.0}] $c5 [expr {$r + 1.0}]
     }
     foreach c [list $c0 $c5] {
-        rect metal6 [expr {$c - 1.0}] $r0 [expr {$c + 1.0}] $r5
+        rect metal6 [expr {$c - 1.0}] $r0 [expr {$c + 1.0}] $r6
     }
 
     # dummy top plates to the dummy bottom plates
-    foreach r [list $r0 $r5] {
+    foreach r $dummies {
         square via5 [expr {$c0 + $gap}] $r 0.31
         square via5 [expr {$c4 + $gap}] $r 0.31
     }
 
     # exits above the array, each line spanning every active row so that both sides see the same
-    set exit [expr {$r5 + $plate + 1.5}]
+    set exit [expr {$r6 + $plate + 1.5}]
     set vgp_x [expr {$c1 + $gap}]
     set vgn_x [expr {$c3 + $gap}]
     set vss_x [expr {$c2 + $gap}]
@@ -372,34 +373,35 @@ proc cs_array {x0 y0} {
 
     rect metal7 [expr {$vgp_x - 1.0}] [expr {$r1 - 1.0}] [expr {$vgp_x + 1.0}] [expr {$exit + 2.0}]
     square via6 $vgp_x $r1 0.95
-    square via6 $vgp_x $r4 0.95
+    square via6 $vgp_x $r5 0.95
     lappend pins [list vgp $vgp_x [chain $vgp_x [expr {$exit - 0.05}] 1 7 2] 1]
 
     rect metal7 [expr {$vgn_x - 1.0}] [expr {$r1 - 1.0}] [expr {$vgn_x + 1.0}] [expr {$exit + 2.0}]
     square via6 $vgn_x $r2 0.95
-    square via6 $vgn_x $r3 0.95
+    square via6 $vgn_x $r4 0.95
     lappend pins [list vgn $vgn_x [chain $vgn_x [expr {$exit - 0.05}] 1 7 2] 1]
 
     rect metal4 [expr {$c1 - 0.15}] [expr {$r1 - 0.15}] [expr {$c1 + 0.15}] [expr {$exit + 0.3}]
     square via4 $c1 $r1 0.1
-    square via4 $c1 $r4 0.1
+    square via4 $c1 $r5 0.1
     lappend pins [list leftp $c1 [chain $c1 [expr {$exit - 0.15}] 1 4 2] 1]
 
     rect metal4 [expr {$c4 - 0.15}] [expr {$r1 - 0.15}] [expr {$c4 + 0.15}] [expr {$exit + 0.3}]
     square via4 $c4 $r2 0.1
-    square via4 $c4 $r3 0.1
+    square via4 $c4 $r4 0.1
     lappend pins [list leftn $c4 [chain $c4 [expr {$exit - 0.15}] 1 4 2] 1]
 
-    rect metal4 [expr {$vss_x - 0.15}] [expr {$r5 - 0.15}] [expr {$vss_x + 0.15}] [expr {$exit + 0.3}]
-    square via4 $vss_x $r5 0.1
+    rect metal4 [expr {$vss_x - 0.15}] [expr {$r6 - 0.15}] [expr {$vss_x + 0.15}] [expr {$exit + 0.3}]
+    square via4 $vss_x $r6 0.1
     lappend pins [list vss $vss_x [chain $vss_x [expr {$exit - 0.15}] 1 4 2] 1]
     return $pins
 }
 
 proc array_device {} {
     global unit_pitch
-    set span [expr {5 * $unit_pitch}]
-    return [list {} cs [list -5.65 [expr {$span + 5.65}] -5.65 [expr {$span + 12.5}]] [list array]]
+    set width [expr {5 * $unit_pitch}]
+    set height [expr {6 * $unit_pitch}]
+    return [list {} cs [list -5.65 [expr {$width + 5.65}] -5.65 [expr {$height + 12.5}]] [list array]]
 }
 
 # ROWS AND CHANNELS

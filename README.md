@@ -116,15 +116,15 @@ search around the model at the extracted steps).
 
 `layout/core.tcl` draws the sampling core in Magic from the kit's device generators: both
 bootstrapped switches, the bottom-plate switches, the feedback switches, the track-reset NMOS
-switches and output shorts, the 6 x 6 Cs array (four units a side per row, rows p, n, n, p, with a
-dummy ring), the amplifier and its CMFB. Every device sits in its own substrate or well ring, the
-input pair and its loads are in ABBA order, and the wiring is typed into the script as Metal2
-drops to Metal3 channel tracks. The two nets of each differential pair (the outputs, the
-first-stage outputs and the PMOS output gates) share a pair of neighbouring tracks of equal
-length with vss on either side, and their columns stand mirrored about the outputs, so that the
-load gates and the CMFB reference see both sides alike. `make layout` writes
-`build/layout/core.gds` (221 x 387 um, 85,350 um2 by the sign-off's figure), and
-`layout/rhigh_layers.py` adds the rhigh and rppd marking layers that Magic leaves out.
+switches and output shorts, the 6 x 7 Cs array (four units a side per row, rows p, n, dummy, n, p,
+inside a dummy ring), the amplifier and its CMFB. Every device sits in its own substrate or well
+ring, the input pair and its loads are in ABBA order, and the wiring is typed into the script as
+Metal2 drops to Metal3 channel tracks. The two nets of each differential pair (the outputs, the
+first-stage outputs, the PMOS output gates and the null-side plates of Cc) share a pair of
+neighbouring tracks of equal length with vss on either side, and their columns stand mirrored
+about the outputs, so that the load gates and the CMFB reference see both sides alike.
+`make layout` writes `build/layout/core.gds` (214 x 400 um, 85,584 um2 by the sign-off's
+figure), and `layout/rhigh_layers.py` adds the rhigh and rppd marking layers that Magic leaves out.
 `make layout-plot` remakes the committed plot `doc/core_layout.png` with `layout/plot_core.py`.
 
 `signoff/core.toml` holds the core alone: the kit's DRC deck, LVS by Magic and netgen, a
