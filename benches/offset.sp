@@ -4,10 +4,10 @@ offset: held output with the inputs shorted, before and after the trim search
 .param cm={vdd/2}
 
 * SOLVER
-* This deck runs at reltol 1e-3, which took 92 CPU-s against 197 at 1e-4 at fast_cold, sample 6.
-* At 3e-3 sample 14 of sixteen stopped on "timestep too small" at slow_hot. make offset-samples
-* runs sixteen samples at every corner.
-.options reltol=1e-3
+* This deck runs at reltol 2e-3. On 4c8be76 sample 6 at slow_hot took 99 CPU-s against 119 at 1e-3,
+* with the same code and 0.03 uV apart. In steps of up to 25 ns, or at 3e-3, a sample stopped on
+* "timestep too small". make offset-samples runs sixteen samples at every corner.
+.options reltol=2e-3
 
 * SUPPLY STEPS
 * A part trimmed at 1.2 V is then held at 1.08 V and at 1.32 V, three conversions each, so the
