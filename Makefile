@@ -120,7 +120,8 @@ model-search:
 
 # OFFSET SAMPLES
 # Not part of CI, which runs eight mismatch samples. The offset deck's solver setting stands only
-# once sixteen samples simulate at every corner. The figures are kept in doc/offset_samples.rst.
+# once sixteen samples simulate at every corner. The figures are kept in doc/offset_samples.rst,
+# which says why the target ends in an error once every run has finished.
 OFFSET_SAMPLES ?= build/offset_samples
 OFFSET_JOBS ?= 4
 

@@ -342,11 +342,12 @@ The drawn core of the first amplifier was read with its extracted benches, at bo
        sixteen at slow_hot. At 1e-3 the same sample trims to 0.649 mV. CI runs eight samples, so
        a change of the circuit can fail CI on a solver step.
      - medium
-     - reltol 1e-3 in the offset deck. ``make offset-samples`` runs sixteen samples at every
-       corner on the extraction.
-     - ``make offset-samples`` on a556e34 simulated samples 1 to 16 at typical and 1 to 14 at
-       slow_hot, sample 14 included, before it was stopped for the CI run. The other corners
-       have not been run, so the item stays in ``signoff/pending``.
+     - ``make offset-samples`` runs sixteen samples at every corner on the extraction, and a
+       setting of the offset deck stands only once all 64 runs simulate. The deck now runs at
+       reltol 2e-3 in 10 ns steps. The same reltol in steps of up to 25 ns stopped one run and
+       was dropped.
+     - ``make offset-samples`` on 06d89a4: all 64 runs simulated, and the worst trimmed offset
+       is 1.231 mV (``doc/offset_samples.rst``).
    * - V13
      - The loop bench prints a feedback factor of 1.16 to 1.95 where the capacitor ratio gives
        about 0.7, and a gain error half the held one (A3).
