@@ -60,7 +60,9 @@ Rchargen chargen pgaten 10meg noisy=0
 .control
 set num_threads=1
 save outp outn vgp vgn vtop vcm
-tran 0.2n 1.2u 0 0.2n
+* Steps of up to 1 ns read the margins within 0.2 degree of 0.2 ns steps at slow_cold and
+* fast_cold on the extraction of 627198a, in a quarter of the time.
+tran 0.2n 1.2u 0 1n
 let held = v(outp) - v(outn)
 
 * OPERATING POINT

@@ -47,7 +47,9 @@ foreach port $ports
   save ramp$port
 end
 
-tran 0.1n 2.2u uic
+* Steps of up to 0.5 ns moved every gap by at most 14 ps against 0.1 ns at fast_cold and
+* slow_cold, in a third of the time.
+tran 0.1n 2.2u 0 0.5n uic
 let half = v(vdd)[0]/2
 
 * RISING CLOCK, SECOND CYCLE
