@@ -870,3 +870,20 @@ same code. ``make offset-samples`` on 4c8be76 with that setting stopped sample 6
 runs. The same sample simulates at reltol 2e-3 in 10 ns steps (99 CPU-s), at 1e-3 in 25 ns
 steps (112 s) and at 1e-3 in 10 ns steps (119 s), all to code 2 and 0.843 mV. ``maxord=2``
 with 25 ns steps stopped at the same point.
+
+CI over its CPU budget
+----------------------
+The clean-clone runs of 35f791f and 003eea0 took 12,752 and 12,981 CPU-s against the 12,000
+budgeted. These changes were made, each compared with the old setting on one corner:
+
+1. The offset deck at reltol 2e-3 in 10 ns steps (above), the fine turn-off stress run in 100 ps
+   steps, and the SFDR and model sine decks at reltol 5e-4. With the new 2 MS/s stress row, the
+   clean-clone run of 627198a took 13,259 CPU-s. Its run folders show every unchanged bench 3 to
+   28% slower per run than in the 003eea0 run, so part of the change was the machine.
+2. Settling in steps of up to 5 ns, one settling run a corner for all three trim codes, the
+   ring-down bench in 1 ns steps, the clock generator bench in 0.5 ns steps, and the model's sine
+   run in 5 ns steps. The clean-clone run of 6610f1c took 11,951 CPU-s.
+
+The model's sine run in 5 ns steps raised the sine fit's residual at slow_cold from 0.021 to
+0.110 mV, and model agreement there from 0.023 to 0.093 mV. That is a fifth of the row's margin
+for about 40 CPU-s a corner.

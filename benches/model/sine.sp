@@ -4,8 +4,9 @@ model sine: twelve held samples of a full-scale 484.375 kHz input and their hold
 .param cm={vdd/2}
 
 * SOLVER
-* reltol 5e-4, as in the SFDR record that the model is held to. Steps of up to 5 ns moved the
-* agreement at slow_hot from 0.028 to 0.016 mV against 2 ns on 627198a, in 60% of the time.
+* reltol 5e-4, as in the SFDR record that the model is held to. Steps of up to 5 ns took 70% of
+* the time of 2 ns steps. In the clean-clone runs of 627198a (2 ns) and 6610f1c (5 ns) the model
+* agreement moved from 0.028 to 0.016 mV at slow_hot and from 0.023 to 0.093 mV at slow_cold.
 .options reltol=5e-4
 
 * SUPPLY AND BIAS

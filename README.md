@@ -21,7 +21,7 @@ and a small search engine, removes the amplifier offset.
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone of commit cf835b2 with an empty HOME
+The figures below come from one `.ci/run` in a clean clone of commit 6610f1c with an empty HOME
 (2026-12-26), copied from `build/signoff/sampler/report.json`, with the rows of
 `signoff/sampler.toml` under their names. The whole-circuit rows, the amplifier's loop, noise
 and ring-down rows and the `_drawn` switch rows simulate the flat Magic extraction of the drawn
@@ -31,34 +31,27 @@ run from the SPICE netlists. The netlist column says which, row by row.
 "Worst" is the worst over the corners, samples and sweep points at which the row runs, and "at"
 names where. Rows with `fast=1` are the 2 MS/s runs of the loop benches.
 
-That run ended in `SIGNOFF PASS` for `signoff/core.toml` and `SIGNOFF FAIL` for
-`signoff/sampler.toml`. The model bench and the search model bench gave no value at slow_cold,
-where their fit refused a code-0 drift of -0.073 then +0.012 mV. Commit 35f791f leaves such a
-drift out of the fit, and its clean-clone run (empty HOME, 2026-12-26) ended in `SIGNOFF PASS`
-for the core and `SIGNOFF OPEN` for `signoff/sampler.toml`: every row is met but
-`offset_trimmed_low_supply`, which misses by 0.06 mV on one sample and stands in
-`signoff/pending`, and all four planted faults are caught. In that run `model_agreement` reads
-0.0177 mV worst (slow_cold) and `search_model_trimmed` 1.299 mV (slow_hot), and every other
-figure equals the table's. It took 12,752 CPU-s of user time and 29 min 8 s, over the 12,000
-budgeted, which is listed in `signoff/pending`.
+That run ended in `SIGNOFF PASS` for `signoff/core.toml` and for `signoff/sampler.toml`: every
+row is met, and all four planted faults are caught. The stretch rows read 103.8 dB
+(`sfdr_typical_stretch`) and 79.08 uW (`power_stretch`), both met.
 
 | row | limit | worst | at | netlist | status |
 |---|---|---|---|---|---|
-| `function_typical` | at most 2 mV | 0.7883 mV | typical | extracted | met |
-| `function` | at most 2 mV | 1.326 mV | fast_cold | extracted | met |
-| `sfdr` | at least 66 dB | 92.67 dB | slow_hot | extracted | met |
-| `settling` | at most 0.3 mV | 0.0892 mV | slow_hot | extracted | met |
-| `offset_trimmed` | at most 1.5 mV | 0.9574 mV | slow_cold sample 8 | extracted | met |
-| `trim_step` | at least 0.75, at most 1.5 mV | 1.271 mV | slow_hot | extracted | met |
-| `trim_range` | at least 31 mV | 31.96 mV | fast_cold vdd=1.08 | extracted | met |
-| `noise` | at most 180 uV | 169.7 uV | typical temp=100 | extracted | met |
-| `overstress` | at most 80 mV | 75.63 mV | fast_cold | extracted | met |
-| `forward_bias` | at most 300 mV | 226.5 mV | fast_cold | extracted | met |
-| `phase_margin` | at least 55 deg | 67.37 deg | fast_cold | extracted | met |
+| `function_typical` | at most 2 mV | 0.5099 mV | typical | extracted | met |
+| `function` | at most 2 mV | 0.6966 mV | slow_hot | extracted | met |
+| `sfdr` | at least 66 dB | 94.52 dB | slow_hot | extracted | met |
+| `settling` | at most 0.3 mV | 0.0362 mV | slow_cold | extracted | met |
+| `offset_trimmed` | at most 1.5 mV | 1.179 mV | slow_cold sample 5 | extracted | met |
+| `trim_step` | at least 0.75, at most 1.5 mV | 1.273 mV | slow_hot | extracted | met |
+| `trim_range` | at least 31 mV | 32.14 mV | fast_cold vdd=1.08 | extracted | met |
+| `noise` | at most 180 uV | 169.5 uV | typical temp=100 | extracted | met |
+| `overstress` | at most 80 mV | 74.44 mV | fast_cold | extracted | met |
+| `forward_bias` | at most 300 mV | 226.4 mV | fast_cold | extracted | met |
+| `phase_margin` | at least 55 deg | 67.6 deg | fast_cold | extracted | met |
 | `cm_phase_margin` | at least 45 deg | 90.07 deg | slow_cold | schematic | met |
 | `startup` | at most 20 us | 9.98 us | slow_hot | extracted | met |
-| `power` | at most 140 uW | 79.06 uW | typical | extracted | met |
-| `model_agreement` | at most 0.5 mV | 0.0177 mV | slow_cold | model and extracted | met (35f791f run) |
+| `power` | at most 140 uW | 79.08 uW | typical | extracted | met |
+| `model_agreement` | at most 0.5 mV | 0.0925 mV | slow_cold | model and extracted | met |
 | `search_bench` | at most 0 | 0 | typical | model and RTL | met |
 | `search_residual` | at most 1 LSB | 1 LSB | typical | model and RTL | met |
 | `search_reset` | at most 0 | 0 | typical | RTL | met |
@@ -67,44 +60,47 @@ budgeted, which is listed in `signoff/pending`.
 | `search_setup_fast` | at least 0 ns | 1.374 ns | typical | routed RTL | met |
 | `search_hold_fast` | at least 0 ns | 0.136 ns | typical | routed RTL | met |
 | `search_route` | at most 0 | 0 | typical | routed RTL | met |
-| `function_common_mode` | at most 2 mV | 1.333 mV | fast_cold vcm_shift=0.05 | extracted | met |
+| `function_common_mode` | at most 2 mV | 0.7862 mV | slow_cold vcm_shift=-0.05 | extracted | met |
 | `input_switch_resistance` | at most 180 ohm | 106.2 ohm | slow_cold vin=0.88 | schematic | met |
 | `input_switch_boost` | at least 0.8 | 0.9507 | fast_cold vin=0.88 | schematic | met |
 | `feedback_switch_resistance` | at most 8000 ohm | 4236 ohm | slow_cold level=0.5 | schematic | met |
-| `clock_phi1e_lead` | at least 1 ns | 1.332 ns | fast_cold | schematic | met |
+| `clock_phi1e_lead` | at least 1 ns | 1.331 ns | fast_cold | schematic | met |
 | `clock_track_to_hold_gap` | at least 1 ns | 1.526 ns | fast_cold | schematic | met |
 | `clock_hold_to_track_gap` | at least 1 ns | 1.517 ns | fast_cold | schematic | met |
-| `clock_strobe_lead` | at least 5 ns | 7.015 ns | fast_cold | schematic | met |
+| `clock_strobe_lead` | at least 5 ns | 7.029 ns | fast_cold | schematic | met |
 | `clock_hold_width` | at least 480 ns | 504 ns | fast_cold | schematic | met |
 | `comparator_decision` | at most 5 ns | 3.522 ns | slow_cold | schematic | met |
 | `comparator_errors` | at most 0 | 0 | typical | schematic | met |
 | `comparator_swapped_offset` | at most 15 mV | 8.506 mV | typical sample 3 | schematic | met |
 | `trim_reference_supply` | at most 3 % | 2.407 % | slow_cold | schematic | met |
-| `settling_trim_codes` | at most 0.3 mV | 0.1021 mV | slow_hot code=-31 | extracted | met |
-| `offset_trimmed_low_supply` | at most 1.5 mV | 1.564 mV | typical sample 6 | extracted | **missed**, pending |
-| `offset_trimmed_high_supply` | at most 1.5 mV | 1.182 mV | typical sample 4 | extracted | met |
-| `overstress_square` | at most 80 mV | 74.99 mV | fast_cold | extracted | met |
-| `overstress_turnoff` | at most 80 mV | 70.6 mV | fast_cold fine=1 | extracted | met |
-| `forward_bias_square` | at most 300 mV | 231.7 mV | fast_cold | extracted | met |
-| `phase_margin_ringdown` | at least 55 deg | 65.55 deg | fast_cold | extracted | met |
-| `input_switch_resistance_drawn` | at most 180 ohm | 132.1 ohm | slow_cold vin=0.88 | extracted | met |
-| `input_switch_boost_drawn` | at least 0.8 | 0.8808 | fast_cold vin=0.88 | extracted | met |
-| `search_model_trimmed` | at most 1.5 mV | 1.299 mV | slow_hot | model at extracted steps | met (35f791f run) |
-| `sfdr_2ms` | at least 66 dB | 75.19 dB | slow_cold | extracted | met |
-| `settling_2ms` | at most 0.3 mV | 0.1135 mV | slow_cold | extracted | met |
-| `function_2ms` | at most 2 mV | 1.173 mV | slow_hot | extracted | met |
+| `settling_trim_codes` | at most 0.3 mV | 0.0456 mV | slow_cold | extracted | met |
+| `offset_trimmed_low_supply` | at most 1.5 mV | 0.4255 mV | typical sample 2 | extracted | met |
+| `offset_trimmed_high_supply` | at most 1.5 mV | 0.6793 mV | typical sample 2 | extracted | met |
+| `overstress_square` | at most 80 mV | 73.84 mV | fast_cold | extracted | met |
+| `overstress_turnoff` | at most 80 mV | 69.47 mV | fast_cold fine=1 | extracted | met |
+| `forward_bias_square` | at most 300 mV | 231.4 mV | fast_cold | extracted | met |
+| `phase_margin_ringdown` | at least 55 deg | 65.7 deg | fast_cold | extracted | met |
+| `input_switch_resistance_drawn` | at most 180 ohm | 132 ohm | slow_cold vin=0.88 | extracted | met |
+| `input_switch_boost_drawn` | at least 0.8 | 0.8809 | fast_cold vin=0.88 | extracted | met |
+| `search_model_trimmed` | at most 1.5 mV | 1.273 mV | slow_hot | model at extracted steps | met |
+| `sfdr_2ms` | at least 66 dB | 74.22 dB | slow_cold | extracted | met |
+| `settling_2ms` | at most 0.3 mV | 0.2071 mV | slow_hot | extracted | met |
+| `function_2ms` | at most 2 mV | 1.012 mV | slow_hot | extracted | met |
 | `power_2ms` | at most 140 uW | 136.6 uW | typical | extracted | met |
-| `track_reset_2ms` | at most 1 mV | 0.4266 mV | slow_cold | extracted | met |
-| `phase_margin_2ms` | at least 55 deg | 62.9 deg | fast_cold fast=1 | extracted | met |
-| `phase_margin_ringdown_2ms` | at least 55 deg | 60.25 deg | fast_cold fast=1 | extracted | met |
+| `track_reset_2ms` | at most 1 mV | 0.008431 mV | slow_cold | extracted | met |
+| `track_reset_inner_2ms` | at most 1 mV | 0.002441 mV | slow_cold | extracted | met |
+| `overstress_square_2ms` | at most 80 mV | 72.83 mV | fast_cold | extracted | met |
+| `forward_bias_square_2ms` | at most 300 mV | 199.8 mV | fast_cold | extracted | met |
+| `phase_margin_2ms` | at least 55 deg | 63.49 deg | fast_cold fast=1 | extracted | met |
+| `phase_margin_ringdown_2ms` | at least 55 deg | 60.3 deg | slow_cold fast=1 | extracted | met |
 | `cm_phase_margin_2ms` | at least 45 deg | 87.04 deg | slow_cold fast=1 | schematic | met |
-| `noise_2ms` | at most 180 uV | 171.9 uV | typical fast=1 temp=100 | extracted | met |
+| `noise_2ms` | at most 180 uV | 171.6 uV | typical fast=1 temp=100 | extracted | met |
 
-The drawn core alone (`signoff/core.toml`) passes DRC with the kit's deck, LVS (169 devices,
-23 ports), extraction, the loop bench (67.4 to 72.7 deg) and our own LU.b and wide-metal spacing
+The drawn core alone (`signoff/core.toml`) passes DRC with the kit's deck, LVS (164 devices,
+23 ports), extraction, the loop bench (67.6 to 72.7 deg) and our own LU.b and wide-metal spacing
 measurements with no violation, and its planted layout fault is caught.
 
-All four planted faults were caught in the run of 35f791f: the pass gate's PMOS body at VDD
+All four planted faults were caught in the run of 6610f1c: the pass gate's PMOS body at VDD
 (by the feedback switch resistance), the bootstrapped switch's follower wired to the wrong plate
 in the layout script (by LVS), a search that reads the comparator without undoing the swap (by
 the search bench's errors), and one unit capacitor left out of bit 2 of the trim array (by the
@@ -204,53 +200,53 @@ rising clk edge, where the trim array takes its step, and that path sets the set
 
 ## Run time
 
-`bash .ci/run` on a clean clone of commit 003eea0 (the netlists and benches of 35f791f; later
-commits change documents only), with an empty HOME, exited 0 with `SIGNOFF PASS` for the core
-and `SIGNOFF OPEN` for `signoff/sampler.toml`, every figure equal to the 35f791f run's. It took
-12,981 CPU-seconds of user time (`/usr/bin/time`) and 30 min 23 s of wall time on the 8 cores of
-this machine, while a reviewer's single schematic runs shared the machine. That is over the
-12,000 CPU-seconds budgeted with both rates; on a 2-core machine it is about 108 minutes. The run
-of 35f791f alone took 12,752 CPU-s, and the run of cf835b2, whose benches the table times,
-12,299 CPU-s.
-The run of a556e34 before it took 12,088 CPU-s with a sixteen-sample offset run on two more
-cores. Against the 10,184 CPU-s of 4ae030e, the offset deck at reltol 1e-3 (V12 in
-`doc/design_review.rst`) adds about 1,200 s, and the 2 MS/s loop benches, the fine-step stress
-run and the slower start-up deck most of the rest. The miss is listed in `signoff/pending`.
+`bash .ci/run` on a clean clone of commit 6610f1c, with an empty HOME, exited 0 with
+`SIGNOFF PASS` for the core and for `signoff/sampler.toml`. It took 11,951 CPU-seconds of user
+time (`/usr/bin/time`) and 27 min 44 s of wall time on the 8 cores of this machine, with nothing
+else running. That is within the 12,000 CPU-seconds budgeted with both rates, by 49 s. On a
+2-core machine it is about 100 minutes.
+
+The margin is small against the spread between runs. The clean-clone run of 627198a took
+13,259 CPU-s, and its run folders show every unchanged bench 3 to 28% slower per run than in
+the run of 003eea0 (12,981 CPU-s). The changes that brought the time down are in
+`doc/failures.rst` ("CI over its CPU budget").
 
 Every ngspice run is one thread, so the time of each bench is the sum of its runs' times. The
-table reads them from the file times of the run folders of the cf835b2 run (wall time of each
-run under the full 8-core load, 12,030 s in all), which is why it does not add up to the user
+table reads them from the file times of the run folders of the 6610f1c run (wall time of each
+run under the full 8-core load, 11,907 s in all), which is why it does not add up to the user
 time exactly.
 
 | bench | runs | seconds |
 |---|---|---|
-| offset (4 corners, 8 samples, cosimulated search, reltol 1e-3) | 32 | 3,711 |
-| stress (sine, cosimulated search, and the 20 ps turn-off run at fast_cold) | 5 | 1,264 |
-| model (typical, slow_hot, slow_cold) | 3 | 1,179 |
-| sfdr (70 us of transient) | 4 | 1,149 |
-| sfdr_2ms | 4 | 1,037 |
-| settling (codes 0, +31, -31) | 12 | 694 |
-| function (3 input common modes) | 12 | 403 |
-| stress_square | 4 | 389 |
-| startup | 4 | 358 |
-| settling_2ms | 4 | 312 |
-| ringdown (both rates) | 8 | 214 |
-| search_model (trim steps and the search around the model) | 4 | 210 |
-| trim (also at 1.08 V) | 8 | 202 |
-| function_2ms | 4 | 163 |
-| comparator_offset (8 samples) | 8 | 156 |
-| nocg_timing | 4 | 127 |
-| search_flow (OpenROAD flow) | 1 | 109 |
-| power_2ms | 1 | 108 |
-| power | 1 | 82 |
-| comparator_decide | 4 | 50 |
-| switch_drawn | 5 | 40 |
-| loop (both rates) | 8 | 29 |
+| offset (4 corners, 8 samples, cosimulated search, reltol 2e-3) | 32 | 3,547 |
+| model (typical, slow_hot, slow_cold) | 3 | 1,398 |
+| sfdr (70 us of transient) | 4 | 1,138 |
+| sfdr_2ms | 4 | 1,081 |
+| stress (sine, cosimulated search, and the 100 ps turn-off run at fast_cold) | 5 | 1,061 |
+| function (3 input common modes) | 12 | 460 |
+| stress_square | 4 | 457 |
+| startup | 4 | 406 |
+| settling_2ms | 4 | 351 |
+| settling (codes 0, +31 and -31 in one run) | 4 | 306 |
+| search_model (trim steps and the search around the model) | 4 | 245 |
+| trim (also at 1.08 V) | 8 | 225 |
+| comparator_offset (8 samples) | 8 | 168 |
+| function_2ms | 4 | 164 |
+| search_flow (OpenROAD flow) | 1 | 119 |
+| power_2ms | 1 | 104 |
+| stress_square_2ms (fast_cold) | 1 | 93 |
+| power | 1 | 90 |
+| ringdown (both rates) | 8 | 56 |
+| comparator_decide | 4 | 54 |
+| nocg_timing | 4 | 44 |
+| switch_drawn | 5 | 43 |
+| loop (both rates) | 8 | 32 |
 | bootswitch_ron | 5 | 23 |
-| noise (both rates) | 4 | 9 |
-| search_bench | 1 | 7 |
+| noise (both rates) | 4 | 8 |
+| search_bench | 1 | 8 |
 | cmloop (both rates) | 8 | 6 |
 | passgate_ron | 9 | 2 |
 | vtrh_supply | 4 | 1 |
 | search_reset | 1 | 0 |
-| planted faults (check time in the sign-off log) | 3 | 116 |
+| planted faults (their runs' folders) | 3 | 215 |
+
