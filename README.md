@@ -179,7 +179,8 @@ benches once at the corners that the datasheet's plots name and remakes `doc/cur
 `make model-spectrum` and `make model-2ms` run the model's long records, and
 `make model-search-steps` and `make model-search` the trim search over 10,000 drawn model
 instances a corner (not part of CI, recorded in `doc/model_records.rst` and
-`doc/model_search.rst`).
+`doc/model_search.rst`). `make offset-samples` runs the offset bench on sixteen mismatch samples
+at every corner (not part of CI, recorded in `doc/offset_samples.rst`).
 
 ## Trim search logic
 
