@@ -598,8 +598,9 @@ that commit unless they say otherwise.
 Review of the mends
 -------------------
 
-A fresh reviewer, who had only the specification and the diff of 4c8be76, worked failing cases
-through the mends of R-N1 to R-N4 on the extraction and the schematic, one bench at one corner.
+The mends change the track reset, and they were built and drawn in 4c8be76 before any reviewer
+read them. A fresh reviewer, who had only the specification and the diff of 4c8be76, then worked
+failing cases through them on the extraction and the schematic, one bench at one corner.
 It found no high or medium fault. It did not run stress_square_2ms at typical, slow_hot and
 slow_cold, settling_2ms at typical, slow_hot and fast_cold, sfdr, function, noise, offset,
 cmloop or startup.
