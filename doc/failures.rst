@@ -882,7 +882,8 @@ budgeted. These changes were made, each compared with the old setting on one cor
    28% slower per run than in the 003eea0 run, so part of the change was the machine.
 2. Settling in steps of up to 5 ns, one settling run a corner for all three trim codes, the
    ring-down bench in 1 ns steps, the clock generator bench in 0.5 ns steps, and the model's sine
-   run in 5 ns steps. The clean-clone run of 6610f1c took 11,951 CPU-s.
+   run in 5 ns steps. The clean-clone run of 6610f1c took 11,951 CPU-s, and that of c36eb11,
+   with the same benches, 10,563 CPU-s.
 
 The model's sine run in 5 ns steps raised the sine fit's residual at slow_cold from 0.021 to
 0.110 mV, and model agreement there from 0.023 to 0.093 mV. That is a fifth of the row's margin

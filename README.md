@@ -21,7 +21,7 @@ and a small search engine, removes the amplifier offset.
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone of commit 6610f1c with an empty HOME
+The figures below come from one `.ci/run` in a clean clone of commit c36eb11 with an empty HOME
 (2026-12-26), copied from `build/signoff/sampler/report.json`, with the rows of
 `signoff/sampler.toml` under their names. The whole-circuit rows, the amplifier's loop, noise
 and ring-down rows and the `_drawn` switch rows simulate the flat Magic extraction of the drawn
@@ -33,7 +33,8 @@ names where. Rows with `fast=1` are the 2 MS/s runs of the loop benches.
 
 That run ended in `SIGNOFF PASS` for `signoff/core.toml` and for `signoff/sampler.toml`: every
 row is met, and all four planted faults are caught. The stretch rows read 103.8 dB
-(`sfdr_typical_stretch`) and 79.08 uW (`power_stretch`), both met.
+(`sfdr_typical_stretch`) and 79.08 uW (`power_stretch`) on the extracted core, both met. The run
+of 6610f1c, whose benches and netlists are the same, gave the same figures.
 
 | row | limit | worst | at | netlist | status |
 |---|---|---|---|---|---|
@@ -96,11 +97,11 @@ row is met, and all four planted faults are caught. The stretch rows read 103.8 
 | `cm_phase_margin_2ms` | at least 45 deg | 87.04 deg | slow_cold fast=1 | schematic | met |
 | `noise_2ms` | at most 180 uV | 171.6 uV | typical fast=1 temp=100 | extracted | met |
 
-The drawn core alone (`signoff/core.toml`) passes DRC with the kit's deck, LVS (164 devices,
-23 ports), extraction, the loop bench (67.6 to 72.7 deg) and our own LU.b and wide-metal spacing
+In that run the drawn core alone (`signoff/core.toml`) passes DRC with the kit's deck, LVS (164
+devices, 23 ports), extraction, the loop bench on the extraction (67.6 to 72.7 deg) and our own LU.b and wide-metal spacing
 measurements with no violation, and its planted layout fault is caught.
 
-All four planted faults were caught in the run of 6610f1c: the pass gate's PMOS body at VDD
+All four planted faults were caught in the run of c36eb11: the pass gate's PMOS body at VDD
 (by the feedback switch resistance), the bootstrapped switch's follower wired to the wrong plate
 in the layout script (by LVS), a search that reads the comparator without undoing the swap (by
 the search bench's errors), and one unit capacitor left out of bit 2 of the trim array (by the
@@ -120,7 +121,7 @@ first-stage outputs, the PMOS output gates and the null-side plates of Cc) share
 neighbouring tracks of equal length with vss on either side, and their columns stand mirrored
 about the outputs, so that the load gates and the CMFB reference see both sides alike.
 `make layout` writes `build/layout/core.gds` (214 x 400 um, 85,584 um2 by the sign-off's
-figure), and `layout/rhigh_layers.py` adds the rhigh and rppd marking layers that Magic leaves out.
+figure in the c36eb11 run), and `layout/rhigh_layers.py` adds the rhigh and rppd marking layers that Magic leaves out.
 `make layout-plot` remakes the committed plot `doc/core_layout.png` with `layout/plot_core.py`.
 
 `signoff/core.toml` holds the core alone: the kit's DRC deck, LVS by Magic and netgen, a
@@ -201,53 +202,54 @@ rising clk edge, where the trim array takes its step, and that path sets the set
 
 ## Run time
 
-`bash .ci/run` on a clean clone of commit 6610f1c, with an empty HOME, exited 0 with
-`SIGNOFF PASS` for the core and for `signoff/sampler.toml`. It took 11,951 CPU-seconds of user
-time (`/usr/bin/time`) and 27 min 44 s of wall time on the 8 cores of this machine, with nothing
-else running. That is within the 12,000 CPU-seconds budgeted with both rates, by 49 s. On a
-2-core machine it is about 100 minutes.
+`bash .ci/run` on a clean clone of commit c36eb11, with an empty HOME, exited 0 with
+`SIGNOFF PASS` for the core and for `signoff/sampler.toml`. It took 10,563 CPU-seconds of user
+time (`/usr/bin/time`) and 24 min 40 s of wall time on the 8 cores of this machine, with nothing
+else running. That is within the 12,000 CPU-seconds budgeted with both rates. On a 2-core
+machine it is about 90 minutes.
 
-The margin is small against the spread between runs. The clean-clone run of 627198a took
-13,259 CPU-s, and its run folders show every unchanged bench 3 to 28% slower per run than in
-the run of 003eea0 (12,981 CPU-s). The changes that brought the time down are in
-`doc/failures.rst` ("CI over its CPU budget").
+The time spreads widely between runs of the same benches. The run of 6610f1c, whose benches and
+netlists are the same, took 11,951 CPU-s. The run of 627198a took 13,259 CPU-s, and its run
+folders show every unchanged bench 3 to 28% slower per run than in the run of 003eea0
+(12,981 CPU-s). The changes that brought the time down are in `doc/failures.rst` ("CI over its
+CPU budget").
 
 Every ngspice run is one thread, so the time of each bench is the sum of its runs' times. The
-table reads them from the file times of the run folders of the 6610f1c run (wall time of each
-run under the full 8-core load, 11,907 s in all), which is why it does not add up to the user
+table reads them from the file times of the run folders of the c36eb11 run (wall time of each
+run under the full 8-core load, 10,514 s in all), which is why it does not add up to the user
 time exactly.
 
 | bench | runs | seconds |
 |---|---|---|
-| offset (4 corners, 8 samples, cosimulated search, reltol 2e-3) | 32 | 3,547 |
-| model (typical, slow_hot, slow_cold) | 3 | 1,398 |
-| sfdr (70 us of transient) | 4 | 1,138 |
-| sfdr_2ms | 4 | 1,081 |
-| stress (sine, cosimulated search, and the 100 ps turn-off run at fast_cold) | 5 | 1,061 |
-| function (3 input common modes) | 12 | 460 |
-| stress_square | 4 | 457 |
-| startup | 4 | 406 |
-| settling_2ms | 4 | 351 |
-| settling (codes 0, +31 and -31 in one run) | 4 | 306 |
-| search_model (trim steps and the search around the model) | 4 | 245 |
-| trim (also at 1.08 V) | 8 | 225 |
-| comparator_offset (8 samples) | 8 | 168 |
-| function_2ms | 4 | 164 |
-| search_flow (OpenROAD flow) | 1 | 119 |
-| power_2ms | 1 | 104 |
-| stress_square_2ms (fast_cold) | 1 | 93 |
-| power | 1 | 90 |
-| ringdown (both rates) | 8 | 56 |
-| comparator_decide | 4 | 54 |
-| nocg_timing | 4 | 44 |
-| switch_drawn | 5 | 43 |
-| loop (both rates) | 8 | 32 |
-| bootswitch_ron | 5 | 23 |
+| offset (4 corners, 8 samples, cosimulated search, reltol 2e-3) | 32 | 3,094 |
+| model (typical, slow_hot, slow_cold) | 3 | 1,237 |
+| sfdr (70 us of transient) | 4 | 982 |
+| sfdr_2ms | 4 | 985 |
+| stress (sine, cosimulated search, and the 100 ps turn-off run at fast_cold) | 5 | 929 |
+| function (3 input common modes) | 12 | 391 |
+| stress_square | 4 | 411 |
+| startup | 4 | 353 |
+| settling_2ms | 4 | 308 |
+| settling (codes 0, +31 and -31 in one run) | 4 | 258 |
+| search_model (trim steps and the search around the model) | 4 | 215 |
+| trim (also at 1.08 V) | 8 | 197 |
+| comparator_offset (8 samples) | 8 | 151 |
+| function_2ms | 4 | 150 |
+| search_flow (OpenROAD flow) | 1 | 107 |
+| power_2ms | 1 | 96 |
+| stress_square_2ms (fast_cold) | 1 | 92 |
+| power | 1 | 81 |
+| ringdown (both rates) | 8 | 51 |
+| comparator_decide | 4 | 52 |
+| nocg_timing | 4 | 41 |
+| switch_drawn | 5 | 39 |
+| loop (both rates) | 8 | 28 |
+| bootswitch_ron | 5 | 20 |
 | noise (both rates) | 4 | 8 |
-| search_bench | 1 | 8 |
-| cmloop (both rates) | 8 | 6 |
+| search_bench | 1 | 7 |
+| cmloop (both rates) | 8 | 5 |
 | passgate_ron | 9 | 2 |
 | vtrh_supply | 4 | 1 |
 | search_reset | 1 | 0 |
-| planted faults (their runs' folders) | 3 | 215 |
+| planted faults (their runs' folders) | 3 | 222 |
 
