@@ -44,7 +44,7 @@ XCcmp cmp 0 cparasitic c=20f
 .control
 set num_threads=1
 set filetype=binary
-tran 5n 4.6u 0 5n uic
+tran 5n 3.6u 0 5n uic
 write stress.raw
 .endc
 .end

@@ -637,3 +637,22 @@ cmloop or startup.
      - ``zerop`` and ``zeron`` are routed as a pair between vss shields, as the other
        differential nets are. The extraction then gives 2.36 and 0.18 fF.
      - Extraction of ``signoff/core.toml`` (``signoff extract``).
+
+First hold after power-up
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - held by
+   * - P1
+     - Clock started after the supply ramp: the first turn-off forward-biased a junction 373 mV
+       (ff, 1.32 V, 100 C).
+     - high
+     - XMtop and XMhold in the switched well, held at VDD by XMwelloff while the gate is low.
+     - ``*_first_hold`` rows.

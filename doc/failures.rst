@@ -888,3 +888,35 @@ budgeted. These changes were made, each compared with the old setting on one cor
 The model's sine run in 5 ns steps raised the sine fit's residual at slow_cold from 0.021 to
 0.110 mV, and model agreement there from 0.023 to 0.093 mV. That is a fifth of the row's margin
 for about 40 CPU-s a corner.
+
+First turn-off after a supply ramp in track
+-------------------------------------------
+With clk held low through a 1 us supply ramp and started at 1.5 us, the boost capacitors are
+first charged in a hold only after the first turn-off at full supply. At ff, 1.32 V and 100 C the
+p-side capacitor held 0.25 V, so XMtop had 0.25 V of gate drive when the bottom plate was
+grounded, and the gate could not follow the top plate down. Its charge went through XMtop's
+drain junction into the well on the top plate, 373 mV forward (``stress_start`` on the
+extraction, full-scale input 50 mV above VCM). With slow devices the gate stayed near 0.66 V after
+the ramp, the follower stayed off and the bottom plate rose with the top plate to 1.26 V. Its
+drop at the first turn-off pulled the switched well 0.38 V below VDD at ss, 1.32 V and 0 C. The
+stress decks had started the clock with the supply, which charges the capacitors during the ramp.
+
+Three attempts did not hold every case (extraction at ff, 1.32 V and 100 C unless named):
+
+1. An NMOS from the gate to the top plate, gated by the delayed phase, to act with XMtop as a
+   transmission gate at turn-off. On the schematic the delayed phase fell together with the top
+   plate, the forward bias rose to 509 mV, and at a later turn-off the NMOS saw 1.47 V from gate
+   to drain.
+2. XMtop and XMhold in the switched well instead of on the top plate: 196 mV, but 309 mV at
+   slow_cold and 384 mV at ss, 1.32 V and 0 C (377.7 mV there before any change).
+3. As 2, with the well's VDD switch gated by the switch gate instead of the top plate. The gate
+   stays up while the top plate falls, so the switch stayed off and the well fell 288 mV below
+   VDD.
+
+The fix is attempt 2 with a third well switch, XMwelloff, which ties the well to VDD while the
+switch gate is low. The well switch on the top plate stays. ``stress_start`` then read 145 mV at
+ff, 1.32 V and 100 C, 226 mV at ss, 1.32 V and 0 C, and 182, 179, 222 and 173 mV at typical,
+slow_hot, slow_cold and fast_cold, with at most 72 mV of overstress. The first-hold rows hold
+these cases. After such a power-up the input switches need not track in the first track (the
+p-side gate sat 0.4 V below the input at ss, 1.32 V and 100 C), so the first held sample is not
+valid.

@@ -751,11 +751,12 @@ proc bootswitch {name in out phi phib} {
         [mos ${b}switch n 10 0.13 2 [list $in ${b}boost $out vss]] \
         [mos ${b}follow n 2 0.13 1 [list ${b}bottom ${b}boost $in vss]] \
         [mos ${b}track n 0.5 0.13 1 [list ${b}control ${b}boost ${b}bottom vss]] \
-        [mos ${b}top p 2 0.13 1 [list ${b}boost ${b}control ${b}top ${b}top]] \
-        [mos ${b}hold p 0.3 1 1 [list ${b}control ${b}boost ${b}top ${b}top]] \
+        [mos ${b}top p 2 0.13 1 [list ${b}boost ${b}control ${b}top ${b}well]] \
+        [mos ${b}hold p 0.3 1 1 [list ${b}control ${b}boost ${b}top ${b}well]] \
         [cap ${b}cboost 24 24 [list ${b}top ${b}bottom]] \
         [mos ${b}charge p 1 0.13 1 [list ${b}top ${b}boost vdd ${b}well]] \
         [mos ${b}wellvdd p 2 0.13 1 [list ${b}well ${b}top vdd ${b}well]] \
+        [mos ${b}welloff p 1 0.13 1 [list ${b}well ${b}boost vdd ${b}well]] \
         [mos ${b}welltop p 2 0.13 1 [list ${b}well vdd ${b}top ${b}well]] \
         [mos ${b}cascode n 2 0.13 1 [list ${b}boost vdd ${b}pull vss]] \
         [mos ${b}pulldown n 1 0.13 1 [list ${b}pull ${b}enable vss vss]] \
