@@ -15,8 +15,8 @@ has the model's noise off, so a decision that noise flips near a threshold is no
 Search bench
 ------------
 
-``make search-bench`` runs ``rtl/tb_trim_search.sv`` with the typical parameters that the model
-bench wrote in the clean-clone CI run of b3bdf97 (``tests/cases/search_params.txt``). The bench
+``make search-bench`` runs ``rtl/tb_trim_search.sv`` with the parameters that the model bench
+wrote at typical on commit be088a1 (``tests/cases/search_params.txt``). The bench
 replaces the model's two offsets before each search with ``set_mismatch``:
 
 - amplifier offsets in half steps and comparator offsets in half steps, in both signs, wherever
