@@ -19,7 +19,7 @@ Pins
      - description
    * - vdd, vss
      - supply
-     - 1.08 V to 1.32 V, 0 C to 100 C
+     - 1.08 V to 1.32 V, 0 C to 100 C, rising from 0 V in 1 us or longer
    * - inp, inn
      - analog in
      - differential input, 1.1 Vpp full scale, common mode VCM +- 50 mV, source up to 200 ohm
@@ -86,6 +86,9 @@ amplifier yet, and that work is listed in ``signoff/pending``.
 Interface requirements
 ----------------------
 
+- The supply must rise from 0 V to VDD in 1 us or longer. A 100 ns ramp couples the bias
+  start-up node below ground as it stops, and the long start-up PMOS (``XMstartp``) then sees
+  more than the supply plus 80 mV across drain and source at typical and slow_cold.
 - VCM is VDD/2, made on chip from the supply. The input common mode must stay within
   VCM +- 50 mV. Outside that range the amplifier input common mode in hold
   (VTOP + VCM - Vin,cm, with VTOP = VDD/4) leaves the range of the PMOS input pair.
@@ -195,9 +198,12 @@ The residual after trim is at most one step plus the part of the comparator offs
 swap does not reverse, because the search compares only at whole codes. The trimmed offset
 over the fixed-seed samples at every corner is the row ``offset_trimmed`` (at most 1.5 mV).
 Around the real-number model at each corner's extracted trim steps, the search leaves every
-offset inside the trim range within 1.294 mV (slow_hot, ``search_model`` bench, CI run of
-19387a3), and 10,000 instances drawn from the measured spread at each corner within 1.251 mV
-(``doc/model_search.rst``).
+amplifier offset whose sum with the comparator offset stays inside the trim range within
+1.294 mV (slow_hot, ``search_model`` bench, CI run of 19387a3). Where the two add up beyond the
+range, the polarity in which they add saturates at code +31 or -31, and the rounded mean is
+pulled inward. The 10,000 instances drawn at each corner (``doc/model_search.rst``) are left
+within 1.251 mV. They draw the two offsets only and use the corner's nominal trim steps, so the
+spread of the step between parts is not drawn.
 
 Results per corner
 ------------------
