@@ -47,7 +47,10 @@ XMtop boost control top well sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps
 * GATE OF THE TOP SWITCH
 * The hold device is long and weak, so the kick wins the short fight at turn-on. The follower then
 * keeps the control node at the bottom plate, which holds the top switch at VDD of gate drive.
-XMhold control boost top well sg13_lv_pmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* At turn-off the hold device ends the path from the top plate through XMtop into the pull-down.
+* Its well sits above the top plate then, and at 0.3 um that path stayed open longer and cost
+* 0.84 uW at typical, so it is 0.6 um.
+XMhold control boost top well sg13_lv_pmos w=0.6u l=1u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
 XMkick control delayed bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMtrack control boost bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

@@ -752,7 +752,7 @@ proc bootswitch {name in out phi phib} {
         [mos ${b}follow n 2 0.13 1 [list ${b}bottom ${b}boost $in vss]] \
         [mos ${b}track n 0.5 0.13 1 [list ${b}control ${b}boost ${b}bottom vss]] \
         [mos ${b}top p 2 0.13 1 [list ${b}boost ${b}control ${b}top ${b}well]] \
-        [mos ${b}hold p 0.3 1 1 [list ${b}control ${b}boost ${b}top ${b}well]] \
+        [mos ${b}hold p 0.6 1 1 [list ${b}control ${b}boost ${b}top ${b}well]] \
         [cap ${b}cboost 24 24 [list ${b}top ${b}bottom]] \
         [mos ${b}charge p 1 0.13 1 [list ${b}top ${b}boost vdd ${b}well]] \
         [mos ${b}wellvdd p 2 0.13 1 [list ${b}well ${b}top vdd ${b}well]] \
