@@ -69,19 +69,18 @@ trim step does not change with the rate.
      - 1 MHz
      - low
      - at least 480 ns
-     - 79.06 uW
+     - 78.76 uW
    * - 2 MS/s
      - 2 MHz
      - high
      - about 225 ns
-     - 136.6 uW
+     - 136.0 uW
 
-The power figures are from the clean-clone CI run of 35f791f, with the drawn core simulated as
-its extraction (rows ``power`` and ``power_2ms``). Both rates meet the rows of the specification
-at the four corners on the extracted core in that run, apart from those in ``signoff/pending``,
-as the README's results table gives them. The sections below that give figures a corner were measured on the first amplifier,
-which ran at 1 MS/s only (CI run of 9d9a4dc). They have not been rerun on the two-rate
-amplifier yet, and that work is listed in ``signoff/pending``.
+The power figures are from the clean-clone CI run of 0d27d8a, with the drawn core simulated as
+its extraction (rows ``power`` and ``power_2ms``). Both rates meet every row of
+``signoff/sampler.toml`` at the four corners on the extracted core in that run, as the README's
+results table gives them, and the items still open are in ``signoff/pending``. The figures a corner below are from the same run, and the curves are older
+(see Curves).
 
 Interface requirements
 ----------------------
@@ -92,13 +91,16 @@ Interface requirements
 - VCM is VDD/2, made on chip from the supply. The input common mode must stay within
   VCM +- 50 mV. Outside that range the amplifier input common mode in hold
   (VTOP + VCM - Vin,cm, with VTOP = VDD/4) leaves the range of the PMOS input pair.
-- Each trim code moves the held differential output by about 1.16 mV (1.055 mV to 1.272 mV over
-  the corners, extracted core, CI run of 19387a3). The step is the bias current through an
+- Each trim code moves the held differential output by about 1.16 mV (1.055 mV to 1.273 mV over
+  the corners, extracted core, CI run of 0d27d8a). The step is the bias current through an
   on-chip rppd resistor (VTRH, about 148 mV at typical) on a 7.95 fF unit against 1 pF, so it
   does not follow the supply. A code found at one supply therefore holds across 1.08 V to
   1.32 V. Code +31 and code -31 reach at least 31 mV at 1.08 V. The trim bench's figures are in the README's results table.
 - VTRH and the trim array need about 4 us after the supply is up before the step has its full
   value, which the trim procedure below leaves.
+- The first hold after ``clk`` starts is not a valid sample when ``clk`` has been held low
+  through the supply ramp, because the boost capacitors of the input switches are first charged
+  in that hold.
 - ``trim``, ``swap`` and ``cmp_en`` may change only while ``clk`` is low, or within 2 ns of its
   rising edge, because the trim array steps at the start of each hold.
 
@@ -199,7 +201,7 @@ swap does not reverse, because the search compares only at whole codes. The trim
 over the fixed-seed samples at every corner is the row ``offset_trimmed`` (at most 1.5 mV).
 Around the real-number model at each corner's extracted trim steps, the search leaves every
 amplifier offset whose sum with the comparator offset stays inside the trim range within
-1.294 mV (slow_hot, ``search_model`` bench, CI run of 19387a3). Where the two add up beyond the
+1.273 mV (slow_hot, ``search_model`` bench, CI run of 0d27d8a). Where the two add up beyond the
 range, the polarity in which they add saturates at code +31 or -31, and the rounded mean is
 pulled inward. The 10,000 instances drawn at each corner (``doc/model_search.rst``) are left
 within 1.251 mV. They draw the two offsets only and use the corner's nominal trim steps, so the
@@ -208,7 +210,7 @@ spread of the step between parts is not drawn.
 Results per corner
 ------------------
 
-From the clean-clone CI run of commit 19387a3 at 1 MS/s. Every figure is from the whole circuit
+From the clean-clone CI run of commit 0d27d8a at 1 MS/s. Every figure is from the whole circuit
 with the drawn core extracted, and is the worst over the samples or sweep points of its row.
 
 .. list-table::
@@ -222,73 +224,75 @@ with the drawn core extracted, and is the worst over the samples or sweep points
      - fast_cold
    * - function error, mV
      - 2
-     - 0.141
-     - 0.284
-     - 0.081
-     - 0.106
+     - 0.510
+     - 0.697
+     - 0.534
+     - 0.464
    * - SFDR, dB
      - 66
-     - 89.4
-     - 86.7
-     - 87.5
-     - 91.3
+     - 102.1
+     - 92.8
+     - 98.2
+     - 98.9
    * - settling at 450 ns, mV
      - 0.3
-     - 0.044
-     - 0.020
-     - 0.077
-     - 0.032
+     - 0.006
+     - 0.019
+     - 0.036
+     - 0.001
    * - offset after trim, 8 samples, mV
      - 1.5
-     - 0.763
-     - 0.390
-     - 0.317
-     - 0.707
+     - 0.772
+     - 0.907
+     - 0.827
+     - 0.781
    * - trim step, mV
      - 0.75 to 1.5
-     - 1.160
+     - 1.161
      - 1.273
-     - 1.245
+     - 1.246
      - 1.055
    * - trim range at 1.08 V, mV
      - 31
-     - 35.1
-     - 39.0
-     - 38.2
-     - 31.7
+     - 35.6
+     - 39.4
+     - 38.6
+     - 32.1
    * - noise at 100 C, uV (estimate)
      - 180
-     - 172.7
-     - 168.7
+     - 169.5
+     - 165.3
      - (as slow_hot)
      - not specified
-   * - overstress over the supply, sine and square wave, mV
+   * - overstress over the supply, sine, square wave and first hold, mV
      - 80
-     - 55.1
-     - 46.1
-     - 66.8
-     - 66.0
-   * - junction forward bias, sine and square wave, mV
+     - 62.5
+     - 50.7
+     - 54.8
+     - 72.2
+   * - junction forward bias, sine, square wave and first hold, mV
      - 300
-     - 224.4
-     - 221.1
-     - 219.0
-     - 233.0
+     - 185.4
+     - 173.2
+     - 223.5
+     - 179.0
    * - phase margin in hold, deg
      - 55
-     - 85.9
-     - 78.6
-     - 85.5
-     - 82.6
+     - 69.5
+     - 69.5
+     - 72.7
+     - 67.6
    * - start-up, us
      - 20
-     - 6.98
-     - 7.98
-     - 7.98
-     - 5.98
+     - 8.98
+     - 9.98
+     - 8.98
+     - 8.98
 
-Supply power at 1.2 V and typical is 122.7 uW at 1 MS/s. The same run at 2 MS/s gives 45.2, 29.9,
-33.7 and 62.9 dB of SFDR and 9.6, 45.6, 54.4 and 1.7 mV of settling error at the four corners.
+The first hold after a supply ramp with ``clk`` held low reads at most 70.5 mV of overstress and
+147.5 mV of forward bias with fast devices at 1.32 V and 100 C, and 63.6 mV and 227.5 mV with
+slow devices at 1.32 V and 0 C. At 2 MS/s the same run gives 94.7, 74.3, 74.3 and 95.0 dB of SFDR
+and 0.018, 0.205, 0.102 and 0.006 mV of settling error at the four corners.
 
 Real-number model
 -----------------
@@ -369,7 +373,7 @@ value a line:
 
 The model bench (``scripts/model_bench.tcl``) writes this file at each corner from short runs of
 the blocks at that corner and then holds the model to the transistors on the 64-sample SFDR
-record. In the clean-clone CI run of commit 19387a3 it wrote these parameters (extracted core,
+record. In the clean-clone CI run of commit 0d27d8a it wrote these parameters (extracted core,
 with the other blocks from their netlists):
 
 .. list-table::
@@ -380,53 +384,53 @@ with the other blocks from their netlists):
      - slow_hot
      - slow_cold
    * - aperture_ns
-     - -0.544
-     - -0.916
-     - -0.881
+     - -0.601
+     - -0.929
+     - -0.908
    * - gain_error_pct
-     - -0.028
-     - -0.053
-     - -0.038
+     - -0.088
+     - -0.110
+     - -0.082
    * - offset_mv
-     - -0.003
-     - -0.033
-     - -0.014
+     - -0.026
+     - -0.025
+     - -0.022
    * - mean trim step, mV
-     - 1.161
-     - 1.272
+     - 1.160
+     - 1.273
      - 1.246
    * - slew_v_per_us
-     - 4.28
-     - 3.57
-     - 3.79
+     - 3.97
+     - 2.94
+     - 3.64
    * - tau_ns
-     - 8.3
-     - 9.6
-     - 29.5
+     - 15.8
+     - 15.1
+     - 34.3
    * - delay_ns
-     - 38.3
-     - 62.1
-     - 48.3
+     - 3.8
+     - 7.2
+     - 6.5
    * - slow_tau_ns
-     - 47.4
-     - 68.5
-     - 122.9
+     - 77.5
+     - 68.7
+     - 201.6
    * - track_residue
-     - 0.048
-     - 0.099
-     - 0.234
+     - 0.000
+     - 0.000
+     - 0.000
    * - noise_uv
-     - 158.3
-     - 168.7
-     - 161.1
+     - 153.6
+     - 165.3
+     - 149.9
    * - comparator_offset_mv
      - -0.005
      - -0.005
      - -0.005
    * - rms error against the transistors, mV
-     - 0.026
-     - 0.045
-     - 0.054
+     - 0.036
+     - 0.015
+     - 0.018
 
 Every 1 MS/s file carries ``overshoot_mv_per_ns`` 0, because the gain fit already takes in the
 slow term where every hold has settled.
@@ -448,7 +452,8 @@ Curves
 
 The plots below are made by ``make curves`` (``scripts/plot_curves.py``), which runs each bench
 once at the corner in its title on the extracted core and names the commit in the title. The
-committed plots are from commit f2d7ee3, whose circuit is the one described here.
+committed plots are from commit f2d7ee3, with the first amplifier at 1 MS/s, and have not been
+made again on the present circuit (``signoff/pending``).
 
 .. image:: curve_spectrum.png
    :alt: held spectrum at slow_hot
@@ -476,4 +481,4 @@ noise is this density integrated, plus the sampled kT/C charge.
 .. image:: core_layout.png
    :alt: drawn sampling core
 
-The drawn sampling core, 197 x 313 um.
+The drawn sampling core, 214 x 400 um.

@@ -916,11 +916,13 @@ Three attempts did not hold every case (extraction at ff, 1.32 V and 100 C unles
 The fix is attempt 2 with a third well switch, XMwelloff, which ties the well to VDD while the
 switch gate is low. The well switch on the top plate stays. ``stress_start`` then read 145 mV at
 ff, 1.32 V and 100 C, 226 mV at ss, 1.32 V and 0 C, and 182, 179, 222 and 173 mV at typical,
-slow_hot, slow_cold and fast_cold, with at most 72 mV of overstress. The first-hold rows hold
-these cases. In the clean-clone run of 4a1fd92 every row was met, but the supply power at typical
-rose from 79.08 to 79.91 uW (136.6 to 138.3 uW at 2 MS/s). With XMhold's well above the top plate
-at turn-off, XMhold lifted the control node later, and XMtop drained more of the top plate into
-the gate pull-down. XMhold is now 0.6 um wide instead of 0.3 um, which gives 78.76 and 136.0 uW
-(extracted core, ``power`` and ``power_2ms`` at typical). After such a power-up the input switches need not track in the first track (the
-p-side gate sat 0.4 V below the input at ss, 1.32 V and 100 C), so the first held sample is not
-valid.
+slow_hot, slow_cold and fast_cold, with at most 72 mV of overstress. The first-hold rows hold these
+cases. In the clean-clone run of 4a1fd92 every row was met, but the supply power at typical rose
+from 79.08 to 79.91 uW (136.6 to 138.3 uW at 2 MS/s). With XMhold's well above the top plate at
+turn-off, XMhold lifted the control node later, and XMtop drained more of the top plate into the
+gate pull-down. XMhold is now 0.6 um wide instead of 0.3 um, which gives 78.76 and 136.0 uW
+(extracted core, ``power`` and ``power_2ms`` at typical). In the clean-clone run of 0d27d8a the
+first-hold rows read at most 227.5 mV of forward bias (ss, 1.32 V, 0 C) and 71.5 mV of overstress
+(fast_cold), and 147.5 mV forward at ff, 1.32 V and 100 C. After such a power-up the input switches
+need not track in the first track (the p-side gate sat 0.4 V below the input at ss, 1.32 V and 100
+C), so the first held sample is not valid.

@@ -21,8 +21,8 @@ and a small search engine, removes the amplifier offset.
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone of commit c36eb11 with an empty HOME
-(2026-12-26), copied from `build/signoff/sampler/report.json`, with the rows of
+The figures below come from one `.ci/run` in a clean clone of commit 0d27d8a with an empty HOME
+(2026-12-26), read from `build/signoff/sampler/spec/values.csv`, with the rows of
 `signoff/sampler.toml` under their names. The whole-circuit rows, the amplifier's loop, noise
 and ring-down rows and the `_drawn` switch rows simulate the flat Magic extraction of the drawn
 core, with the blocks around it from their SPICE netlists, although `signoff run` labels those
@@ -32,76 +32,81 @@ run from the SPICE netlists. The netlist column says which, row by row.
 names where. Rows with `fast=1` are the 2 MS/s runs of the loop benches.
 
 That run ended in `SIGNOFF PASS` for `signoff/core.toml` and for `signoff/sampler.toml`: every
-row is met, and all four planted faults are caught. The stretch rows read 103.8 dB
-(`sfdr_typical_stretch`) and 79.08 uW (`power_stretch`) on the extracted core, both met. The run
-of 6610f1c, whose benches and netlists are the same, gave the same figures.
+row is met, and all four planted faults are caught. The stretch rows read 102.1 dB
+(`sfdr_typical_stretch`) and 78.76 uW (`power_stretch`) on the extracted core, both met.
 
 | row | limit | worst | at | netlist | status |
 |---|---|---|---|---|---|
-| `function_typical` | at most 2 mV | 0.5099 mV | typical | extracted | met |
-| `function` | at most 2 mV | 0.6966 mV | slow_hot | extracted | met |
-| `sfdr` | at least 66 dB | 94.52 dB | slow_hot | extracted | met |
+| `function_typical` | at most 2 mV | 0.51 mV | typical | extracted | met |
+| `function` | at most 2 mV | 0.6972 mV | slow_hot | extracted | met |
+| `sfdr` | at least 66 dB | 92.78 dB | slow_hot | extracted | met |
 | `settling` | at most 0.3 mV | 0.0362 mV | slow_cold | extracted | met |
-| `offset_trimmed` | at most 1.5 mV | 1.179 mV | slow_cold sample 5 | extracted | met |
+| `offset_trimmed` | at most 1.5 mV | 0.9066 mV | slow_hot sample 8 | extracted | met |
 | `trim_step` | at least 0.75, at most 1.5 mV | 1.273 mV | slow_hot | extracted | met |
 | `trim_range` | at least 31 mV | 32.14 mV | fast_cold vdd=1.08 | extracted | met |
 | `noise` | at most 180 uV | 169.5 uV | typical temp=100 | extracted | met |
-| `overstress` | at most 80 mV | 74.44 mV | fast_cold | extracted | met |
-| `forward_bias` | at most 300 mV | 226.4 mV | fast_cold | extracted | met |
-| `phase_margin` | at least 55 deg | 67.6 deg | fast_cold | extracted | met |
+| `overstress` | at most 80 mV | 72.18 mV | fast_cold | extracted | met |
+| `forward_bias` | at most 300 mV | 223.5 mV | slow_cold | extracted | met |
+| `phase_margin` | at least 55 deg | 67.59 deg | fast_cold | extracted | met |
 | `cm_phase_margin` | at least 45 deg | 90.07 deg | slow_cold | schematic | met |
-| `startup` | at most 20 us | 9.98 us | slow_hot | extracted | met |
-| `power` | at most 140 uW | 79.08 uW | typical | extracted | met |
-| `model_agreement` | at most 0.5 mV | 0.0925 mV | slow_cold | model and extracted | met |
+| `startup` | at most 20 us | 9.980 us | slow_hot | extracted | met |
+| `power` | at most 140 uW | 78.76 uW | typical | extracted | met |
+| `model_agreement` | at most 0.5 mV | 0.0364 mV | typical | model and extracted | met |
 | `search_bench` | at most 0 | 0 | typical | model and RTL | met |
-| `search_residual` | at most 1 LSB | 1 LSB | typical | model and RTL | met |
+| `search_residual` | at most 1 LSB | 1.000 LSB | typical | model and RTL | met |
 | `search_reset` | at most 0 | 0 | typical | RTL | met |
 | `search_setup_slow` | at least 0 ns | 0.779 ns | typical | routed RTL | met |
 | `search_hold_slow` | at least 0 ns | 0.392 ns | typical | routed RTL | met |
 | `search_setup_fast` | at least 0 ns | 1.374 ns | typical | routed RTL | met |
 | `search_hold_fast` | at least 0 ns | 0.136 ns | typical | routed RTL | met |
 | `search_route` | at most 0 | 0 | typical | routed RTL | met |
-| `function_common_mode` | at most 2 mV | 0.7862 mV | slow_cold vcm_shift=-0.05 | extracted | met |
-| `input_switch_resistance` | at most 180 ohm | 106.2 ohm | slow_cold vin=0.88 | schematic | met |
-| `input_switch_boost` | at least 0.8 | 0.9507 | fast_cold vin=0.88 | schematic | met |
-| `feedback_switch_resistance` | at most 8000 ohm | 4236 ohm | slow_cold level=0.5 | schematic | met |
+| `function_common_mode` | at most 2 mV | 0.7869 mV | slow_cold vcm_shift=-0.05 | extracted | met |
+| `input_switch_resistance` | at most 180 ohm | 107.3 ohm | slow_cold vin=0.88 | schematic | met |
+| `input_switch_boost` | at least 0.8 | 0.9467 | fast_cold vin=0.88 | schematic | met |
+| `feedback_switch_resistance` | at most 8000 ohm | 4,236 ohm | slow_cold level=0.5 | schematic | met |
 | `clock_phi1e_lead` | at least 1 ns | 1.331 ns | fast_cold | schematic | met |
 | `clock_track_to_hold_gap` | at least 1 ns | 1.526 ns | fast_cold | schematic | met |
 | `clock_hold_to_track_gap` | at least 1 ns | 1.517 ns | fast_cold | schematic | met |
 | `clock_strobe_lead` | at least 5 ns | 7.029 ns | fast_cold | schematic | met |
-| `clock_hold_width` | at least 480 ns | 504 ns | fast_cold | schematic | met |
+| `clock_hold_width` | at least 480 ns | 504.0 ns | fast_cold | schematic | met |
 | `comparator_decision` | at most 5 ns | 3.522 ns | slow_cold | schematic | met |
 | `comparator_errors` | at most 0 | 0 | typical | schematic | met |
 | `comparator_swapped_offset` | at most 15 mV | 8.506 mV | typical sample 3 | schematic | met |
 | `trim_reference_supply` | at most 3 % | 2.407 % | slow_cold | schematic | met |
-| `settling_trim_codes` | at most 0.3 mV | 0.0456 mV | slow_cold | extracted | met |
-| `offset_trimmed_low_supply` | at most 1.5 mV | 0.4255 mV | typical sample 2 | extracted | met |
-| `offset_trimmed_high_supply` | at most 1.5 mV | 0.6793 mV | typical sample 2 | extracted | met |
-| `overstress_square` | at most 80 mV | 73.84 mV | fast_cold | extracted | met |
-| `overstress_turnoff` | at most 80 mV | 69.47 mV | fast_cold fine=1 | extracted | met |
-| `forward_bias_square` | at most 300 mV | 231.4 mV | fast_cold | extracted | met |
-| `phase_margin_ringdown` | at least 55 deg | 65.7 deg | fast_cold | extracted | met |
-| `input_switch_resistance_drawn` | at most 180 ohm | 132 ohm | slow_cold vin=0.88 | extracted | met |
-| `input_switch_boost_drawn` | at least 0.8 | 0.8809 | fast_cold vin=0.88 | extracted | met |
+| `settling_trim_codes` | at most 0.3 mV | 0.0457 mV | slow_cold | extracted | met |
+| `offset_trimmed_low_supply` | at most 1.5 mV | 0.7117 mV | typical sample 4 | extracted | met |
+| `offset_trimmed_high_supply` | at most 1.5 mV | 0.8452 mV | typical sample 4 | extracted | met |
+| `overstress_square` | at most 80 mV | 71.44 mV | fast_cold | extracted | met |
+| `overstress_turnoff` | at most 80 mV | 67.22 mV | fast_cold fine=1 | extracted | met |
+| `forward_bias_square` | at most 300 mV | 223.2 mV | slow_cold | extracted | met |
+| `overstress_first_hold` | at most 80 mV | 71.53 mV | fast_cold | extracted | met |
+| `forward_bias_first_hold` | at most 300 mV | 223.2 mV | slow_cold | extracted | met |
+| `overstress_first_hold_fast_hot` | at most 80 mV | 70.47 mV | fast_cold temp=100 | extracted | met |
+| `forward_bias_first_hold_fast_hot` | at most 300 mV | 147.5 mV | fast_cold temp=100 | extracted | met |
+| `overstress_first_hold_slow_high` | at most 80 mV | 63.60 mV | slow_cold vdd=1.32 | extracted | met |
+| `forward_bias_first_hold_slow_high` | at most 300 mV | 227.5 mV | slow_cold vdd=1.32 | extracted | met |
+| `phase_margin_ringdown` | at least 55 deg | 65.69 deg | fast_cold | extracted | met |
+| `input_switch_resistance_drawn` | at most 180 ohm | 135.9 ohm | slow_cold vin=0.88 | extracted | met |
+| `input_switch_boost_drawn` | at least 0.8 | 0.8739 | fast_cold vin=0.88 | extracted | met |
 | `search_model_trimmed` | at most 1.5 mV | 1.273 mV | slow_hot | model at extracted steps | met |
-| `sfdr_2ms` | at least 66 dB | 74.22 dB | slow_cold | extracted | met |
-| `settling_2ms` | at most 0.3 mV | 0.2071 mV | slow_hot | extracted | met |
-| `function_2ms` | at most 2 mV | 1.012 mV | slow_hot | extracted | met |
-| `power_2ms` | at most 140 uW | 136.6 uW | typical | extracted | met |
-| `track_reset_2ms` | at most 1 mV | 0.008431 mV | slow_cold | extracted | met |
-| `track_reset_inner_2ms` | at most 1 mV | 0.002441 mV | slow_cold | extracted | met |
-| `overstress_square_2ms` | at most 80 mV | 72.83 mV | fast_cold | extracted | met |
-| `forward_bias_square_2ms` | at most 300 mV | 199.8 mV | fast_cold | extracted | met |
-| `phase_margin_2ms` | at least 55 deg | 63.49 deg | fast_cold fast=1 | extracted | met |
-| `phase_margin_ringdown_2ms` | at least 55 deg | 60.3 deg | slow_cold fast=1 | extracted | met |
+| `sfdr_2ms` | at least 66 dB | 74.29 dB | slow_cold | extracted | met |
+| `settling_2ms` | at most 0.3 mV | 0.2053 mV | slow_hot | extracted | met |
+| `function_2ms` | at most 2 mV | 1.025 mV | slow_hot | extracted | met |
+| `power_2ms` | at most 140 uW | 136.0 uW | typical | extracted | met |
+| `track_reset_2ms` | at most 1 mV | 0.008441 mV | slow_cold | extracted | met |
+| `track_reset_inner_2ms` | at most 1 mV | 0.002444 mV | slow_cold | extracted | met |
+| `overstress_square_2ms` | at most 80 mV | 70.47 mV | fast_cold | extracted | met |
+| `forward_bias_square_2ms` | at most 300 mV | 137.2 mV | fast_cold | extracted | met |
+| `phase_margin_2ms` | at least 55 deg | 63.47 deg | fast_cold fast=1 | extracted | met |
+| `phase_margin_ringdown_2ms` | at least 55 deg | 60.24 deg | slow_cold fast=1 | extracted | met |
 | `cm_phase_margin_2ms` | at least 45 deg | 87.04 deg | slow_cold fast=1 | schematic | met |
 | `noise_2ms` | at most 180 uV | 171.6 uV | typical fast=1 temp=100 | extracted | met |
 
-In that run the drawn core alone (`signoff/core.toml`) passes DRC with the kit's deck, LVS (164
+In that run the drawn core alone (`signoff/core.toml`) passes DRC with the kit's deck, LVS (173
 devices, 23 ports), extraction, the loop bench on the extraction (67.6 to 72.7 deg) and our own LU.b and wide-metal spacing
 measurements with no violation, and its planted layout fault is caught.
 
-All four planted faults were caught in the run of c36eb11: the pass gate's PMOS body at VDD
+All four planted faults were caught in the run of 0d27d8a: the pass gate's PMOS body at VDD
 (by the feedback switch resistance), the bootstrapped switch's follower wired to the wrong plate
 in the layout script (by LVS), a search that reads the comparator without undoing the swap (by
 the search bench's errors), and one unit capacitor left out of bit 2 of the trim array (by the
@@ -121,7 +126,7 @@ first-stage outputs, the PMOS output gates and the null-side plates of Cc) share
 neighbouring tracks of equal length with vss on either side, and their columns stand mirrored
 about the outputs, so that the load gates and the CMFB reference see both sides alike.
 `make layout` writes `build/layout/core.gds` (214 x 400 um, 85,584 um2 by the sign-off's
-figure in the c36eb11 run), and `layout/rhigh_layers.py` adds the rhigh and rppd marking layers that Magic leaves out.
+figure in the 0d27d8a run), and `layout/rhigh_layers.py` adds the rhigh and rppd marking layers that Magic leaves out.
 `make layout-plot` remakes the committed plot `doc/core_layout.png` with `layout/plot_core.py`.
 
 `signoff/core.toml` holds the core alone: the kit's DRC deck, LVS by Magic and netgen, a
@@ -202,54 +207,61 @@ rising clk edge, where the trim array takes its step, and that path sets the set
 
 ## Run time
 
-`bash .ci/run` on a clean clone of commit c36eb11, with an empty HOME, exited 0 with
-`SIGNOFF PASS` for the core and for `signoff/sampler.toml`. It took 10,563 CPU-seconds of user
-time (`/usr/bin/time`) and 24 min 40 s of wall time on the 8 cores of this machine, with nothing
-else running. That is within the 12,000 CPU-seconds budgeted with both rates. On a 2-core
-machine it is about 90 minutes.
+`bash .ci/run` on a clean clone of commit 0d27d8a, with an empty HOME, exited 0 with
+`SIGNOFF PASS` for the core and for `signoff/sampler.toml`. It took 20,045 CPU-seconds of user
+time (`/usr/bin/time`) and 47 min 36 s of wall time on the 8 cores of this machine, with nothing
+else running. That is over the 12,000 CPU-seconds budgeted with both rates, and on a 2-core
+machine it would take about 170 minutes, past the 120 minutes of CI. It stands in
+`signoff/pending` as `ci_cpu`.
 
-The time spreads widely between runs of the same benches. The run of 6610f1c, whose benches and
-netlists are the same, took 11,951 CPU-s. The run of 627198a took 13,259 CPU-s, and its run
-folders show every unchanged bench 3 to 28% slower per run than in the run of 003eea0
-(12,981 CPU-s). The changes that brought the time down are in `doc/failures.rst` ("CI over its
-CPU budget").
+The benches did not become slower, the machine did. The run of c36eb11 took 10,563 CPU-s, and
+the run of 4a1fd92, whose benches differ from it only by the six `stress_start` runs (198 s),
+took 17,233 CPU-s. Run side by side on the same machine, the netlists of 0fc8472 (before the
+input switch was mended) and of 0d27d8a took 406 and 437 CPU-s for `sfdr` at typical and 425
+and 397 CPU-s for two `offset` samples at typical. In the run of c36eb11 those benches took
+about 245 s a run and 97 s a sample. Benches that hold none of the changed blocks slowed as
+well, `comparator_offset` from 151 to 225 s and `search_flow` from 107 to 147 s. The time spread
+widely between runs before too (11,951 CPU-s for 6610f1c and 13,259 for 627198a, with the same
+benches as c36eb11). The changes that brought the time down then are in `doc/failures.rst` ("CI
+over its CPU budget").
 
 Every ngspice run is one thread, so the time of each bench is the sum of its runs' times. The
-table reads them from the file times of the run folders of the c36eb11 run (wall time of each
-run under the full 8-core load, 10,514 s in all), which is why it does not add up to the user
+table reads them from the file times of the run folders of the 0d27d8a run (wall time of each
+run under the full 8-core load, 20,042 s in all), which is why it does not add up to the user
 time exactly.
 
 | bench | runs | seconds |
 |---|---|---|
-| offset (4 corners, 8 samples, cosimulated search, reltol 2e-3) | 32 | 3,094 |
-| model (typical, slow_hot, slow_cold) | 3 | 1,237 |
-| sfdr (70 us of transient) | 4 | 982 |
-| sfdr_2ms | 4 | 985 |
-| stress (sine, cosimulated search, and the 100 ps turn-off run at fast_cold) | 5 | 929 |
-| function (3 input common modes) | 12 | 391 |
-| stress_square | 4 | 411 |
-| startup | 4 | 353 |
-| settling_2ms | 4 | 308 |
-| settling (codes 0, +31 and -31 in one run) | 4 | 258 |
-| search_model (trim steps and the search around the model) | 4 | 215 |
-| trim (also at 1.08 V) | 8 | 197 |
-| comparator_offset (8 samples) | 8 | 151 |
-| function_2ms | 4 | 150 |
-| search_flow (OpenROAD flow) | 1 | 107 |
-| power_2ms | 1 | 96 |
-| stress_square_2ms (fast_cold) | 1 | 92 |
-| power | 1 | 81 |
-| ringdown (both rates) | 8 | 51 |
-| comparator_decide | 4 | 52 |
-| nocg_timing | 4 | 41 |
-| switch_drawn | 5 | 39 |
-| loop (both rates) | 8 | 28 |
-| bootswitch_ron | 5 | 20 |
-| noise (both rates) | 4 | 8 |
-| search_bench | 1 | 7 |
-| cmloop (both rates) | 8 | 5 |
+| offset (4 corners, 8 samples, cosimulated search, reltol 2e-3) | 32 | 5,970 |
+| model (typical, slow_hot, slow_cold) | 3 | 2,152 |
+| sfdr (70 us of transient) | 4 | 2,052 |
+| sfdr_2ms | 4 | 1,965 |
+| stress (sine, cosimulated search, and the 100 ps turn-off run at fast_cold) | 5 | 1,752 |
+| function (3 input common modes) | 12 | 774 |
+| stress_square | 4 | 703 |
+| startup | 4 | 631 |
+| settling (codes 0, +31 and -31 in one run) | 4 | 588 |
+| settling_2ms | 4 | 536 |
+| search_model (trim steps and the search around the model) | 4 | 366 |
+| trim (also at 1.08 V) | 8 | 320 |
+| function_2ms | 4 | 277 |
+| power_2ms | 1 | 232 |
+| stress_square_2ms (fast_cold) | 1 | 231 |
+| comparator_offset (8 samples) | 8 | 225 |
+| stress_start (4 corners and 2 crossings, 3.6 us each) | 6 | 198 |
+| power | 1 | 151 |
+| search_flow (OpenROAD flow) | 1 | 147 |
+| ringdown (both rates) | 8 | 105 |
+| comparator_decide | 4 | 59 |
+| switch_drawn | 5 | 56 |
+| nocg_timing | 4 | 46 |
+| loop (both rates) | 8 | 41 |
+| bootswitch_ron | 5 | 26 |
+| noise (both rates) | 4 | 14 |
+| search_bench | 1 | 9 |
+| cmloop (both rates) | 8 | 8 |
 | passgate_ron | 9 | 2 |
-| vtrh_supply | 4 | 1 |
+| vtrh_supply | 4 | 2 |
 | search_reset | 1 | 0 |
-| planted faults (their runs' folders) | 3 | 222 |
+| planted faults (their runs' folders) | 3 | 405 |
 
