@@ -14,16 +14,16 @@ XCboost top bottom cap_cmim w=24u l=24u
 XMcharge top boost vdd well sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WELL SWITCH
-* The well of the charging PMOS follows the higher of VDD and the top plate, so neither junction
-* forward-biases past 0.3 V while the supply ramps with an empty capacitor.
+* The well of the charging PMOS, XMtop and XMhold follows the higher of VDD and the top plate, so no
+* junction forward-biases past 0.3 V while the supply ramps with an empty capacitor.
 * The drawn well, with its ring, carries far more capacitance than the devices alone, so the
 * switches are 2 um to let it follow a fast top plate within 0.3 V.
 XMwellvdd well top vdd well sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMwelltop well vdd top well sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * A third switch ties the well to VDD while the gate is low. After a supply ramp in track the top
-* plate can sit at VDD with the gate low, which leaves XMwellvdd off and the well up to 0.16 V
-* below VDD, and the first turn-off then pulled it 0.38 V below VDD at slow_cold and 1.32 V.
+* plate can sit at VDD with the gate low. XMwellvdd is then off, and without this switch the well
+* floats below VDD and the first turn-off couples it further down.
 XMwelloff well boost vdd well sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * BOTTOM PLATE
@@ -37,19 +37,18 @@ XMbottomhold bottom release vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0
 XMfollow bottom boost in vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * TOP PLATE TO GATE
-* XMtop and XMhold sit in the switched well, not on the top plate. A capacitor that has not yet been
-* charged in a hold (the first turn-off after power-up in track) gives XMtop too little gate drive
-* for the gate to follow the falling top plate, and the gate's charge then forward-biased a drain
-* junction into a well on that plate. The switched well follows the higher of VDD and the top
-* plate, above which the gate never rises.
+* XMtop and XMhold sit in the switched well, not on the top plate. Until the boost capacitor has
+* been charged in a hold (the first turn-off after a power-up in track), XMtop has too little gate
+* drive for the gate to follow the falling top plate, and a well on that plate would take the
+* gate's charge through a drain junction.
 XMtop boost control top well sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * GATE OF THE TOP SWITCH
 * The hold device is long and weak, so the kick wins the short fight at turn-on. The follower then
 * keeps the control node at the bottom plate, which holds the top switch at VDD of gate drive.
-* At turn-off the hold device ends the path from the top plate through XMtop into the pull-down.
-* Its well sits above the top plate then, and at 0.3 um that path stayed open longer and cost
-* 0.84 uW at typical, so it is 0.6 um.
+* At turn-off the hold device also ends the path from the top plate through XMtop into the
+* pull-down. Its well sits above the top plate then, so it is 0.6 um wide to end that path
+* quickly despite the body effect.
 XMhold control boost top well sg13_lv_pmos w=0.6u l=1u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
 XMkick control delayed bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMtrack control boost bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
