@@ -33,13 +33,13 @@ code 2 ns after that edge, as the interface allows (``doc/datasheet.rst``). A mo
 at the edge itself took the previous code whenever its aperture was negative, and the same sweep
 counted 20,740 errors.
 
-On the parameter file above the bench ran 10,749 searches with no error, and the worst residual
-is exactly one step (``residual_lsb = 1.000``, 6 CPU-s). It is reached with no amplifier offset
-and a comparator offset of a whole number of mean steps. The unequal steps of the two signs put
-the two polarities one code apart, for example at -8 and +7, and their mean of -0.5 is rounded
-away from zero to -1. The search places the offset only within one step, so one step is its
-bound (``doc/failures.rst``). The behavioural sampler that the bench used before read 0.990 on
-its 0.25 and 0.5 step grid.
+On the parameter file above the bench ran 10,763 searches with no error, and the worst residual is
+exactly one step (``residual_lsb = 1.000``, 11 s in the clean-clone run of a41d98f). It is reached
+with no amplifier offset and a comparator offset of a whole number of mean steps. The unequal steps
+of the two signs put the two polarities one code apart, for example at -8 and +7, and their mean of
+-0.5 is rounded away from zero to -1. The search places the offset only within one step, so one
+step is its bound (``doc/failures.rst``). The behavioural sampler that the bench used before read
+0.990 on its 0.25 and 0.5 step grid.
 
 Trim steps at each corner
 -------------------------

@@ -21,7 +21,7 @@ and a small search engine, removes the amplifier offset.
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone of commit 0d27d8a with an empty HOME
+The figures below come from one `.ci/run` in a clean clone of commit a41d98f with an empty HOME
 (2026-12-26), read from `build/signoff/sampler/spec/values.csv`, with the rows of
 `signoff/sampler.toml` under their names. The whole-circuit rows, the amplifier's loop, noise
 and ring-down rows and the `_drawn` switch rows simulate the flat Magic extraction of the drawn
@@ -33,7 +33,9 @@ names where. Rows with `fast=1` are the 2 MS/s runs of the loop benches.
 
 That run ended in `SIGNOFF PASS` for `signoff/core.toml` and for `signoff/sampler.toml`: every
 row is met, and all four planted faults are caught. The stretch rows read 102.1 dB
-(`sfdr_typical_stretch`) and 78.76 uW (`power_stretch`) on the extracted core, both met.
+(`sfdr_typical_stretch`) and 78.76 uW (`power_stretch`) on the extracted core, both met. The run
+of 0d27d8a, whose netlists are the same (a41d98f changes comments and documents only), gave the
+same figures in every row.
 
 | row | limit | worst | at | netlist | status |
 |---|---|---|---|---|---|
@@ -106,7 +108,7 @@ In that run the drawn core alone (`signoff/core.toml`) passes DRC with the kit's
 devices, 23 ports), extraction, the loop bench on the extraction (67.6 to 72.7 deg) and our own LU.b and wide-metal spacing
 measurements with no violation, and its planted layout fault is caught.
 
-All four planted faults were caught in the run of 0d27d8a: the pass gate's PMOS body at VDD
+All four planted faults were caught in the run of a41d98f: the pass gate's PMOS body at VDD
 (by the feedback switch resistance), the bootstrapped switch's follower wired to the wrong plate
 in the layout script (by LVS), a search that reads the comparator without undoing the swap (by
 the search bench's errors), and one unit capacitor left out of bit 2 of the trim array (by the
@@ -126,7 +128,7 @@ first-stage outputs, the PMOS output gates and the null-side plates of Cc) share
 neighbouring tracks of equal length with vss on either side, and their columns stand mirrored
 about the outputs, so that the load gates and the CMFB reference see both sides alike.
 `make layout` writes `build/layout/core.gds` (214 x 400 um, 85,584 um2 by the sign-off's
-figure in the 0d27d8a run), and `layout/rhigh_layers.py` adds the rhigh and rppd marking layers that Magic leaves out.
+figure in the a41d98f run), and `layout/rhigh_layers.py` adds the rhigh and rppd marking layers that Magic leaves out.
 `make layout-plot` remakes the committed plot `doc/core_layout.png` with `layout/plot_core.py`.
 
 `signoff/core.toml` holds the core alone: the kit's DRC deck, LVS by Magic and netgen, a
@@ -207,61 +209,61 @@ rising clk edge, where the trim array takes its step, and that path sets the set
 
 ## Run time
 
-`bash .ci/run` on a clean clone of commit 0d27d8a, with an empty HOME, exited 0 with
-`SIGNOFF PASS` for the core and for `signoff/sampler.toml`. It took 20,045 CPU-seconds of user
-time (`/usr/bin/time`) and 47 min 36 s of wall time on the 8 cores of this machine, with nothing
+`bash .ci/run` on a clean clone of commit a41d98f, with an empty HOME, exited 0 with
+`SIGNOFF PASS` for the core and for `signoff/sampler.toml`. It took 18,717 CPU-seconds of user
+time (`/usr/bin/time`) and 44 min 18 s of wall time on the 8 cores of this machine, with nothing
 else running. That is over the 12,000 CPU-seconds budgeted with both rates, and on a 2-core
-machine it would take about 170 minutes, past the 120 minutes of CI. It stands in
+machine it would take about 160 minutes, past the 120 minutes of CI. It stands in
 `signoff/pending` as `ci_cpu`.
 
-The benches did not become slower, the machine did. The run of c36eb11 took 10,563 CPU-s, and
-the run of 4a1fd92, whose benches differ from it only by the six `stress_start` runs (198 s),
-took 17,233 CPU-s. Run side by side on the same machine, the netlists of 0fc8472 (before the
-input switch was mended) and of 0d27d8a took 406 and 437 CPU-s for `sfdr` at typical and 425
-and 397 CPU-s for two `offset` samples at typical. In the run of c36eb11 those benches took
-about 245 s a run and 97 s a sample. Benches that hold none of the changed blocks slowed as
-well, `comparator_offset` from 151 to 225 s and `search_flow` from 107 to 147 s. The time spread
-widely between runs before too (11,951 CPU-s for 6610f1c and 13,259 for 627198a, with the same
-benches as c36eb11). The changes that brought the time down then are in `doc/failures.rst` ("CI
-over its CPU budget").
+The benches did not become slower, the machine did. The run of c36eb11 took 10,563 CPU-s, that of
+0d27d8a, with the netlists of a41d98f, 20,045 CPU-s, and the run of 4a1fd92, whose benches differ
+from those of c36eb11 only by the six `stress_start` runs (198 s), took 17,233 CPU-s. Run side by
+side on the same machine, the netlists of 0fc8472 (before the input switch was mended) and of
+0d27d8a took 406 and 437 CPU-s for `sfdr` at typical and 425 and 397 CPU-s for two `offset` samples
+at typical. In the run of c36eb11 those benches took about 245 s a run and 97 s a sample. Benches
+that hold none of the changed blocks slowed as well, `comparator_offset` from 151 to 221 s and
+`search_flow` from 107 to 159 s in the run of a41d98f. The time spread widely between runs before
+too (11,951 CPU-s for 6610f1c and 13,259 for 627198a, with the same benches as c36eb11). The
+changes that brought the time down then are in `doc/failures.rst` ("CI over its CPU budget").
 
 Every ngspice run is one thread, so the time of each bench is the sum of its runs' times. The
-table reads them from the file times of the run folders of the 0d27d8a run (wall time of each
-run under the full 8-core load, 20,042 s in all), which is why it does not add up to the user
+table reads them from the file times of the run folders of the a41d98f run (wall time of each
+run under the full 8-core load, 18,722 s in all), which is why it does not add up to the user
 time exactly.
 
 | bench | runs | seconds |
 |---|---|---|
-| offset (4 corners, 8 samples, cosimulated search, reltol 2e-3) | 32 | 5,970 |
-| model (typical, slow_hot, slow_cold) | 3 | 2,152 |
-| sfdr (70 us of transient) | 4 | 2,052 |
-| sfdr_2ms | 4 | 1,965 |
-| stress (sine, cosimulated search, and the 100 ps turn-off run at fast_cold) | 5 | 1,752 |
-| function (3 input common modes) | 12 | 774 |
-| stress_square | 4 | 703 |
-| startup | 4 | 631 |
-| settling (codes 0, +31 and -31 in one run) | 4 | 588 |
-| settling_2ms | 4 | 536 |
-| search_model (trim steps and the search around the model) | 4 | 366 |
-| trim (also at 1.08 V) | 8 | 320 |
-| function_2ms | 4 | 277 |
-| power_2ms | 1 | 232 |
-| stress_square_2ms (fast_cold) | 1 | 231 |
-| comparator_offset (8 samples) | 8 | 225 |
-| stress_start (4 corners and 2 crossings, 3.6 us each) | 6 | 198 |
-| power | 1 | 151 |
-| search_flow (OpenROAD flow) | 1 | 147 |
-| ringdown (both rates) | 8 | 105 |
-| comparator_decide | 4 | 59 |
-| switch_drawn | 5 | 56 |
-| nocg_timing | 4 | 46 |
-| loop (both rates) | 8 | 41 |
-| bootswitch_ron | 5 | 26 |
+| offset (4 corners, 8 samples, cosimulated search, reltol 2e-3) | 32 | 5,465 |
+| model (typical, slow_hot, slow_cold) | 3 | 2,194 |
+| sfdr (70 us of transient) | 4 | 1,756 |
+| sfdr_2ms | 4 | 1,828 |
+| stress (sine, cosimulated search, and the 100 ps turn-off run at fast_cold) | 5 | 1,608 |
+| function (3 input common modes) | 12 | 719 |
+| stress_square | 4 | 755 |
+| startup | 4 | 558 |
+| settling (codes 0, +31 and -31 in one run) | 4 | 461 |
+| settling_2ms | 4 | 591 |
+| search_model (trim steps and the search around the model) | 4 | 370 |
+| trim (also at 1.08 V) | 8 | 307 |
+| function_2ms | 4 | 260 |
+| power_2ms | 1 | 175 |
+| stress_square_2ms (fast_cold) | 1 | 166 |
+| comparator_offset (8 samples) | 8 | 221 |
+| stress_start (4 corners and 2 crossings, 3.6 us each) | 6 | 231 |
+| power | 1 | 132 |
+| search_flow (OpenROAD flow) | 1 | 159 |
+| ringdown (both rates) | 8 | 90 |
+| comparator_decide | 4 | 58 |
+| switch_drawn | 5 | 58 |
+| nocg_timing | 4 | 47 |
+| loop (both rates) | 8 | 42 |
+| bootswitch_ron | 5 | 25 |
 | noise (both rates) | 4 | 14 |
-| search_bench | 1 | 9 |
+| search_bench | 1 | 11 |
 | cmloop (both rates) | 8 | 8 |
 | passgate_ron | 9 | 2 |
-| vtrh_supply | 4 | 2 |
+| vtrh_supply | 4 | 1 |
 | search_reset | 1 | 0 |
-| planted faults (their runs' folders) | 3 | 405 |
+| planted faults (their runs' folders) | 3 | 408 |
 
